@@ -1,0 +1,32 @@
+# Build every netlist and layout
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import library
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description="Render the schematic twins and draw the layouts into a build folder.")
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    parser.add_argument("--build", default="build", help="build folder")
+    parser.add_argument("--netlists-only", action="store_true", help="render netlists, draw nothing")
+    args = parser.parse_args(argv)
+
+    names = args.cells or list(library.CELLS)
+    unknown = [name for name in names if name not in library.CELLS]
+    if unknown:
+        parser.error(f"unknown cell {', '.join(unknown)}; known: {', '.join(library.CELLS)}")
+    for name in names:
+        cell = library.CELLS[name]
+        print(f"netlist {name}: {library.netlist(cell, Path(args.build))}", flush=True)
+        if not args.netlists_only:
+            result = library.layout(cell, Path(args.build))
+            width, height = (result.bbox[2] - result.bbox[0]) * 0.005, (result.bbox[3] - result.bbox[1]) * 0.005
+            print(f"layout {name}: {result.gds} {width:.2f} x {height:.2f} um, Magic DRC clean", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""Layout primitives: each writes Magic Tcl and renders its SPICE twin."""
