@@ -45,7 +45,7 @@ foreach {why boxes} [drc listall why] {
 }
 puts "OTTPRIM BBOX [box values]"
 writeall force
-gds write {gds}
+gds write {{gds}}
 puts "OTTPRIM DONE"
 quit -noprompt
 """

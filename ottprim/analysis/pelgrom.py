@@ -51,7 +51,9 @@ def evaluate(expression: str, w: float, l: float) -> float:
     allowed = (ast.Expression, ast.BinOp, ast.UnaryOp, ast.Constant, ast.Name, ast.Load,
                ast.Add, ast.Sub, ast.Mult, ast.Div, ast.USub)
     for node in ast.walk(tree):
-        if not isinstance(node, allowed) or isinstance(node, ast.Name) and node.id not in ("w", "l"):
+        named = isinstance(node, ast.Name) and node.id not in ("w", "l")
+        constant = isinstance(node, ast.Constant) and not isinstance(node.value, (int, float))
+        if not isinstance(node, allowed) or named or constant:
             raise HandError(f"unexpected term in the kit's size dependence: {expression}")
     return eval(compile(tree, "<delvto>", "eval"), {"__builtins__": {}}, {"w": w, "l": l})
 
@@ -70,7 +72,8 @@ def simulated_sigma_mv(values: Path, row: str = ROW) -> float:
     if not path.is_file():
         raise HandError(f"no values table at {path}")
     try:
-        bounds = [float(entry["value"]) for entry in csv.DictReader(path.open()) if entry.get("row") == row]
+        with path.open() as table:
+            bounds = [float(entry["value"]) for entry in csv.DictReader(table) if entry.get("row") == row]
     except (ValueError, TypeError, csv.Error) as error:
         raise HandError(f"{path}: a value of row {row} is not a number ({error})") from error
     if len(bounds) != 2:

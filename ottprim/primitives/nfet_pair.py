@@ -38,7 +38,7 @@ class PairSize:
             raise ValueError(f"nfet_pair finger width {self.w} um is below 2 um, too narrow for three tracks")
         if self.l < 0.15:
             raise ValueError(f"nfet_pair length {self.l} um is below the nfet_01v8 minimum of 0.15 um")
-        if self.units < 2 or self.units % 2:
+        if not isinstance(self.units, int) or self.units < 2 or self.units % 2:
             raise ValueError(f"nfet_pair needs an even number of units per device, not {self.units}")
         units(self.w), units(self.l)
 
