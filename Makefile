@@ -2,10 +2,11 @@
 
 PYTHON ?= python3
 BUILD ?= build
-CELLS := nfet_pair ptap_ring
-RINGS := ptap_ring nfet_pair
+CELLS := nfet_pair mirror res_array ptap_ring
+RINGS := ptap_ring
+LAYOUTS := nfet_pair=pair mirror=mirror res_array=res_array
 
-.PHONY: all layouts netlists signoff checks test clean
+.PHONY: all layouts netlists signoff checks layout-check test clean
 
 all: layouts signoff
 
@@ -21,9 +22,14 @@ signoff: layouts
 	signoff run signoff/primitives.toml
 	$(MAKE) checks
 
-checks:
+checks: layout-check
 	$(PYTHON) -m ottprim.checks.rings --gds $(BUILD)/gds $(RINGS)
 	$(PYTHON) -m ottprim.analysis.pelgrom --values $(BUILD)/signoff/primitives/spec/values.csv
+	$(PYTHON) -m ottprim.analysis.second_run --build $(BUILD) --values $(BUILD)/signoff/primitives/spec/values.csv
+
+# Check the rings and dummies of every pair, mirror and resistor array
+layout-check:
+	$(PYTHON) -m ottprim.checks.layout --gds $(BUILD)/gds $(LAYOUTS)
 
 test:
 	$(PYTHON) -m pytest -v tests

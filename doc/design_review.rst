@@ -8,10 +8,10 @@ plan with its severity, its fix and the test or run of this project that
 covers it. When you close an item, update its row here and drop its row from
 the pending list in ``signoff/pending``.
 
-No part of the quadrupler exists yet. Only the primitives ``nfet_pair`` and
-``ptap_ring`` are drawn. Their ``pair`` bench measures the
-``pair_offset`` row through the sign-off command
-``signoff run signoff/primitives.toml``. The ``covered by`` column says
+No part of the quadrupler exists yet. The primitives ``nfet_pair``,
+``mirror``, ``res_array`` and ``ptap_ring`` are drawn, and their benches
+measure the rows ``pair_offset``, ``mirror_copy`` and ``res_ratio`` through
+the sign-off command ``signoff run signoff/primitives.toml``. The ``covered by`` column says
 plainly which findings that reaches and which rows of the pending list keep
 the others open.
 
@@ -79,9 +79,12 @@ Findings
        mirror row is judged from 0.35 V to 1.2 V. The ``hrr`` bench prints
        the ``d`` voltages and the DC offset, and the stretch row
        ``out_offset`` holds the offset to 5 mV.
-     - No test or run covers it yet. The rows ``mirror_copy``,
-       ``out_offset`` and ``core_current`` stay open as
-       ``ottprim:cell:mirror`` and ``ottprim:bench:hrr``.
+     - The ``mirror`` bench of ``signoff/primitives.toml`` holds the
+       ``mirror_copy`` row from 0.35 V to 1.2 V at all five corners on the
+       extracted reference mirror, a low-voltage cascode sink of 10 µA in
+       and 200 µA out. The ``d`` margin and the rows ``out_offset`` and
+       ``core_current`` need the quadrupler and stay open as
+       ``ottprim:bench:hrr``.
    * - 5
      - The hand model's test circuit, with an ideal injection at ``s`` and
        the drains tied to the load, gave 0.07, 0.04 and 0.11 mV of 4f0 at α
@@ -137,9 +140,48 @@ Findings
        nothing and says so. The locked wildcard only lets the project list
        items of NAME.
      - No test of this project covers it, since it rests on sign-off's own
-       handling of the list. The project keeps ``primitives:*`` and
-       ``quadrupler:*`` and narrows each to one row per failing item as its
-       cells are built.
+       handling of the list. The project has narrowed ``primitives:*`` to
+       one row per failing item and keeps ``quadrupler:*`` until the
+       quadrupler is drawn.
+
+Findings of the primitive work
+------------------------------
+
+Two faults came up while the primitives were drawn. They are not findings of
+the plan's review, but they bear on the quadrupler.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Number
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Below a finger length of 0.25 µm, Magic's nfet generator puts the
+       gate contacts of neighbouring fingers at opposite ends. The row
+       drawer takes only the top contacts to the gate bus, so half the
+       fingers of a 0.15 µm pair had floating gates. Magic's DRC stays clean.
+     - high
+     - The row drawer refuses fingers shorter than 0.25 µm. The quadrupler's
+       devices use 0.3 µm.
+     - ``test_short_length_is_refused`` in ``tests/test_primitives.py``, and
+       LVS of every drawn cell.
+   * - P2
+     - The ``res_ratio`` row is judged without mismatch, where identical
+       units give a ratio error near zero. Over 40 mismatch samples at tt
+       (``signoff sim signoff/primitives.toml resarray --corner tt --samples
+       40``) the worst unit of the reference array, 1.41 µm by 5 µm, was off
+       by 0.9 % to 3.5 %. In an all-pass section near ω·τ = 1, 1 % of R
+       moves the phase by up to 0.57°, more than the 0.4° budget.
+     - high
+     - Not built yet. The quadrature network's R and C units must be sized
+       for mismatch, and its phase error must be judged over the 40
+       mismatch samples.
+     - None yet. The rule stands in the ``ottprim:cell:qaf`` row of the
+       pending list.
 
 Second review of the plan
 -------------------------

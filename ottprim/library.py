@@ -5,7 +5,7 @@ from pathlib import Path
 from typing import Callable
 
 from . import magic, spice
-from .primitives import nfet_pair, rings
+from .primitives import mirror, nfet_pair, res_array, rings
 
 
 @dataclass(frozen=True)
@@ -19,9 +19,21 @@ class Cell:
 # Reference pair: 72 um2 of gate per device, for 0.70 mV of offset at 1 sigma
 PAIR = nfet_pair.PairSize(w=6.0, l=0.3, units=20)
 
+# Reference mirror: one tail sink of the quadrupler, 10 uA in and 200 uA out
+MIRROR = mirror.MirrorSize(w=4.0, l=1.0, ratio=20, iref_ua=10.0)
+
+# Reference resistor array: 8 units of 1.41 um by 5 um in series, about 1.43 kOhm each at tt
+RESISTORS = res_array.ResArraySize(w=1.41, l=5.0, units=8, connection="series")
+
 CELLS = {
     "nfet_pair": Cell("nfet_pair", lambda: nfet_pair.nfet_pair_cell(PAIR), "nfet_pair.spice.j2",
                       dict(name="nfet_pair", w=PAIR.w, l=PAIR.l, units=PAIR.units)),
+    "mirror": Cell("mirror", lambda: mirror.mirror_cell(MIRROR), "mirror.spice.j2",
+                   dict(name="mirror", w=MIRROR.w, l=MIRROR.l, ratio=MIRROR.ratio, iref_ua=MIRROR.iref_ua,
+                        shift_v=mirror.BIAS_SHIFT_V, resistor_l=MIRROR.resistor_l)),
+    "res_array": Cell("res_array", lambda: res_array.res_array_cell(RESISTORS), "res_array.spice.j2",
+                      dict(name="res_array", w=RESISTORS.w, l=RESISTORS.l, units=RESISTORS.units,
+                           connection=RESISTORS.connection)),
     "ptap_ring": Cell("ptap_ring", rings.ptap_ring_cell, "ptap_ring.spice.j2", dict(name="ptap_ring")),
 }
 

@@ -11,6 +11,11 @@ from .kit import magicrc
 DEVICES = {
     "nfet_01v8": "sky130::sky130_fd_pr__nfet_01v8",
     "res_high_po_0p35": "sky130::sky130_fd_pr__res_high_po_0p35",
+    "res_xhigh_po_0p35": "sky130::sky130_fd_pr__res_xhigh_po_0p35",
+    "res_high_po_0p69": "sky130::sky130_fd_pr__res_high_po_0p69",
+    "res_high_po_1p41": "sky130::sky130_fd_pr__res_high_po_1p41",
+    "res_high_po_2p85": "sky130::sky130_fd_pr__res_high_po_2p85",
+    "res_high_po_5p73": "sky130::sky130_fd_pr__res_high_po_5p73",
     "cap_mim_m3_1": "sky130::sky130_fd_pr__cap_mim_m3_1",
     "pnp_05v5": "sky130::sky130_fd_pr__pnp_05v5",
 }
@@ -109,7 +114,7 @@ class BuildResult:
     bbox: tuple
 
 
-def run(layout: Layout, build: Path, timeout_count: int = 600) -> BuildResult:
+def run(layout: Layout, build: Path, timeout_s: int = 600) -> BuildResult:
     """Write the cell's Tcl, run Magic on it and read back the rule count and box."""
     # Start from an empty folder, since Magic loads any old view of the cell
     folder = Path(build) / "mag" / layout.cell
@@ -125,11 +130,11 @@ def run(layout: Layout, build: Path, timeout_count: int = 600) -> BuildResult:
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc(layout.kit)), tcl.name]
     try:
         done = subprocess.run(command, cwd=folder, capture_output=True, text=True,
-                              timeout=timeout_count, stdin=subprocess.DEVNULL)
+                              timeout=timeout_s, stdin=subprocess.DEVNULL)
     except FileNotFoundError as error:
         raise LayoutError("magic is not installed or not on PATH") from error
     except subprocess.TimeoutExpired as error:
-        raise LayoutError(f"magic did not finish {layout.cell} within {timeout_count} s") from error
+        raise LayoutError(f"magic did not finish {layout.cell} within {timeout_s} s") from error
     (folder / f"{layout.cell}.magic.log").write_text(done.stdout + done.stderr)
     return read_log(layout.cell, done.stdout, done.returncode, gds)
 

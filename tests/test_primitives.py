@@ -11,23 +11,24 @@ from ottprim.spice import RenderError, render
 
 def test_negative_width_is_refused_clearly():
     with pytest.raises(ValueError, match=r"finger width -1\.0 um is below 2 um"):
-        PairSize(-1.0, 0.15, 2)
+        PairSize(-1.0, 0.3, 2)
 
 
 def test_narrow_width_is_refused():
     with pytest.raises(ValueError, match=r"finger width 1\.9 um is below 2 um"):
-        PairSize(1.9, 0.15, 2)
+        PairSize(1.9, 0.3, 2)
 
 
 def test_short_length_is_refused():
-    with pytest.raises(ValueError, match=r"length 0\.14 um is below the nfet_01v8 minimum"):
-        PairSize(2.0, 0.14, 2)
+    with pytest.raises(ValueError, match=r"length 0\.24 um is below 0\.25 um"):
+        PairSize(2.0, 0.24, 2)
+    PairSize(2.0, 0.25, 2)
 
 
 @pytest.mark.parametrize("count", [3, 0], ids=["odd", "zero"])
 def test_unit_count_must_be_even_and_positive(count):
     with pytest.raises(ValueError, match=f"even number of units per device, not {count}"):
-        PairSize(2.0, 0.15, count)
+        PairSize(2.0, 0.3, count)
 
 
 def test_reference_pair_gate_area():
@@ -86,7 +87,7 @@ def test_unknown_template_is_refused():
 
 def test_magic_builds_clean_ring_and_pair(tmp_path):
     # Runs Magic twice, about 2 s; fails if Magic is missing
-    cells = [library.CELLS["ptap_ring"].layout(), nfet_pair_cell(PairSize(2.0, 0.15, 2))]
+    cells = [library.CELLS["ptap_ring"].layout(), nfet_pair_cell(PairSize(2.0, 0.3, 2))]
     for cell in cells:
         result = magic.run(cell, tmp_path)
         assert result.drc_count == 0, result.drc_reasons

@@ -149,7 +149,7 @@ def main(argv=None) -> int:
         try:
             report = check(Path(args.gds) / f"{cell}.gds", cell, kind=kind or "p")
         except CheckError as error:
-            print(f"FAIL {cell}: {error}", flush=True)
+            print(f"FAIL {error}", flush=True)
             failed += 1
             continue
         verdict = "pass" if report.passed else "FAIL"

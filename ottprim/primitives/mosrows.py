@@ -1,0 +1,180 @@
+# Rows of matched nfet units
+
+from dataclasses import dataclass
+
+from ..kit import units
+from ..magic import Layout
+from . import rings
+
+# Geometry of one two-finger unit from Magic's generator, in 5 nm units
+CONTACT_TO_GATE = 29          # half of the 0.29 um between gates not taken by the contact
+STRIP_HALF = 23               # half width of the metal 1 strip on a contact column
+PAD_LOW, PAD_HIGH = 32, 78    # gate contact pad beyond the diffusion edge
+PAD_HALF = 29
+DIFF_MARGIN = 29              # diffusion beyond the outer contact column centre
+
+# Own routing, in 5 nm units
+TRACK = 60                    # metal 2 track width
+VIA = 52                      # via 1 square
+VIA2 = 60                     # via 2 square
+UNIT_GAP = 100                # diffusion to diffusion between units
+BUS_GAP = 70                  # metal 2 track to track
+STRAP = 80                    # metal 3 strap width
+STRAP_PITCH = 150
+RING_CLEARANCE = 120          # device or wire to the ring's inner edge
+GROUND = "vss"
+
+
+@dataclass(frozen=True)
+class Unit:
+    """One two-finger unit: its gate, its drain (the middle column) and its sources."""
+
+    gate: str
+    drain: str
+    source: str
+
+
+@dataclass(frozen=True)
+class Finger:
+    """W and L of one finger in um."""
+
+    w: float
+    l: float
+
+    def __post_init__(self):
+        if self.w < 2.0:
+            raise ValueError(f"finger width {self.w} um is below 2 um, too narrow for the tracks")
+        # Below 0.25 um Magic's generator alternates the gate contacts between the ends
+        if self.l < 0.25:
+            raise ValueError(f"finger length {self.l} um is below 0.25 um, where the gate contacts no longer sit at both ends")
+        units(self.w), units(self.l)
+
+
+def via(layout: Layout, kind: str, x: int, y: int):
+    # Drop a square via with pads on both metals
+    if kind == "via1":
+        half = VIA // 2
+        layout.paint("m1", x - half, y - half - 8, x + half, y + half + 8)
+        layout.paint("m2", x - half - 8, y - half, x + half + 8, y + half)
+    else:
+        half = VIA2 // 2
+        layout.paint("m2", x - half - 8, y - half, x + half + 8, y + half)
+        layout.paint("m3", x - half - 10, y - half - 10, x + half + 10, y + half + 10)
+    layout.paint(kind, x - half, y - half, x + half, y + half)
+
+
+def ordered(names):
+    # Keep the first appearance of each name
+    return list(dict.fromkeys(names))
+
+
+@dataclass
+class Placed:
+    """Where the rows put their nets, for the cell that labels or extends them."""
+
+    straps: dict
+    strap_low: int
+    strap_high: int
+    spare: tuple
+    outline: tuple
+
+
+def draw(layout: Layout, finger: Finger, rows: list, spare_height: int = 0) -> Placed:
+    """Draw rows of units with a dummy at each end, strap every net but ground, and ring it all.
+
+    A spare band of the given height is kept free above the rows, inside the ring, and the
+    straps run through it.
+    """
+    width, length = units(finger.w), units(finger.l)
+    half = width // 2
+    pitch = length + 2 * CONTACT_TO_GATE
+    diff_half = pitch + DIFF_MARGIN
+    unit_pitch = 2 * diff_half + UNIT_GAP
+    columns = max(len(row) for row in rows) + 2
+    clearance = rings.TAP_WIDTH + RING_CLEARANCE
+
+    # Assign tracks in each row
+    plans = []
+    for row in rows:
+        channel = ordered(name for unit in row for name in (unit.drain, unit.source))
+        gates = ordered(unit.gate for unit in row)
+        step = width // (len(channel) + 1)
+        if step < TRACK + BUS_GAP // 2:
+            raise ValueError(f"a {finger.w} um finger has no room for {len(channel)} tracks")
+        tracks = {net: -half + (index + 1) * step for index, net in enumerate(channel)}
+        buses = {net: half + PAD_HIGH + (index + 1) * BUS_GAP + index * TRACK + TRACK // 2 for index, net in enumerate(gates)}
+        plans.append((tracks, buses))
+    heights = [width + PAD_HIGH + len(buses) * (BUS_GAP + TRACK) + 2 * BUS_GAP + PAD_HIGH for _, buses in plans]
+
+    # Place the rows bottom up
+    x_first = clearance + diff_half
+    centres, y = [], clearance + TRACK + PAD_HIGH
+    for row_height in heights:
+        centres.append(y + half)
+        y += row_height
+    row_right = clearance + columns * unit_pitch - UNIT_GAP
+    top = centres[-1] + half + PAD_HIGH + len(plans[-1][1]) * (BUS_GAP + TRACK) + TRACK // 2
+    x_ring = row_right + RING_CLEARANCE + rings.TAP_WIDTH
+    y_ring = top + spare_height + RING_CLEARANCE + rings.TAP_WIDTH
+
+    # Place the straps near the middle
+    nets = ordered(net for tracks, buses in plans for net in [*tracks, *buses] if net != GROUND)
+    middle = x_first + (columns - 1) * unit_pitch // 2
+    strap_x = {net: middle + round((index - (len(nets) - 1) / 2) * STRAP_PITCH) for index, net in enumerate(nets)}
+    x_start = min([x_first + unit_pitch - pitch - VIA] + [x - STRAP for x in strap_x.values()])
+    x_end = max([x_first + (columns - 2) * unit_pitch + pitch + VIA] + [x + STRAP for x in strap_x.values()])
+
+    for index, ((tracks, buses), row, cy) in enumerate(zip(plans, rows, centres)):
+        for column, unit in enumerate([None, *row, None]):
+            cx = x_first + column * unit_pitch
+            layout.device(f"u{index}_{column}", "nfet_01v8", cx, cy, w=finger.w, l=finger.l, nf=2, m=1,
+                          guard=0, topc=1, botc=1, full_metal=1, viasrc=100, viadrn=100, viagate=100)
+            if unit is None:
+                # Tie the dummy's gate, drain and sources to the ring
+                layout.paint("m1", cx - pitch - STRIP_HALF, cy - half - PAD_HIGH, cx + pitch + STRIP_HALF, cy + half + PAD_HIGH)
+                if column == 0:
+                    layout.paint("m1", rings.M1_INSET, cy - 40, cx, cy + 40)
+                else:
+                    layout.paint("m1", cx, cy - 40, x_ring - rings.M1_INSET, cy + 40)
+                continue
+
+            # Join the gate pads at each end and rise to the gate bus
+            for low, high in ((half + PAD_LOW, half + PAD_HIGH), (-half - PAD_HIGH, -half - PAD_LOW)):
+                layout.paint("m1", cx - pitch // 2 - PAD_HALF, cy + low, cx + pitch // 2 + PAD_HALF, cy + high)
+            layout.paint("m1", cx - VIA // 2, cy + half + PAD_LOW, cx + VIA // 2, cy + buses[unit.gate])
+            via(layout, "via1", cx, cy + buses[unit.gate])
+
+            # Connect the drain column and the two source columns
+            via(layout, "via1", cx, cy + tracks[unit.drain])
+            via(layout, "via1", cx - pitch, cy + tracks[unit.source])
+            via(layout, "via1", cx + pitch, cy + tracks[unit.source])
+
+        # Run the metal 2 tracks, taking ground out to the ring
+        for net, dy in {**tracks, **buses}.items():
+            low, high = (rings.M1_INSET, x_ring - rings.M1_INSET) if net == GROUND else (x_start, x_end)
+            layout.paint("m2", low, cy + dy - TRACK // 2, high, cy + dy + TRACK // 2)
+            if net == GROUND:
+                via(layout, "via1", rings.M1_INSET + rings.M1_WIDTH // 2, cy + dy)
+                via(layout, "via1", x_ring - rings.M1_INSET - rings.M1_WIDTH // 2, cy + dy)
+
+    # Join the rows with metal 3 straps
+    strap_low = clearance
+    strap_high = y_ring - rings.TAP_WIDTH - RING_CLEARANCE
+    for net, x in strap_x.items():
+        layout.paint("m3", x - STRAP // 2, strap_low, x + STRAP // 2, strap_high)
+        for (tracks, buses), cy in zip(plans, centres):
+            if net in tracks or net in buses:
+                via(layout, "via2", x, cy + {**tracks, **buses}[net])
+
+    # Close the guard ring around everything
+    rings.tap_ring(layout, 0, 0, x_ring, y_ring)
+    spare = (clearance, top, row_right, top + spare_height)
+    return Placed(strap_x, strap_low, strap_high, spare, (0, 0, x_ring, y_ring))
+
+
+def label_straps(layout: Layout, placed: Placed, names: dict):
+    """Label the straps of the nets that are ports, and ground on the ring."""
+    for net, port in names.items():
+        x = placed.straps[net]
+        layout.label(port, "m3", x - STRAP // 2, placed.strap_low, x + STRAP // 2, placed.strap_high)
+    layout.label(GROUND, "m1", rings.M1_INSET, rings.M1_INSET, rings.M1_INSET + rings.M1_WIDTH, placed.outline[3] // 2)

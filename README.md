@@ -42,31 +42,49 @@ specification that is not built or not met yet, each with its reason.
 | cell | contents | ports |
 |---|---|---|
 | `nfet_pair` | common-centroid nfet_01v8 pair in two rows, ABBA over BAAB, a dummy unit at each row end, inside a p-tap ring | `ga gb da db s vss` |
+| `mirror` | low-voltage cascode nfet mirror, mirror devices below and cascodes above, the input unit at the centroid of its outputs, a res_xhigh_po bias resistor, dummies and a p-tap ring | `iref out vss` |
+| `res_array` | row of res_high_po units with a dummy at each end, in series or in parallel, inside a p-tap ring | `a b vss` |
 | `ptap_ring` | p-tap guard ring strapped in metal 1 | `vss` |
 
-The reference `nfet_pair` has 20 units of two 6 um by 0.3 um fingers per
-device, 72 um² of gate each, sized for the pair_offset row of the
-specification. The dummies have gate, drain and source tied to the ring.
+Each cell's reference instance is defined in `ottprim/library.py`.
+
+| cell | reference instance |
+|---|---|
+| `nfet_pair` | 20 units of two 6 um by 0.3 um fingers per device, 72 um² of gate each, sized for the pair_offset row |
+| `mirror` | 1 to 20 from 10 uA, units of two 4 um by 1 um fingers, 20 kOhm of bias resistor for 0.2 V of drain voltage under the cascodes |
+| `res_array` | 8 units of 1.41 um by 5 um in series, about 1.43 kOhm each at tt |
+
+Every dummy has all its terminals tied to the ring. A finger must be at least
+0.25 um long, because below that Magic's generator contacts neighbouring gates
+at opposite ends.
 
 ## Sign-off
 
 The specification is in `signoff/primitives.limits.toml` and
 `signoff/quadrupler.limits.toml`, copied unchanged from the project's lock.
-`signoff/primitives.toml` lists the library cells, their views and benches.
+`signoff/primitives.toml` lists the library cells, their views, benches and
+planted faults.
 
 | bench | deck | row |
 |---|---|---|
 | `pair` | `benches/pair.sp` | pair_offset, mean plus and minus 3 sigma of the input offset over 40 fixed-seed mismatch samples |
+| `mirror` | `benches/mirror.sp` | mirror_copy, worst copy error with the output from 0.35 V to 1.2 V |
+| `resarray` | `benches/resarray.sp` | res_ratio, worst deviation of a unit from the mean unit |
 
-The project's own checks run after sign-off.
+The project's own checks run after sign-off, through `make checks`.
 
 | command | what it checks |
 |---|---|
-| `python3 -m ottprim.checks.rings` | each listed cell has a closed tap ring, contacted on four sides, strapped in metal 1 and labelled |
+| `python3 -m ottprim.checks.layout` | every pair, mirror and resistor array has a closed p-tap ring around all its devices and a dummy at each end of every row |
+| `python3 -m ottprim.checks.rings` | a lone ring cell is a closed tap ring, contacted on four sides, strapped in metal 1 and labelled |
 | `python3 -m ottprim.analysis.pelgrom` | the pair's simulated offset spread lies within 25 % of the Pelgrom value from the kit's mismatch parameters |
+| `python3 -m ottprim.analysis.second_run` | the mirror's extracted copy error agrees within 1.5 times with an independent schematic sweep |
 
-`doc/pair_offset.md` holds the last comparison, and `doc/design_review.rst`
-the findings of the plan's review with the test or run that covers each.
+The fault `deleted_guard_ring` in `tests/faults/` removes the ring from the
+resistor array. Sign-off plants it in a copy and expects the layout check to
+fail. `doc/pair_offset.md` and `doc/mirror_copy.md` hold the last
+comparisons, and `doc/design_review.rst` the findings of the plan's review
+with the test or run that covers each.
 
 ## Repository
 
