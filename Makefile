@@ -2,9 +2,9 @@
 
 PYTHON ?= python3
 BUILD ?= build
-CELLS := nfet_pair mirror res_array ptap_ring
-RINGS := ptap_ring
-LAYOUTS := nfet_pair=pair mirror=mirror res_array=res_array
+CELLS := nfet_pair mirror res_array cap_array pnp_array ptap_ring nwell_ring
+RINGS := ptap_ring nwell_ring=n
+LAYOUTS := nfet_pair=pair mirror=mirror res_array=res_array pnp_array=pnp_array
 
 .PHONY: all layouts netlists signoff checks layout-check test clean
 
@@ -26,6 +26,8 @@ checks: layout-check
 	$(PYTHON) -m ottprim.checks.rings --gds $(BUILD)/gds $(RINGS)
 	$(PYTHON) -m ottprim.analysis.pelgrom --values $(BUILD)/signoff/primitives/spec/values.csv
 	$(PYTHON) -m ottprim.analysis.second_run --build $(BUILD) --values $(BUILD)/signoff/primitives/spec/values.csv
+	$(PYTHON) -m ottprim.analysis.vbe --runs $(BUILD)/signoff/primitives/spec/pnp
+	$(PYTHON) -m ottprim.analysis.mim --run $(BUILD)/signoff/primitives
 
 # Check the rings and dummies of every pair, mirror and resistor array
 layout-check:

@@ -186,8 +186,11 @@ the plan's review, but they bear on the quadrupler.
 Second review of the plan
 -------------------------
 
-The cases of a second review of the plan are taken with the quadrupler work
-and are not built yet. You find them in the table below, in the same layout.
+A second review of the plan raised two cases. Each was probed with the
+shortest run that could show it, the plan's two half circuits with ideal
+drive and ideal sinks (``python3 -m ottprim.analysis.review_probe``, whose
+table is in ``doc/review_probe.md``). Both held for the plan. The quadrupler
+is not built yet, so each rule stands in the reason of its pending row.
 
 .. list-table::
    :header-rows: 1
@@ -198,18 +201,31 @@ and are not built yet. You find them in the table below, in the same layout.
      - Severity
      - Fix
      - Covered by
-   * - 1
-     - No row checks the rejection of 2f0 under mismatch.
+   * - R1
+     - No row checks the rejection of 2f0 under mismatch, though it rests on
+       the two halves cancelling. With equal sinks the probe's 2f0 is zero.
+       Sinks 3 % apart leave 0.86 mV of 2f0 at ss hot, 30.9 dBc. The kit's
+       device mismatch alone, over ten seeds, gave a worst HRR at 2f0 of
+       24.3 dBc at tt and 23.3 dBc at ss hot, before any quadrature error.
+       The same seeds gave a worst HRR at f0 of 26.5 dBc at tt and 22.6 dBc
+       at ss hot with the plan's 60/120 µm sizing.
      - high
-     - Not built yet. The design will hold ``hrr_2f0`` to 20 dBc over the 40
-       mismatch samples at tt and ss_hot_rclow as a project row, with a
-       budget for mismatch between the halves.
-     - None yet. It stays open with ``ottprim:bench:monte_carlo``.
-   * - 2
+     - Not built yet. A project row will hold ``hrr_2f0`` to 20 dBc over the
+       40 mismatch samples at tt and at ss_hot_rclow. The two tail sinks must
+       match within 1 % at 3 sigma, which leaves about 40 dBc of 2f0 from
+       the sinks. The device sizing must be chosen against both HRR rows
+       under mismatch.
+     - None yet. The rules stand in the rows ``ottprim:bench:monte_carlo``
+       and ``ottprim:cell:quadrupler_core``.
+   * - R2
      - The run at the corners outside CI could use a bench that holds no
-       binding row.
+       binding row. At ss, -40 °C and 1.71 V the probe's ``d`` sat 57 mV
+       lower than at ss, 85 °C (0.383 V against 0.442 V at its minimum,
+       100 mV input), while 4f0 rose to 69 mV. The reference mirror holds
+       its copy within 2 % down to 0.17 V there and 0.22 V at ss hot, so
+       ``d`` keeps more than 160 mV above the sink's compliance in the probe.
      - medium
-     - Not built yet. The design will run the full ``hrr`` bench on the
-       extracted ``quadrupler`` at the crossings, holding every binding row
-       and the ``d`` margin, with both passive corners at ss cold and ff hot.
-     - None yet. It stays open with ``ottprim:corners:crossings``.
+     - Not built yet. The crossings run the full ``hrr`` bench on the
+       extracted ``quadrupler``, holding every binding row and the ``d``
+       margin, with both passive corners at ss cold and ff hot.
+     - None yet. The rule stands in the row ``ottprim:corners:crossings``.

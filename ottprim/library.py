@@ -5,7 +5,7 @@ from pathlib import Path
 from typing import Callable
 
 from . import magic, spice
-from .primitives import mirror, nfet_pair, res_array, rings
+from .primitives import cap_array, mirror, nfet_pair, pnp_array, res_array, rings
 
 
 @dataclass(frozen=True)
@@ -25,6 +25,12 @@ MIRROR = mirror.MirrorSize(w=4.0, l=1.0, ratio=20, iref_ua=10.0)
 # Reference resistor array: 8 units of 1.41 um by 5 um in series, about 1.43 kOhm each at tt
 RESISTORS = res_array.ResArraySize(w=1.41, l=5.0, units=8, connection="series")
 
+# Reference capacitor array: 4 units of 10 um by 10 um in two rows, about 206 fF each at tt
+CAPACITORS = cap_array.CapArraySize(w=10.0, l=10.0, units=4, rows=2)
+
+# Reference pnp array: one 3.4 um by 3.4 um pnp_05v5 against eight, for the PTAT bias
+PNP = pnp_array.PnpArraySize(w=3.40, l=3.40)
+
 CELLS = {
     "nfet_pair": Cell("nfet_pair", lambda: nfet_pair.nfet_pair_cell(PAIR), "nfet_pair.spice.j2",
                       dict(name="nfet_pair", w=PAIR.w, l=PAIR.l, units=PAIR.units)),
@@ -34,6 +40,12 @@ CELLS = {
     "res_array": Cell("res_array", lambda: res_array.res_array_cell(RESISTORS), "res_array.spice.j2",
                       dict(name="res_array", w=RESISTORS.w, l=RESISTORS.l, units=RESISTORS.units,
                            connection=RESISTORS.connection)),
+    "cap_array": Cell("cap_array", lambda: cap_array.cap_array_cell(CAPACITORS), "cap_array.spice.j2",
+                      dict(name="cap_array", w=CAPACITORS.w, l=CAPACITORS.l, units=CAPACITORS.units,
+                           rows=CAPACITORS.rows)),
+    "pnp_array": Cell("pnp_array", lambda: pnp_array.pnp_array_cell(PNP), "pnp_array.spice.j2",
+                      dict(name="pnp_array", w=PNP.w, l=PNP.l)),
+    "nwell_ring": Cell("nwell_ring", rings.nwell_ring_cell, "nwell_ring.spice.j2", dict(name="nwell_ring")),
     "ptap_ring": Cell("ptap_ring", rings.ptap_ring_cell, "ptap_ring.spice.j2", dict(name="ptap_ring")),
 }
 

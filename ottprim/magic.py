@@ -17,12 +17,13 @@ DEVICES = {
     "res_high_po_2p85": "sky130::sky130_fd_pr__res_high_po_2p85",
     "res_high_po_5p73": "sky130::sky130_fd_pr__res_high_po_5p73",
     "cap_mim_m3_1": "sky130::sky130_fd_pr__cap_mim_m3_1",
-    "pnp_05v5": "sky130::sky130_fd_pr__pnp_05v5",
+    "pnp_05v5_W0p68L0p68": "sky130::sky130_fd_pr__pnp_05v5_W0p68L0p68",
+    "pnp_05v5_W3p40L3p40": "sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40",
 }
 
 LAYERS = {
     "psd", "psc", "nsd", "nsc", "nwell", "li", "mcon", "m1", "via1", "m2", "via2", "m3",
-    "via3", "m4", "poly", "pc",
+    "via3", "m4", "poly", "pc", "via4", "m5",
 }
 
 PREAMBLE = """\

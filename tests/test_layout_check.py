@@ -258,7 +258,7 @@ def test_missing_cell_is_an_error(built):
 
 
 def test_unknown_kind_is_an_error(built):
-    with pytest.raises(CheckError, match="unknown kind 'quad'; known: mirror, pair, res_array"):
+    with pytest.raises(CheckError, match="unknown kind 'quad'; known: mirror, pair, pnp_array, res_array"):
         check(built["pair"], "nfet_pair", "quad")
 
 
@@ -295,8 +295,8 @@ def test_main_fails_on_every_kind_of_bad_entry(built, tmp_path, capsys):
     assert main(entries + ["--gds", str(tmp_path)]) == 1
     output = capsys.readouterr().out.splitlines()
     assert output[0].startswith("pass nfet_pair (pair): ")
-    assert output[1] == "FAIL nfet_pair: unknown kind 'quad'; known: mirror, pair, res_array"
-    assert output[2] == "FAIL nfet_pair: no kind given; write nfet_pair=KIND, KIND one of mirror, pair, res_array"
+    assert output[1] == "FAIL nfet_pair: unknown kind 'quad'; known: mirror, pair, pnp_array, res_array"
+    assert output[2] == "FAIL nfet_pair: no kind given; write nfet_pair=KIND, KIND one of mirror, pair, pnp_array, res_array"
     assert output[3].startswith("FAIL absent: no layout at ")
     assert output[4].startswith("FAIL garbled: ") and "not a readable GDS" in output[4]
     assert output[5].startswith("FAIL other: ") and output[5].endswith("holds no cell named other")

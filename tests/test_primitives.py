@@ -85,9 +85,9 @@ def test_unknown_template_is_refused():
         render("nfet_quad.spice.j2", name="quad")
 
 
-def test_magic_builds_clean_ring_and_pair(tmp_path):
-    # Runs Magic twice, about 2 s; fails if Magic is missing
-    cells = [library.CELLS["ptap_ring"].layout(), nfet_pair_cell(PairSize(2.0, 0.3, 2))]
+def test_magic_builds_clean_rings_and_pair(tmp_path):
+    # Runs Magic three times, about 3 s; fails if Magic is missing
+    cells = [library.CELLS["ptap_ring"].layout(), library.CELLS["nwell_ring"].layout(), nfet_pair_cell(PairSize(2.0, 0.3, 2))]
     for cell in cells:
         result = magic.run(cell, tmp_path)
         assert result.drc_count == 0, result.drc_reasons
@@ -101,3 +101,10 @@ def test_magic_builds_into_folder_with_space(tmp_path):
     result = magic.run(library.CELLS["ptap_ring"].layout(), tmp_path / "build folder")
     assert result.drc_count == 0
     assert result.gds.is_file()
+
+
+def test_nwell_ring_passes_the_ring_check_as_an_n_ring_only(tmp_path):
+    from ottprim.checks import rings
+    result = magic.run(library.CELLS["nwell_ring"].layout(), tmp_path)
+    assert rings.check(result.gds, "nwell_ring", label="vdd", kind="n").passed
+    assert not rings.check(result.gds, "nwell_ring", label="vss", kind="p").passed

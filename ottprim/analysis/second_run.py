@@ -17,14 +17,14 @@ class RunError(RuntimeError):
 
 
 def run_text(deck: str, netlists: list, process: str = "tt", vdd: float = 1.8, temp: float = 27,
-             timeout_s: int = 300, data: str | None = None) -> tuple:
+             timeout_s: int = 300, data: str | None = None, seed: int = 1) -> tuple:
     """Run deck text after a header of the kit's models; return the log, the exit code and a data file's text."""
     for netlist in netlists:
         if not Path(netlist).is_file():
             raise RunError(f"no netlist at {netlist}")
     library = kit_root() / "libs.tech" / "combined" / "sky130.lib.spice"
     lines = deck.splitlines()
-    header = [lines[0], f".lib {library} {process}", f".temp {temp}", f".param vdd={vdd}", ".option seed=1"]
+    header = [lines[0], f".lib {library} {process}", f".temp {temp}", f".param vdd={vdd}", f".option seed={seed}"]
     header += [f".include {Path(netlist).resolve()}" for netlist in netlists]
 
     # Run ngspice on one thread in its own folder

@@ -5,10 +5,11 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .rings import DIFF, LI, LICON, MCON, MET1, POLY, TAP, CheckError, Ring, find_rings, load, region
+from .rings import DIFF, LI, LICON, MCON, MET1, NWELL, POLY, PSDM, TAP, CheckError, Ring, find_rings, load, region
 
 # More sky130 GDS layers
 POLY_RES = (66, 13)
+PNP_MARK = (82, 44)
 VIA = (68, 44)
 MET2 = (69, 20)
 VIA2 = (69, 44)
@@ -16,9 +17,12 @@ MET3 = (70, 20)
 LABELS = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
 
 # Devices counted per kind
-KINDS = {"pair": "MOS", "mirror": "MOS", "res_array": "RES"}
-NOUNS = {"MOS": ("MOS gate", "MOS gates"), "RES": ("resistor", "resistors")}
-TERMINALS = {"MOS": {"G": "gate", "S": "source", "D": "drain"}, "RES": {"A": "end A", "B": "end B"}}
+KINDS = {"pair": "MOS", "mirror": "MOS", "res_array": "RES", "pnp_array": "PNP"}
+NOUNS = {"MOS": ("MOS gate", "MOS gates"), "RES": ("resistor", "resistors"), "PNP": ("pnp emitter", "pnp emitters")}
+TERMINALS = {"MOS": {"G": "gate", "S": "source", "D": "drain"}, "RES": {"A": "end A", "B": "end B"}, "PNP": {"E": "emitter"}}
+
+# A common-centroid pnp array matches its units without dummies
+WITHOUT_DUMMIES = {"pnp_array"}
 
 
 @dataclass
@@ -63,7 +67,7 @@ def interior_point(polygon):
 
 
 def extract(layout, top):
-    """Extract the flattened cell's MOS gates and poly resistors with the nets on their terminals."""
+    """Extract the flattened cell's MOS gates, poly resistors and pnp emitters with the nets on their terminals."""
     import klayout.db as db
     shapes = {layer: region(layout, top, layer) for layer in (DIFF, TAP, POLY, POLY_RES, LICON, LI, MCON, MET1, VIA, MET2, VIA2, MET3)}
 
@@ -118,6 +122,14 @@ def extract(layout, top):
             net = device.net_for_terminal(definition.id())
             terminals.append(Terminal(definition.name, net.cluster_id if net else None, net.expanded_name() if net else "no net"))
         devices.append(Device(kind, box, terminals))
+
+    # Find pnp emitters: p+ diffusion in an n-well under the kit's pnp marker
+    emitters = shapes[DIFF] & region(layout, top, PSDM) & region(layout, top, NWELL) & region(layout, top, PNP_MARK)
+    for polygon in emitters.each():
+        point = interior_point(polygon)
+        net = l2n.probe_net(source_drain, point) if point is not None else None
+        terminal = Terminal("E", net.cluster_id if net else None, net.expanded_name() if net else "no net")
+        devices.append(Device("PNP", polygon.bbox(), [terminal]))
     return l2n, shapes[TAP], devices
 
 
@@ -162,7 +174,8 @@ def describe(device: Device, dbu: float) -> str:
 
 
 def check(path: Path, cell: str, kind: str) -> LayoutReport:
-    """Judge one pair, mirror or resistor array: a closed p-tap ring around every device and a dummy at each row end."""
+    """Judge one pair, mirror, resistor array or pnp array: a closed p-tap ring around every device
+    and, except in a pnp array, a dummy at each row end."""
     if kind not in KINDS:
         raise CheckError(f"{cell}: unknown kind {kind!r}; known: {', '.join(sorted(KINDS))}")
     layout, top = load(path, cell)
@@ -201,6 +214,8 @@ def check(path: Path, cell: str, kind: str) -> LayoutReport:
     lengths = sorted({len(row) for row in report.rows})
     counts = str(lengths[0]) if len(lengths) == 1 else ", ".join(str(len(row)) for row in report.rows)
     report.found.append(f"{len(report.rows)} row{'s' if len(report.rows) > 1 else ''} of {counts} {noun}")
+    if kind in WITHOUT_DUMMIES:
+        return report
 
     # Check both ends of each row
     if net is None:
@@ -216,7 +231,8 @@ def check(path: Path, cell: str, kind: str) -> LayoutReport:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(description="Check that each pair, mirror and resistor array has a closed p-tap ring around its devices and a dummy at both ends of every row.")
+    parser = argparse.ArgumentParser(description="Check that each pair, mirror, resistor array and pnp array has a closed p-tap ring around its devices, "
+                                                 "and, except a pnp array, a dummy at both ends of every row.")
     parser.add_argument("cells", nargs="+", help=f"CELL=KIND, KIND one of {', '.join(sorted(KINDS))}")
     parser.add_argument("--gds", default="build/gds", help="folder of CELL.gds files")
     args = parser.parse_args(argv)

@@ -139,7 +139,7 @@ def check(path: Path, cell: str, label: str | None = "vss", kind: str = "p") -> 
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description="Check that a lone ring cell is a closed, contacted, strapped and labelled tap ring.")
-    parser.add_argument("cells", nargs="+", help="CELL or CELL=KIND, KIND p (default) or n")
+    parser.add_argument("cells", nargs="+", help="CELL or CELL=KIND, KIND p (default, labelled vss) or n (labelled vdd)")
     parser.add_argument("--gds", default="build/gds", help="folder of CELL.gds files")
     args = parser.parse_args(argv)
 
@@ -147,7 +147,8 @@ def main(argv=None) -> int:
     for entry in args.cells:
         cell, _, kind = entry.partition("=")
         try:
-            report = check(Path(args.gds) / f"{cell}.gds", cell, kind=kind or "p")
+            kind = kind or "p"
+            report = check(Path(args.gds) / f"{cell}.gds", cell, label="vdd" if kind == "n" else "vss", kind=kind)
         except CheckError as error:
             print(f"FAIL {error}", flush=True)
             failed += 1

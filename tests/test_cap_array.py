@@ -1,0 +1,114 @@
+# MIM array sizing, netlist and Magic build
+
+import re
+
+import klayout.db as db
+import pytest
+
+from ottprim import magic
+from ottprim.primitives.cap_array import CapArraySize, cap_array_cell, draw, geometry, top_nets
+from ottprim.spice import render
+
+
+def netlist(size: CapArraySize, name: str = "cap_array") -> str:
+    # Render the twin with the size's own parameters
+    return render("cap_array.spice.j2", name=name, w=size.w, l=size.l, units=size.units, rows=size.rows)
+
+
+@pytest.mark.parametrize("w, l, side", [(-10.0, 10.0, "width -10.0"), (10.0, -1.0, "length -1.0")])
+def test_negative_size_is_refused_clearly(w, l, side):
+    with pytest.raises(ValueError, match=f"{side} um is outside the cap_mim_m3_1 range of 2.0 to 30.0 um"):
+        CapArraySize(w, l, 4)
+
+
+@pytest.mark.parametrize("w, l", [(1.98, 10.0), (10.0, 1.98), (30.02, 10.0)])
+def test_side_outside_the_kit_range_is_refused(w, l):
+    with pytest.raises(ValueError, match="outside the cap_mim_m3_1 range"):
+        CapArraySize(w, l, 4)
+    CapArraySize(2.0, 30.0, 4)
+
+
+def test_side_off_the_grid_is_refused():
+    with pytest.raises(ValueError, match=r"width 10\.005 um is not on the 10 nm grid"):
+        CapArraySize(10.005, 10.0, 4)
+
+
+@pytest.mark.parametrize("count", [1, 0, -2])
+def test_fewer_than_two_units_are_refused(count):
+    with pytest.raises(ValueError, match=f"at least 2 active units, not {count}"):
+        CapArraySize(10.0, 10.0, count, rows=1)
+
+
+def test_three_rows_are_refused():
+    with pytest.raises(ValueError, match="takes 1 or 2 rows.*not 3"):
+        CapArraySize(10.0, 10.0, 9, rows=3)
+
+
+def test_units_must_fill_equal_rows():
+    with pytest.raises(ValueError, match="cannot split 3 active units into 2 equal rows"):
+        CapArraySize(10.0, 10.0, 3, rows=2)
+
+
+def test_netlist_has_top_plate_first_and_one_port_per_unit():
+    text = netlist(CapArraySize(10.0, 10.0, 4))
+    devices = re.findall(r"^XC(\d+) (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1 w=10\.0 l=10\.0$", text, re.M)
+    assert len(devices) == 4
+    assert [(top, bottom) for _, top, bottom in devices] == [(f"t{index}", "b") for index in range(1, 5)]
+    assert ".subckt cap_array t1 t2 t3 t4 b vss" in text.splitlines()
+    assert text.rstrip().endswith(".ends cap_array")
+    assert "Rendered by ottprim from templates/cap_array.spice.j2" in text
+    assert " m=" not in text
+
+
+def test_netlist_of_one_row_keeps_its_name():
+    text = netlist(CapArraySize(3.5, 2.0, 3, rows=1), name="bypass")
+    assert len(re.findall(r"^XC\d+ t\d b sky130_fd_pr__cap_mim_m3_1 w=3\.5 l=2\.0$", text, re.M)) == 3
+    assert ".subckt bypass t1 t2 t3 b vss" in text.splitlines()
+
+
+@pytest.mark.parametrize("count, rows", [(4, 2), (3, 1)])
+def test_layout_has_dummy_ring_ports_and_labels(count, rows):
+    size = CapArraySize(10.0, 10.0, count, rows)
+    layout = cap_array_cell(size)
+    devices = [line for line in layout.lines if line.startswith("ottprim_device ")]
+    assert len(devices) == (size.columns + 2) * (rows + 2)
+    assert all("sky130::sky130_fd_pr__cap_mim_m3_1" in line for line in devices)
+    names = [line.split()[1] for line in devices]
+    assert sum(name.startswith("c") for name in names) == count
+    assert layout.ports == top_nets(size) + ["b", "vss"]
+    labels = dict(re.findall(r"; label (\S+) c (\S+)$", "\n".join(layout.lines), re.M))
+    assert labels == {**{net: "m5" for net in top_nets(size)}, "b": "m3", "vss": "m1"}
+
+
+def test_every_strap_has_the_same_shape():
+    size = CapArraySize(10.0, 10.0, 6)
+    placed = draw(magic.Layout("straps"), size)
+    heights = {box[3] - box[1] for box in placed["tops"]}
+    widths = {box[2] - box[0] for box in placed["tops"]}
+    assert len(placed["tops"]) == 6 and len(heights) == 1 and len(widths) == 1
+    lower, upper = placed["tops"][:3], placed["tops"][3:]
+    assert all(box[3] < placed["bottom"][1] for box in lower)
+    assert all(box[1] > placed["bottom"][3] for box in upper)
+
+
+@pytest.mark.parametrize("count, rows", [(2, 1), (4, 2)])
+def test_magic_builds_clean_array(count, rows, tmp_path):
+    # Runs Magic once, about 2 s; fails if Magic is missing
+    size = CapArraySize(3.0, 2.5 if rows == 1 else 4.0, count, rows)
+    name = f"caps_{count}_{rows}"
+    print(f"drawing {name} with Magic into {tmp_path}")
+    result = magic.run(cap_array_cell(size, name=name), tmp_path)
+    assert result.drc_count == 0, result.drc_reasons
+    assert result.gds.is_file() and result.gds.stat().st_size > 0
+
+    # Find every plate where the array placed it
+    print(f"reading the plates of {result.gds}")
+    layout = db.Layout()
+    layout.read(str(result.gds))
+    plates = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(89, 44))).merged()
+    found = sorted(tuple(round(value * layout.dbu / 0.005) for value in (box.left, box.bottom, box.right, box.top))
+                   for box in (polygon.bbox() for polygon in plates.each()))
+    g = geometry(size)
+    placed = draw(magic.Layout("scratch"), size)
+    expected = sorted((x - g["half_w"], y - g["half_l"], x + g["half_w"], y + g["half_l"]) for x, y in placed["plates"])
+    assert found == expected

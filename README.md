@@ -44,7 +44,10 @@ specification that is not built or not met yet, each with its reason.
 | `nfet_pair` | common-centroid nfet_01v8 pair in two rows, ABBA over BAAB, a dummy unit at each row end, inside a p-tap ring | `ga gb da db s vss` |
 | `mirror` | low-voltage cascode nfet mirror, mirror devices below and cascodes above, the input unit at the centroid of its outputs, a res_xhigh_po bias resistor, dummies and a p-tap ring | `iref out vss` |
 | `res_array` | row of res_high_po units with a dummy at each end, in series or in parallel, inside a p-tap ring | `a b vss` |
+| `cap_array` | cap_mim_m3_1 units in one or two rows inside a ring of dummy units, bottom plates joined in one metal 3 sheet, each top plate strapped out alone on metal 5, inside a p-tap ring | `t1 ... tN b vss` |
+| `pnp_array` | 1:8 pnp_05v5 array, 3 by 3 with the single unit in the middle of the eight, bases joined, collectors in the substrate, inside a p-tap ring | `e1 e8 b vss` |
 | `ptap_ring` | p-tap guard ring strapped in metal 1 | `vss` |
+| `nwell_ring` | n-tap guard ring on an n-well frame, strapped in metal 1 | `vdd` |
 
 Each cell's reference instance is defined in `ottprim/library.py`.
 
@@ -53,8 +56,13 @@ Each cell's reference instance is defined in `ottprim/library.py`.
 | `nfet_pair` | 20 units of two 6 um by 0.3 um fingers per device, 72 um² of gate each, sized for the pair_offset row |
 | `mirror` | 1 to 20 from 10 uA, units of two 4 um by 1 um fingers, 20 kOhm of bias resistor for 0.2 V of drain voltage under the cascodes |
 | `res_array` | 8 units of 1.41 um by 5 um in series, about 1.43 kOhm each at tt |
+| `cap_array` | 4 units of 10 um by 10 um in two rows, about 206 fF each at tt and 222 fF with the wiring of a top plate |
+| `pnp_array` | one 3.4 um by 3.4 um pnp_05v5 unit against eight |
 
-Every dummy has all its terminals tied to the ring. A finger must be at least
+Every MOS and resistor dummy has all its terminals tied to the ring, and every
+MIM dummy has its plates tied together. The layout check does not cover
+`cap_array` yet, since the specification asks for rings and dummies on the
+pairs and resistor arrays. A finger must be at least
 0.25 um long, because below that Magic's generator contacts neighbouring gates
 at opposite ends.
 
@@ -70,20 +78,30 @@ planted faults.
 | `pair` | `benches/pair.sp` | pair_offset, mean plus and minus 3 sigma of the input offset over 40 fixed-seed mismatch samples |
 | `mirror` | `benches/mirror.sp` | mirror_copy, worst copy error with the output from 0.35 V to 1.2 V |
 | `resarray` | `benches/resarray.sp` | res_ratio, worst deviation of a unit from the mean unit |
+| `caparray` | `benches/caparray.sp` | cap_ratio, worst deviation of a unit from the mean unit, each measured at 1 MHz from its own top plate with its wiring |
+| `pnp` | `benches/pnp.sp` | pnp_dvbe, delta VBE with 2 uA into e1 and into e8 against (kT/q) ln 8 at the corner's temperature |
+
+The last run of the primitives ends in `SIGNOFF OPEN`. Its one open check is
+the LVS of the two lone ring cells, listed as a `tool:` row in
+`signoff/pending`, since sign-off refuses an analog cell whose schematic holds
+no device. The ring check below stands in for it.
 
 The project's own checks run after sign-off, through `make checks`.
 
 | command | what it checks |
 |---|---|
-| `python3 -m ottprim.checks.layout` | every pair, mirror and resistor array has a closed p-tap ring around all its devices and a dummy at each end of every row |
+| `python3 -m ottprim.checks.layout` | every pair, mirror, resistor array and pnp array has a closed p-tap ring around all its devices, and each but the pnp array a dummy at each end of every row |
 | `python3 -m ottprim.checks.rings` | a lone ring cell is a closed tap ring, contacted on four sides, strapped in metal 1 and labelled |
 | `python3 -m ottprim.analysis.pelgrom` | the pair's simulated offset spread lies within 25 % of the Pelgrom value from the kit's mismatch parameters |
 | `python3 -m ottprim.analysis.second_run` | the mirror's extracted copy error agrees within 1.5 times with an independent schematic sweep |
+| `python3 -m ottprim.analysis.vbe` | the pnp array's delta VBE at tt and at both ss_hot corners lies within 3 % of (kT/q) ln 8 worked out by hand |
+| `python3 -m ottprim.analysis.mim` | the MIM array's simulated unit lies within 0.95 to 1.25 times the kit's model worked out by hand, at every corner |
 
 The fault `deleted_guard_ring` in `tests/faults/` removes the ring from the
 resistor array. Sign-off plants it in a copy and expects the layout check to
-fail. `doc/pair_offset.md` and `doc/mirror_copy.md` hold the last
-comparisons, and `doc/design_review.rst` the findings of the plan's review
+fail. `doc/pair_offset.md`, `doc/mirror_copy.md`, `doc/pnp_dvbe.md` and
+`doc/cap_ratio.md` hold the last comparisons, `doc/review_probe.md` the probes
+of the plan's core that a second review asked for, and `doc/design_review.rst` the findings of the plan's review
 with the test or run that covers each.
 
 ## Repository
