@@ -6,9 +6,9 @@ CELLS := nfet_pair mirror res_array cap_array pnp_array ptap_ring nwell_ring
 RINGS := ptap_ring nwell_ring=n
 LAYOUTS := nfet_pair=pair mirror=mirror res_array=res_array pnp_array=pnp_array
 
-.PHONY: all layouts netlists signoff checks layout-check test clean
+.PHONY: all layouts netlists signoff checks layout-check analysis report test clean
 
-all: layouts signoff
+all: layouts signoff analysis
 
 # Render every schematic twin and draw every layout
 layouts:
@@ -32,6 +32,14 @@ checks: layout-check
 # Check the rings and dummies of every pair, mirror and resistor array
 layout-check:
 	$(PYTHON) -m ottprim.checks.layout --gds $(BUILD)/gds $(LAYOUTS)
+
+# Compare the hand model with transients and sweep the injection phase
+analysis:
+	$(PYTHON) -m ottprim.analysis.hand_model
+
+# Regenerate the committed analysis report and its plot
+report:
+	$(PYTHON) -m ottprim.analysis.hand_model --report doc/analysis.md --plot doc/analysis_phase.png
 
 test:
 	$(PYTHON) -m pytest -v tests

@@ -8,7 +8,8 @@ plan with its severity, its fix and the test or run of this project that
 covers it. When you close an item, update its row here and drop its row from
 the pending list in ``signoff/pending``.
 
-No part of the quadrupler exists yet. The primitives ``nfet_pair``,
+No part of the quadrupler exists yet beyond the hand analysis of one half
+circuit. The primitives ``nfet_pair``,
 ``mirror``, ``res_array`` and ``ptap_ring`` are drawn, and their benches
 measure the rows ``pair_offset``, ``mirror_copy`` and ``res_ratio`` through
 the sign-off command ``signoff run signoff/primitives.toml``. The ``covered by`` column says
@@ -95,10 +96,11 @@ Findings
        injection in parallel with its triode conductance with ``d``
        bypassed. The drain current is expanded in v_GS and v_DS. The
        prediction is also compared once with a transient of one real half.
-     - No test or run covers it yet. The hand-model test, which must agree
-       within 3 dB across α, stays open as
-       ``ottprim:analysis:coefficients``, ``ottprim:analysis:prediction``
-       and ``ottprim:analysis:hand_model_3db``.
+     - ``test_hand_model_tracks_the_test_circuit_within_3_db`` in
+       ``tests/test_hand_model.py`` and ``make analysis`` in CI. The test
+       circuit's tail is the Norton equivalent, and the hand model tracked
+       its transient within 0.07 dB at α from 0.3 to 0.6, and one real half
+       within 0.16 dB (``doc/analysis.md``).
    * - 6
      - CI would run about 55 ``hrr`` runs of four transients each, plus
        ``direct``, ``pnoise`` and two layout faults, against 35 minutes on 2

@@ -104,12 +104,24 @@ fail. `doc/pair_offset.md`, `doc/mirror_copy.md`, `doc/pnp_dvbe.md` and
 of the plan's core that a second review asked for, and `doc/design_review.rst` the findings of the plan's review
 with the test or run that covers each.
 
+## Hand analysis
+
+`make analysis` runs the nonlinear analysis of the thesis (sections 2.3, 3.3 and
+3.4) on the plan's half circuit at 50 MHz. It fits the power-series
+coefficients of both devices from ngspice DC sweeps, predicts the 4 f0 output
+by the direct calculation method, compares the prediction with coherent-sampled
+transients of the thesis's test circuit at alpha from 0.3 to 0.6 and once with
+a real half circuit, and sweeps the injection phase with the injection offset
+from 2 f0, so that the three 4 f0 terms land on three bins. It fails when the
+prediction misses a transient by more than 3 dB. `make report` rewrites
+`doc/analysis.md` and its polar plot from a fresh run.
+
 ## Repository
 
 | folder | contents |
 |---|---|
 | `ottprim/` | Magic Tcl writer, primitives, checks and analysis |
-| `templates/` | Jinja2 SPICE templates of every cell |
+| `templates/` | Jinja2 SPICE templates of every cell, analysis sweep and probe |
 | `benches/` | ngspice decks |
 | `signoff/` | sign-off configurations, locked limits, pending list |
 | `tests/` | pytest, with `cases/` for own inputs, `fixtures/` for outside files and `faults/` for planted faults |
