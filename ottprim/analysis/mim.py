@@ -2,7 +2,6 @@
 
 import argparse
 import ast
-import csv
 import math
 import re
 import sys
@@ -10,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..kit import KitError, kit_root
+from .values import row_values
 
 ROW = "cap_ratio"
 BENCH = "caparray"
@@ -195,14 +195,7 @@ def read_corner(folder: Path) -> CornerRun:
 
 def read_values(path: Path, row: str = ROW) -> dict[str, float]:
     """The row's figure at each corner from sign-off's values table."""
-    path = Path(path)
-    if not path.is_file():
-        raise HandError(f"no values table at {path}")
-    try:
-        with path.open() as table:
-            entries = [(entry["where"], float(entry["value"])) for entry in csv.DictReader(table) if entry.get("row") == row]
-    except (KeyError, ValueError, TypeError, csv.Error) as error:
-        raise HandError(f"{path}: a value of row {row} is not a number ({error})") from error
+    entries = row_values(path, row, HandError)
     if not entries:
         raise HandError(f"{path} has no value of row {row}")
     return dict(entries)

@@ -2,13 +2,13 @@
 
 import argparse
 import ast
-import csv
 import math
 import re
 import sys
 from pathlib import Path
 
 from ..kit import kit_root
+from .values import row_values
 
 TOLERANCE = 0.25
 ROW = "pair_offset"
@@ -68,16 +68,9 @@ def sigma_offset_mv(w: float, l: float, fingers: int, kit: str = "sky130") -> fl
 
 def simulated_sigma_mv(values: Path, row: str = ROW) -> float:
     """Sigma from signoff's values table, whose two rows are the mean minus and plus 3 sigma."""
-    path = Path(values)
-    if not path.is_file():
-        raise HandError(f"no values table at {path}")
-    try:
-        with path.open() as table:
-            bounds = [float(entry["value"]) for entry in csv.DictReader(table) if entry.get("row") == row]
-    except (ValueError, TypeError, csv.Error) as error:
-        raise HandError(f"{path}: a value of row {row} is not a number ({error})") from error
+    bounds = [value for _, value in row_values(values, row, HandError)]
     if len(bounds) != 2:
-        raise HandError(f"{path}: row {row} has {len(bounds)} values, not the two 3-sigma bounds")
+        raise HandError(f"{values}: row {row} has {len(bounds)} values, not the two 3-sigma bounds")
     return abs(bounds[1] - bounds[0]) / 6
 
 

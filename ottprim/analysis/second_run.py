@@ -1,13 +1,13 @@
 # Second simulation on the schematic
 
 import argparse
-import csv
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 from ..kit import kit_root
+from .values import row_values
 
 TOLERANCE = 1.5
 
@@ -46,17 +46,10 @@ def run_text(deck: str, netlists: list, process: str = "tt", vdd: float = 1.8, t
 
 def signoff_value(values: Path, row: str, where: str) -> float:
     """One value of a row from signoff's values table."""
-    path = Path(values)
-    if not path.is_file():
-        raise RunError(f"no values table at {path}")
-    with path.open() as table:
-        found = [entry["value"] for entry in csv.DictReader(table) if entry.get("row") == row and entry.get("where", "").startswith(where)]
+    found = [value for place, value in row_values(values, row, RunError) if place.startswith(where)]
     if len(found) != 1:
-        raise RunError(f"{path}: row {row} has {len(found)} values at {where}, not one")
-    try:
-        return float(found[0])
-    except ValueError as error:
-        raise RunError(f"{path}: row {row} at {where} is not a number") from error
+        raise RunError(f"{values}: row {row} has {len(found)} values at {where}, not one")
+    return found[0]
 
 
 def agree(first: float, second: float, tolerance: float = TOLERANCE) -> bool:

@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .rings import DIFF, LI, LICON, MCON, MET1, NWELL, POLY, PSDM, TAP, CheckError, Ring, find_rings, load, region
+from .rings import DIFF, LI, LICON, MCON, MET1, NWELL, POLY, PSDM, TAP, CheckError, Ring, find_rings, load, region, run_cells
 
 # More sky130 GDS layers
 POLY_RES = (66, 13)
@@ -237,23 +237,14 @@ def main(argv=None) -> int:
     parser.add_argument("--gds", default="build/gds", help="folder of CELL.gds files")
     args = parser.parse_args(argv)
 
-    failed = 0
-    for entry in args.cells:
-        cell, _, kind = entry.partition("=")
-        try:
-            if not kind:
-                raise CheckError(f"{cell}: no kind given; write {cell}=KIND, KIND one of {', '.join(sorted(KINDS))}")
-            report = check(Path(args.gds) / f"{cell}.gds", cell, kind)
-        except CheckError as error:
-            print(f"FAIL {error}", flush=True)
-            failed += 1
-            continue
-        verdict = "pass" if report.passed else "FAIL"
+    def judge(cell, kind):
+        if not kind:
+            raise CheckError(f"{cell}: no kind given; write {cell}=KIND, KIND one of {', '.join(sorted(KINDS))}")
+        report = check(Path(args.gds) / f"{cell}.gds", cell, kind)
         details = "; ".join(report.problems if not report.passed else report.found)
-        print(f"{verdict} {cell} ({kind}): {details}", flush=True)
-        failed += not report.passed
-    print(f"{len(args.cells) - failed} passed, {failed} failed", flush=True)
-    return 1 if failed else 0
+        return report.passed, f"{cell} ({kind}): {details}"
+
+    return run_cells(args.cells, judge)
 
 
 if __name__ == "__main__":

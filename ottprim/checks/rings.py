@@ -137,28 +137,39 @@ def check(path: Path, cell: str, label: str | None = "vss", kind: str = "p") -> 
     return report
 
 
+def run_cells(entries: list, judge) -> int:
+    """Judge each CELL=KIND entry, print a line for each and a closing count; 1 when any fails.
+
+    `judge(cell, kind)` returns whether the cell passed and the line that says why.
+    """
+    failed = 0
+    for entry in entries:
+        cell, _, kind = entry.partition("=")
+        try:
+            passed, line = judge(cell, kind)
+        except CheckError as error:
+            print(f"FAIL {error}", flush=True)
+            failed += 1
+            continue
+        print(("pass " if passed else "FAIL ") + line, flush=True)
+        failed += not passed
+    print(f"{len(entries) - failed} passed, {failed} failed", flush=True)
+    return 1 if failed else 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description="Check that a lone ring cell is a closed, contacted, strapped and labelled tap ring.")
     parser.add_argument("cells", nargs="+", help="CELL or CELL=KIND, KIND p (default, labelled vss) or n (labelled vdd)")
     parser.add_argument("--gds", default="build/gds", help="folder of CELL.gds files")
     args = parser.parse_args(argv)
 
-    failed = 0
-    for entry in args.cells:
-        cell, _, kind = entry.partition("=")
-        try:
-            kind = kind or "p"
-            report = check(Path(args.gds) / f"{cell}.gds", cell, label="vdd" if kind == "n" else "vss", kind=kind)
-        except CheckError as error:
-            print(f"FAIL {error}", flush=True)
-            failed += 1
-            continue
-        verdict = "pass" if report.passed else "FAIL"
+    def judge(cell, kind):
+        kind = kind or "p"
+        report = check(Path(args.gds) / f"{cell}.gds", cell, label="vdd" if kind == "n" else "vss", kind=kind)
         details = "; ".join(report.problems) or f"{len(report.rings)} closed ring, contacted on 4 sides, strapped, labelled"
-        print(f"{verdict} {cell}: {details}", flush=True)
-        failed += not report.passed
-    print(f"{len(args.cells) - failed} passed, {failed} failed", flush=True)
-    return 1 if failed else 0
+        return report.passed, f"{cell}: {details}"
+
+    return run_cells(args.cells, judge)
 
 
 if __name__ == "__main__":
