@@ -5,6 +5,7 @@ import shutil
 
 import klayout.db as db
 import pytest
+from layout_edits import edited
 
 from ottprim import magic
 from ottprim.checks.layout import POLY_RES, Device, check, group_rows, main
@@ -54,19 +55,6 @@ def built(tmp_path_factory):
     resistors = magic.run(resistor_rows(), folder)
     assert resistors.drc_count == 0, resistors.drc_reasons
     return {"pair": pair.gds, "res_array": resistors.gds}
-
-
-def edited(source, target, cell, edit, name=None):
-    """Flatten a copy of a cell, apply one edit with klayout.db and write it, renamed if asked."""
-    layout = db.Layout()
-    layout.read(str(source))
-    top = layout.cell(cell)
-    top.flatten(-1, True)
-    edit(layout, top)
-    if name:
-        top.name = name
-    layout.write(str(target))
-    return target
 
 
 def outermost(layout, top, outline, end, reach=0):

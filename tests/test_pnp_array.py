@@ -6,6 +6,7 @@ import shutil
 
 import klayout.db as db
 import pytest
+from layout_edits import edited
 
 from ottprim import magic
 from ottprim.checks.layout import PNP_MARK, check, main
@@ -113,19 +114,6 @@ def test_reference_array_outline(built):
     # Three 6.44 um pitches of units and the ring's clearance on both sides
     x0, y0, x1, y1 = built["pnp_array"].bbox
     assert (x1 - x0, y1 - y0) == (4320, 4320)
-
-
-def edited(source, target, cell, edit, name=None):
-    """Flatten a copy of a cell, apply one edit with klayout.db and write it, renamed if asked."""
-    layout = db.Layout()
-    layout.read(str(source))
-    top = layout.cell(cell)
-    top.flatten(-1, True)
-    edit(layout, top)
-    if name:
-        top.name = name
-    layout.write(str(target))
-    return target
 
 
 def delete_outer_ring(layout, top):

@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .rings import DIFF, LI, LICON, MCON, MET1, NWELL, POLY, PSDM, TAP, CheckError, Ring, find_rings, load, region, run_cells
+from .rings import DIFF, LI, LICON, MCON, MET1, MET1_LABEL, NWELL, POLY, PSDM, TAP, CheckError, Ring, find_rings, load, region, run_cells
 
 # More sky130 GDS layers
 POLY_RES = (66, 13)
@@ -14,7 +14,7 @@ VIA = (68, 44)
 MET2 = (69, 20)
 VIA2 = (69, 44)
 MET3 = (70, 20)
-LABELS = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+LABELS = {LI: (67, 5), MET1: MET1_LABEL, MET2: (69, 5), MET3: (70, 5)}
 
 # Devices counted per kind
 KINDS = {"pair": "MOS", "mirror": "MOS", "res_array": "RES", "pnp_array": "PNP"}
