@@ -36,7 +36,7 @@ CELLS = {
                       dict(name="nfet_pair", w=PAIR.w, l=PAIR.l, units=PAIR.units)),
     "mirror": Cell("mirror", lambda: mirror.mirror_cell(MIRROR), "mirror.spice.j2",
                    dict(name="mirror", w=MIRROR.w, l=MIRROR.l, ratio=MIRROR.ratio, iref_ua=MIRROR.iref_ua,
-                        shift_v=mirror.BIAS_SHIFT_V, resistor_l=MIRROR.resistor_l)),
+                        shift_v=mirror.BIAS_SHIFT_V, resistor_l=MIRROR.resistor_l, outputs=list(MIRROR.outputs))),
     "res_array": Cell("res_array", lambda: res_array.res_array_cell(RESISTORS), "res_array.spice.j2",
                       dict(name="res_array", w=RESISTORS.w, l=RESISTORS.l, units=RESISTORS.units,
                            connection=RESISTORS.connection)),

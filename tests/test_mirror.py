@@ -1,13 +1,37 @@
 # Mirror generator and its second run
 
+import re
+
 import pytest
 
-from ottprim import spice
+from ottprim import library, magic, spice
 from ottprim.analysis import second_run
 from ottprim.analysis.second_run import RunError, compare_mirror, copy_error, signoff_value
+from ottprim.checks.layout import check
 from ottprim.primitives import mirror
+from ottprim.primitives.mosrows import Unit
 
 IREF = 10e-6
+
+# The quadrupler's fan-out: two tail sinks, two buffer tails and a reference leg
+FAN_OUT = mirror.MirrorSize(w=8.0, l=2.0, ratio=40, iref_ua=10.0, outputs=(12, 12, 6, 6, 4))
+TAILS = mirror.MirrorSize(w=4.0, l=1.0, ratio=24, iref_ua=10.0, outputs=(12, 12))
+
+# The reference mirror's netlist as it was before the output legs
+REFERENCE_HEAD = """\
+* mirror: low-voltage cascode nfet mirror, 1 to 20, 10.0 uA in
+* Rendered by ottprim from templates/mirror.spice.j2. Units are two 4.0 um by 1.0 um
+* fingers; the SPICE w is the total of both. The bias resistor holds the mirror
+* devices at 0.2 V of drain voltage below the cascodes' gate. Dummies are left out.
+.subckt mirror iref out vss
+XR iref y vss sky130_fd_pr__res_xhigh_po_0p35 l=2.75
+XM1 p y vss vss sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 nf=2
+XM3 y iref p vss sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 nf=2
+"""
+REFERENCE_UNIT = """\
+XM2_{index} q y vss vss sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 nf=2
+XM4_{index} out iref q vss sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 nf=2
+"""
 
 
 def sweep(low, high):
@@ -40,11 +64,137 @@ def test_bias_resistor_follows_the_reference_current():
 
 
 def test_template_repeats_the_output_units():
-    text = spice.render("mirror.spice.j2", name="mirror", w=4.0, l=1.0, ratio=4, iref_ua=10.0, shift_v=0.2, resistor_l=2.75)
+    text = spice.render("mirror.spice.j2", name="mirror", w=4.0, l=1.0, ratio=4, iref_ua=10.0, shift_v=0.2, resistor_l=2.75,
+                        outputs=[])
     assert ".subckt mirror iref out vss" in text
     assert sum(line.startswith("XM2_") for line in text.splitlines()) == 4
     assert sum(line.startswith("XM4_") for line in text.splitlines()) == 4
     assert " m=" not in text
+
+
+def render_legs(size: mirror.MirrorSize, name: str = "fan_out") -> str:
+    # Render a size's netlist the way a block does
+    return spice.render("mirror.spice.j2", name=name, w=size.w, l=size.l, ratio=size.ratio, iref_ua=size.iref_ua,
+                        shift_v=mirror.BIAS_SHIFT_V, resistor_l=size.resistor_l, outputs=list(size.outputs))
+
+
+def legs_of(row: list) -> list:
+    # Name each unit of a mirror row by its drain, the input unit by p
+    return [unit.drain for unit in row]
+
+
+@pytest.mark.parametrize("outputs, ratio, message", [
+    ((12, 7, 5), 24, r"leg 2 needs an even whole number of at least 2 units.*not 7"),
+    ((20, 0), 20, r"leg 2 needs an even whole number of at least 2 units.*not 0"),
+    ((12, 12), 20, r"ratio 20 is not the sum 24 of its output legs \(12, 12\)"),
+    ((4, 12), 20, r"ratio 20 is not the sum 16"),
+    ([12, 12], 24, r"outputs must be a tuple"),
+], ids=["odd", "zero", "sum_above", "sum_below", "list"])
+def test_refused_output_legs(outputs, ratio, message):
+    with pytest.raises(ValueError, match=message):
+        mirror.MirrorSize(8.0, 2.0, ratio, 10.0, outputs)
+
+
+def test_too_many_tracks_are_refused_as_a_mirror_error():
+    with pytest.raises(ValueError, match=r"^mirror: a 4\.0 um finger has no room for 12 tracks"):
+        mirror.MirrorSize(4.0, 1.0, 40, 10.0, (12, 12, 6, 6, 4))
+    assert mirror.MirrorSize(4.0, 1.0, 40, 10.0, (20, 20)).legs[1] == mirror.Leg(20, "q2", "out2")
+
+
+@pytest.mark.parametrize("outputs", [(12, 4), (4, 12), (12, 12, 6, 6, 4), (2, 2, 2)], ids=str)
+def test_each_leg_is_mirror_symmetric_about_the_input_unit(outputs):
+    size = mirror.MirrorSize(8.0, 2.0, sum(outputs), 10.0, outputs)
+    bottom, top = mirror.rows(size)
+    middle = len(bottom) // 2
+    print(f"{outputs}: {' '.join(legs_of(bottom))}", flush=True)
+    assert len(bottom) == len(top) == size.ratio + 1
+    assert bottom[middle] == Unit("y", "p", "vss") and top[middle] == Unit("x", "y", "p")
+    for row in (bottom, top):
+        assert row[:middle] == row[middle + 1:][::-1]
+
+    # Check count, centroid and stacking of each leg
+    for number, count in enumerate(outputs, start=1):
+        columns = [column for column, unit in enumerate(bottom) if unit.drain == f"q{number}"]
+        assert len(columns) == count
+        assert sum(column < middle for column in columns) == count // 2
+        assert sum(columns) == count * middle
+        for column in columns:
+            assert bottom[column] == Unit("y", f"q{number}", "vss")
+            assert top[column] == Unit("x", f"out{number}", f"q{number}")
+
+
+@pytest.mark.parametrize("size, pairs", [(TAILS, [("q1", "q2")]), (FAN_OUT, [("q1", "q2"), ("q3", "q4")])], ids=["tails", "fan_out"])
+def test_equal_legs_interleave(size, pairs):
+    bottom = legs_of(mirror.rows(size)[0])
+    half = bottom[:len(bottom) // 2]
+    for first, second in pairs:
+        # Walk the half row; the two legs may never lead by more than one unit
+        lead = 0
+        for name in half:
+            lead += (name == first) - (name == second)
+            assert abs(lead) <= 1, f"{first} and {second} sit in blocks: {' '.join(half)}"
+
+        # Check the legs sit at the same mean distance from the input unit, within one column
+        distance = {name: sum(len(half) - column for column, other in enumerate(half) if other == name) for name in (first, second)}
+        assert abs(distance[first] - distance[second]) <= 1
+
+
+def test_template_gives_each_leg_its_ports_and_units():
+    text = render_legs(FAN_OUT)
+    lines = text.splitlines()
+    assert ".subckt fan_out iref out1 out2 out3 out4 out5 vss" in lines
+    assert FAN_OUT.ports == ["iref", "out1", "out2", "out3", "out4", "out5", "vss"]
+    for number, count in enumerate(FAN_OUT.outputs, start=1):
+        mirrors = [line for line in lines if re.fullmatch(rf"XM2_{number}_\d+ q{number} y vss vss sky130_fd_pr__nfet_01v8 w=16\.0 l=2\.0 nf=2", line)]
+        cascodes = [line for line in lines if re.fullmatch(rf"XM4_{number}_\d+ out{number} iref q{number} vss sky130_fd_pr__nfet_01v8 w=16\.0 l=2\.0 nf=2", line)]
+        assert len(mirrors) == len(cascodes) == count
+    assert sum(line.startswith(("XM2_", "XM4_")) for line in lines) == 2 * FAN_OUT.ratio
+    assert " out " not in text and "XM2_0 " not in text
+    assert " m=" not in text
+    assert lines[-1] == ".ends fan_out"
+
+
+def test_template_refuses_a_missing_outputs_list():
+    with pytest.raises(spice.RenderError, match="'outputs' is undefined"):
+        spice.render("mirror.spice.j2", name="mirror", w=4.0, l=1.0, ratio=4, iref_ua=10.0, shift_v=0.2, resistor_l=2.75)
+
+
+def test_reference_instance_is_unchanged():
+    size = library.MIRROR
+    assert size.outputs == () and size.ports == ["iref", "out", "vss"]
+
+    # Compare the rows with the single-output rows
+    half = size.ratio // 2
+    assert mirror.rows(size) == [
+        [Unit("y", "q", "vss")] * half + [Unit("y", "p", "vss")] + [Unit("y", "q", "vss")] * half,
+        [Unit("x", "out", "q")] * half + [Unit("x", "y", "p")] + [Unit("x", "out", "q")] * half,
+    ]
+
+    # Compare the netlist text byte for byte
+    cell = library.CELLS["mirror"]
+    expected = REFERENCE_HEAD + "".join(REFERENCE_UNIT.format(index=index) for index in range(20)) + ".ends mirror\n"
+    assert spice.render(cell.template, **cell.params) == expected
+
+
+def test_cell_labels_every_leg_in_port_order():
+    assert mirror.mirror_cell(library.MIRROR).ports == ["iref", "out", "vss"]
+    assert mirror.mirror_cell(FAN_OUT, "fan_out").ports == FAN_OUT.ports
+
+
+def test_magic_draws_the_output_legs_clean(tmp_path):
+    # Runs Magic twice, about 5 s; fails if Magic is missing
+    for name, size in (("fan_out", FAN_OUT), ("tails", TAILS)):
+        print(f"drawing {name} {size.outputs} with Magic", flush=True)
+        result = magic.run(mirror.mirror_cell(size, name), tmp_path)
+        assert result.drc_count == 0, result.drc_reasons
+        width, height = (result.bbox[2] - result.bbox[0]) * 0.005, (result.bbox[3] - result.bbox[1]) * 0.005
+        print(f"{name}: {width:.2f} x {height:.2f} um, Magic DRC clean", flush=True)
+
+        # Count the fingers, dummies included, and check the ring and row ends
+        report = check(result.gds, name, "mirror")
+        assert report.passed, report.problems
+        assert len(report.devices) == 2 * 2 * (size.ratio + 1 + 2)
+        print(f"{name}: {len(report.devices)} MOS fingers; {'; '.join(report.found)}", flush=True)
 
 
 def test_copy_error_takes_the_worst_end_in_either_order():

@@ -1,6 +1,8 @@
 # Low-voltage cascode nfet mirror
 
 from dataclasses import dataclass
+from fractions import Fraction
+from typing import NamedTuple
 
 from ..kit import units
 from ..magic import Layout
@@ -14,14 +16,24 @@ RESISTOR_END_UM = 1.0         # terminal pad centre beyond the body end
 RESISTOR_SPAN_UM = 2.2        # contact head beyond the body end
 
 
+class Leg(NamedTuple):
+    """One output leg: its unit count, the node between its mirror devices and cascodes, and its port."""
+
+    units: int
+    node: str
+    port: str
+
+
 @dataclass(frozen=True)
 class MirrorSize:
-    """Finger W and L in um, the output to input ratio, and the reference current in uA."""
+    """Finger W and L in um, the output to input ratio, the reference current in uA, and the
+    unit count of each output leg; no legs means one output of the whole ratio."""
 
     w: float
     l: float
     ratio: int
     iref_ua: float
+    outputs: tuple = ()
 
     def __post_init__(self):
         if not isinstance(self.ratio, int) or self.ratio < 2 or self.ratio % 2:
@@ -29,9 +41,35 @@ class MirrorSize:
         if not 0.5 <= self.iref_ua <= 100:
             raise ValueError(f"mirror reference current {self.iref_ua} uA is outside 0.5 to 100 uA")
         try:
-            mosrows.Finger(self.w, self.l)
+            finger = mosrows.Finger(self.w, self.l)
         except ValueError as error:
             raise ValueError(f"mirror: {error}") from error
+
+        # Check the output legs
+        if not isinstance(self.outputs, tuple):
+            raise ValueError(f"mirror outputs must be a tuple of unit counts, not {self.outputs!r}")
+        for number, count in enumerate(self.outputs, start=1):
+            if isinstance(count, bool) or not isinstance(count, int) or count < 2 or count % 2:
+                raise ValueError(f"mirror output leg {number} needs an even whole number of at least 2 units, "
+                                 f"so that it splits evenly about the input unit, not {count!r}")
+        if self.outputs and sum(self.outputs) != self.ratio:
+            raise ValueError(f"mirror ratio {self.ratio} is not the sum {sum(self.outputs)} of its output legs {self.outputs}")
+
+        # Check that every track fits across one finger
+        try:
+            mosrows.check_room(finger, rows(self))
+        except ValueError as error:
+            raise ValueError(f"mirror: {error}; widen the finger or use fewer output legs") from error
+
+    @property
+    def legs(self) -> list:
+        if not self.outputs:
+            return [Leg(self.ratio, "q", "out")]
+        return [Leg(count, f"q{number}", f"out{number}") for number, count in enumerate(self.outputs, start=1)]
+
+    @property
+    def ports(self) -> list:
+        return ["iref", *(leg.port for leg in self.legs), "vss"]
 
     @property
     def bias_ohm(self) -> float:
@@ -44,16 +82,33 @@ class MirrorSize:
         return max(0.5, round(length / 0.01) * 0.01)
 
 
+def half_row(legs: list) -> list:
+    """The legs of one half row, from the row's end in to the input unit.
+
+    Each leg's units go where they would fall if spread evenly over the half, so that the legs
+    interleave. Legs at the same place swap order at every other unit, ABBA fashion, which keeps
+    equal legs at the same mean distance from the input unit.
+    """
+    places = []
+    for index, leg in enumerate(legs):
+        count = leg.units // 2
+        for place in range(count):
+            order = index if place % 2 == 0 else -index
+            places.append((Fraction(2 * place + 1, 2 * count), order, leg))
+    return [leg for _, _, leg in sorted(places, key=lambda entry: entry[:2])]
+
+
 def rows(size: MirrorSize) -> list:
-    """Mirror devices below and cascodes above, each input unit between two halves of its outputs."""
-    half = size.ratio // 2
-    mirror = [mosrows.Unit("y", "q", "vss")] * half + [mosrows.Unit("y", "p", "vss")] + [mosrows.Unit("y", "q", "vss")] * half
-    cascode = [mosrows.Unit("x", "out", "q")] * half + [mosrows.Unit("x", "y", "p")] + [mosrows.Unit("x", "out", "q")] * half
-    return [mirror, cascode]
+    """Mirror devices below and cascodes above, the input unit between two mirrored halves of the output legs."""
+    half = half_row(size.legs)
+    mirror = [mosrows.Unit("y", leg.node, "vss") for leg in half]
+    cascode = [mosrows.Unit("x", leg.port, leg.node) for leg in half]
+    return [mirror + [mosrows.Unit("y", "p", "vss")] + mirror[::-1],
+            cascode + [mosrows.Unit("x", "y", "p")] + cascode[::-1]]
 
 
 def mirror_cell(size: MirrorSize, name: str = "mirror", kit: str = "sky130") -> Layout:
-    """The mirror cell: ports iref, out and vss."""
+    """The mirror cell: ports iref, out or out1 to outN, and vss."""
     layout = Layout(name, kit)
     length = units(size.resistor_l)
     head = units(RESISTOR_SPAN_UM)
@@ -71,5 +126,5 @@ def mirror_cell(size: MirrorSize, name: str = "mirror", kit: str = "sky130") -> 
         layout.paint("m2", placed.straps[net] - mosrows.STRAP // 2, y - mosrows.TRACK // 2, rx + 30, y + mosrows.TRACK // 2)
         mosrows.via(layout, "via2", placed.straps[net], y)
 
-    mosrows.label_straps(layout, placed, {"x": "iref", "out": "out"})
+    mosrows.label_straps(layout, placed, {"x": "iref", **{leg.port: leg.port for leg in size.legs}})
     return layout

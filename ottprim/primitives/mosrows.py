@@ -68,6 +68,15 @@ def ordered(names):
     return list(dict.fromkeys(names))
 
 
+def check_room(finger: Finger, rows: list):
+    """Refuse rows whose source and drain nets do not all fit as tracks across one finger."""
+    width = units(finger.w)
+    for row in rows:
+        count = len(ordered(name for unit in row for name in (unit.drain, unit.source)))
+        if width // (count + 1) < TRACK + BUS_GAP // 2:
+            raise ValueError(f"a {finger.w} um finger has no room for {count} tracks")
+
+
 @dataclass
 class Placed:
     """Where the rows put their nets, for the cell that labels or extends them."""
@@ -94,13 +103,12 @@ def draw(layout: Layout, finger: Finger, rows: list, spare_height: int = 0) -> P
     clearance = rings.TAP_WIDTH + RING_CLEARANCE
 
     # Assign tracks in each row
+    check_room(finger, rows)
     plans = []
     for row in rows:
         channel = ordered(name for unit in row for name in (unit.drain, unit.source))
         gates = ordered(unit.gate for unit in row)
         step = width // (len(channel) + 1)
-        if step < TRACK + BUS_GAP // 2:
-            raise ValueError(f"a {finger.w} um finger has no room for {len(channel)} tracks")
         tracks = {net: -half + (index + 1) * step for index, net in enumerate(channel)}
         buses = {net: half + PAD_HIGH + (index + 1) * BUS_GAP + index * TRACK + TRACK // 2 for index, net in enumerate(gates)}
         plans.append((tracks, buses))
