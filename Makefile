@@ -3,23 +3,29 @@
 PYTHON ?= python3
 BUILD ?= build
 CELLS := nfet_pair mirror res_array cap_array pnp_array ptap_ring nwell_ring
+BLOCKS := qaf drive quadrupler_core quadrupler
 RINGS := ptap_ring nwell_ring=n
 LAYOUTS := nfet_pair=pair mirror=mirror res_array=res_array pnp_array=pnp_array
 
-.PHONY: all layouts netlists signoff checks layout-check analysis report test clean
+.PHONY: all layouts netlists blocks signoff checks layout-check analysis report test clean
 
 all: layouts signoff analysis
 
 # Render every schematic twin and draw every layout
 layouts:
-	$(PYTHON) -m ottprim.build --build $(BUILD) $(CELLS)
+	$(PYTHON) -m ottprim.build --build $(BUILD) $(CELLS) $(BLOCKS)
 
 netlists:
-	$(PYTHON) -m ottprim.build --build $(BUILD) --netlists-only $(CELLS)
+	$(PYTHON) -m ottprim.build --build $(BUILD) --netlists-only $(CELLS) $(BLOCKS)
+
+# Render the quadrupler's schematic twins, whose layouts are not drawn yet
+blocks:
+	$(PYTHON) -m ottprim.build --build $(BUILD) --netlists-only $(BLOCKS)
 
 # Sign off, then run the project's own checks
 signoff: layouts
 	signoff run signoff/primitives.toml
+	signoff run signoff/quadrupler.toml
 	$(MAKE) checks
 
 checks: layout-check

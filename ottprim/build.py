@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from . import library
+from .blocks import quadrupler
 
 
 def main(argv=None) -> int:
@@ -14,11 +15,17 @@ def main(argv=None) -> int:
     parser.add_argument("--netlists-only", action="store_true", help="render netlists, draw nothing")
     args = parser.parse_args(argv)
 
-    names = args.cells or list(library.CELLS)
-    unknown = [name for name in names if name not in library.CELLS]
+    known = [*library.CELLS, *quadrupler.CELLS]
+    names = args.cells or known
+    unknown = [name for name in names if name not in known]
     if unknown:
-        parser.error(f"unknown cell {', '.join(unknown)}; known: {', '.join(library.CELLS)}")
+        parser.error(f"unknown cell {', '.join(unknown)}; known: {', '.join(known)}")
     for name in names:
+        # Render a block's schematic twin; its layout is not drawn yet
+        if name in quadrupler.CELLS:
+            print(f"netlist {name}: {quadrupler.write(name, Path(args.build))}", flush=True)
+            continue
+
         cell = library.CELLS[name]
         print(f"netlist {name}: {library.netlist(cell, Path(args.build))}", flush=True)
         if not args.netlists_only:

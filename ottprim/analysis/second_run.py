@@ -6,7 +6,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from ..kit import kit_root
+from ..kit import kit_root, model_lines
 from .values import row_values
 
 TOLERANCE = 1.5
@@ -17,14 +17,18 @@ class RunError(RuntimeError):
 
 
 def run_text(deck: str, netlists: list, process: str = "tt", vdd: float = 1.8, temp: float = 27,
-             timeout_s: int = 300, data: str | None = None, seed: int = 1) -> tuple:
+             timeout_s: int = 300, data: str | None = None, seed: int = 1, passives: str = "typ") -> tuple:
     """Run deck text after a header of the kit's models; return the log, the exit code and a data file's text."""
     for netlist in netlists:
         if not Path(netlist).is_file():
             raise RunError(f"no netlist at {netlist}")
     library = kit_root() / "libs.tech" / "combined" / "sky130.lib.spice"
     lines = deck.splitlines()
-    header = [lines[0], f".lib {library} {process}", f".temp {temp}", f".param vdd={vdd}", f".option seed={seed}"]
+    if passives == "typ":
+        models = [f".lib {library} {process}"]
+    else:
+        models = model_lines(process.removesuffix("_mm"), passives, mismatch=process.endswith("_mm"))
+    header = [lines[0], *models, f".temp {temp}", f".param vdd={vdd}", f".option seed={seed}"]
     header += [f".include {Path(netlist).resolve()}" for netlist in netlists]
 
     # Run ngspice on one thread in its own folder

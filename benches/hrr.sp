@@ -1,0 +1,54 @@
+* hrr: harmonics of the quadrupler's output at four input amplitudes in one transient
+* Each leg of inp/inn is a sine of A peak about 1.2 V at 50 MHz, with A stepping through
+* 100, 200, 300 and 400 mV. The first amplitude ramps up from zero over two periods and
+* settles for 600 ns; each later step ramps over two periods and settles for 200 ns. The
+* last 10 whole periods before each step are the window. A 10 uA ideal source from VDD
+* feeds ibias. benches/hrr_post.py reads hrr.txt and prints the figures per amplitude.
+
+.param f0=50e6 vcm=1.2 iref=10u ramp=40n
+.param a1=0.1 a2=0.2 a3=0.3 a4=0.4
+.param t1=800n t2=1200n t3=1600n tstop=2000n
+.csparam a1={a1} a2={a2} a3={a3} a4={a4} t1={t1} t2={t2} t3={t3} tstop={tstop}
+
+Xdut inp inn outp outn ibias vdd 0 quadrupler
+
+Vdd vdd 0 dc {vdd}
+Iref vdd ibias dc {iref}
+
+* Ramp each amplitude step over two periods to keep the coupling network's charge balanced
+Venvelope envelope 0 pwl(0 0 {ramp} {a1} {t1} {a1} {t1 + ramp} {a2} {t2} {a2} {t2 + ramp} {a3} {t3} {a3} {t3 + ramp} {a4})
+Bsource_p source_p 0 V = {vcm} + v(envelope)*sin(2*pi*f0*time)
+Bsource_n source_n 0 V = {vcm} - v(envelope)*sin(2*pi*f0*time)
+Vinp source_p inp dc 0
+Vinn source_n inn dc 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 25p $&tstop 0 50p
+linearize v(outp) v(outn) v(xdut.tap) v(xdut.tan) v(xdut.tbp) v(xdut.tbn) v(xdut.dap) v(xdut.dan) v(xdut.dbp) v(xdut.dbn) v(xdut.xcore.d_a) v(xdut.xcore.d_b) i(vdd) i(vinp)
+
+* Name the columns and mark each segment with its target amplitude
+let outp = v(outp)
+let outn = v(outn)
+let tap = v(xdut.tap)
+let tan = v(xdut.tan)
+let tbp = v(xdut.tbp)
+let tbn = v(xdut.tbn)
+let dap = v(xdut.dap)
+let dan = v(xdut.dan)
+let dbp = v(xdut.dbp)
+let dbn = v(xdut.dbn)
+let da = v(xdut.xcore.d_a)
+let db = v(xdut.xcore.d_b)
+let idd = -i(vdd)
+let iin = i(vinp)
+let amp = a1 + (a2 - a1)*(time ge (t1 - 10p)) + (a3 - a2)*(time ge (t2 - 10p)) + (a4 - a3)*(time ge (t3 - 10p))
+wrdata hrr.txt outp outn tap tan tbp tbn dap dan dbp dbn da db idd iin amp
+
+* Take ngspice's own Fourier analysis of the last period, a second method for the post script
+set fourgridsize=1000
+let outd = outp - outn
+fourier 50e6 outd
+.endc
+.end

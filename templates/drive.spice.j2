@@ -1,0 +1,21 @@
+* drive: one buffer per quadrature path, AC coupling to each core gate, and the gate bias
+* Rendered by ottprim from templates/drive.spice.j2 with the sizes of ottprim/blocks/quadrupler.py.
+* Each buffer output feeds one top-pair gate and one doubler gate through its own capacitor.
+* The gate bias is the ibias node, held by the replica resistor above the bias mirror's input,
+* so it follows the mirror's gate-source voltage and not VDD.
+.subckt drive ip in qp qn tap tan tbp tbn dap dan dbp dbn ibias iref tail_i tail_q vdd vss
+Xpair_i ip in i_n i_p tail_i vss {{ pair_i }}
+Xload_i_p vdd i_p vss {{ load }}
+Xload_i_n vdd i_n vss {{ load }}
+Xpair_q qp qn q_n q_p tail_q vss {{ pair_q }}
+Xload_q_p vdd q_p vss {{ load }}
+Xload_q_n vdd q_n vss {{ load }}
+{%- for output, first, second in (("i_p", "dap", "tbp"), ("i_n", "dan", "tbn"), ("q_p", "tap", "dbp"), ("q_n", "tan", "dbn")) %}
+Xcoupling_{{ output }}{% for _ in range(coupling_units // 2) %} {{ first }}{% endfor %}{% for _ in range(coupling_units // 2) %} {{ second }}{% endfor %} {{ output }} vss {{ coupling }}
+{%- endfor %}
+{%- for gate in ("tap", "tan", "tbp", "tbn", "dap", "dan", "dbp", "dbn") %}
+Xbias_{{ gate }} {{ gate }} ibias vss {{ bias_resistor }}
+{%- endfor %}
+Xbias_bypass{% for _ in range(bias_bypass_units) %} ibias{% endfor %} vss vss {{ bias_bypass }}
+Xreplica ibias iref vss {{ replica }}
+.ends drive
