@@ -8,7 +8,7 @@ import pytest
 from ottprim.analysis import fourier
 from ottprim.analysis.fourier import FourierError, compare, fourier_table, last_figures
 
-CASE = Path(__file__).parent / "cases" / "fourier_run.log"
+CASE = Path(__file__).parent / "cases" / "fourier_run.txt"
 
 
 def post(amplitudes, output_mv, hrr=(60.0, 40.0, 60.0)):
