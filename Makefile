@@ -34,6 +34,7 @@ checks: layout-check
 	$(PYTHON) -m ottprim.analysis.second_run --build $(BUILD) --values $(BUILD)/signoff/primitives/spec/values.csv
 	$(PYTHON) -m ottprim.analysis.vbe --runs $(BUILD)/signoff/primitives/spec/pnp
 	$(PYTHON) -m ottprim.analysis.mim --run $(BUILD)/signoff/primitives
+	$(PYTHON) -m ottprim.analysis.fourier --runs $(BUILD)/signoff/quadrupler/spec/hrr
 
 # Check the rings and dummies of every pair, mirror and resistor array
 layout-check:

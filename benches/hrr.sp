@@ -2,12 +2,12 @@
 * Each leg of inp/inn is a sine of A peak about 1.2 V at 50 MHz, with A stepping through
 * 100, 200, 300 and 400 mV. The first amplitude ramps up from zero over two periods and
 * settles for 600 ns; each later step ramps over two periods and settles for 200 ns. The
-* last 10 whole periods before each step are the window. A 10 uA ideal source from VDD
+* last 5 whole periods before each step are the window. A 10 uA ideal source from VDD
 * feeds ibias. benches/hrr_post.py reads hrr.txt and prints the figures per amplitude.
 
 .param f0=50e6 vcm=1.2 iref=10u ramp=40n
 .param a1=0.1 a2=0.2 a3=0.3 a4=0.4
-.param t1=800n t2=1200n t3=1600n tstop=2000n
+.param t1=700n t2=1000n t3=1300n tstop=1600n
 .csparam a1={a1} a2={a2} a3={a3} a4={a4} t1={t1} t2={t2} t3={t3} tstop={tstop}
 
 Xdut inp inn outp outn ibias vdd 0 quadrupler

@@ -1,5 +1,8 @@
 # Quadrupler sizes and schematic twins
 
+import argparse
+import sys
+from collections import Counter
 from dataclasses import dataclass, fields
 from pathlib import Path
 
@@ -121,3 +124,60 @@ def write(cell: str, build: Path, size: QuadruplerSize = QUADRUPLER) -> Path:
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(netlist(cell, size))
     return path
+
+
+# Instances of each part as the top cell places them
+PLACED = {
+    "qaf": lambda size: [(instance, 1) for instance in qaf.instances(size.qaf)],
+    "drive": lambda size: [(instance, {"load": 4, "coupling": 4, "bias_resistor": 8}.get(instance.name.removeprefix("drive_"), 1))
+                           for instance in part_instances("drive", size.drive)],
+    "quadrupler_core": lambda size: [(instance, 2 if instance.name == "core_bypass" else 1)
+                                     for instance in part_instances("core", size.core)],
+}
+
+
+def extracted(instance: Instance) -> Counter:
+    """Devices that Magic extracts from one drawn instance, dummies included: each MOS finger is one."""
+    size = instance.size
+    if isinstance(size, PairSize):
+        return Counter(mos=4 * (size.units + 2))
+    if isinstance(size, MirrorSize):
+        return Counter(mos=4 * (size.ratio + 3), resistor=1)
+    if isinstance(size, ResArraySize):
+        return Counter(resistor=size.units + 2)
+    if isinstance(size, CapArraySize):
+        return Counter(capacitor=(size.columns + 2) * (size.rows + 2) - size.columns * size.rows + size.units)
+    raise TypeError(f"no device count for {type(size).__name__}")
+
+
+def device_count(size: QuadruplerSize = QUADRUPLER) -> dict:
+    """Extracted devices of each part of the quadrupler, by kind."""
+    found = {}
+    for part, placed in PLACED.items():
+        total = Counter()
+        for instance, copies in placed(size):
+            for _ in range(copies):
+                total += extracted(instance)
+        found[part] = total
+    return found
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description="Render the quadrupler's schematic twins, or count the devices that Magic will extract.")
+    parser.add_argument("--count", action="store_true", help="print the extracted device count of each part")
+    parser.add_argument("--build", default="build")
+    args = parser.parse_args(argv)
+    if args.count:
+        counts = device_count()
+        total = sum(counts.values(), Counter())
+        for part, counted in [*counts.items(), ("quadrupler", total)]:
+            print(f"{part}: {counted['mos']} MOS fingers, {counted['resistor']} resistors, {counted['capacitor']} MIM units, "
+                  f"{sum(counted.values())} devices", flush=True)
+        return 0
+    for cell in CELLS:
+        print(f"netlist {cell}: {write(cell, Path(args.build))}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

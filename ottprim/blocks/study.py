@@ -16,7 +16,7 @@ from . import quadrupler
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "hrr.sp"
 LIMITS = ROOT / "signoff" / "quadrupler.limits.toml"
-POST = dict(periods=10, settle=600e-9, resettle=200e-9)
+POST = dict(periods=5, settle=600e-9, resettle=200e-9)
 
 
 def corners(path: Path = LIMITS) -> dict:
@@ -48,6 +48,57 @@ def run(size: quadrupler.QuadruplerSize, corner: str, deck: Path = DECK, seed: i
         copy.write(data)
         copy.flush()
         return seconds, hrr.figures(hrr.read(Path(copy.name)), **POST)
+
+
+OPERATING_POINT = """* quadrupler operating point, no input signal
+Xdut inp inn outp outn ibias vdd 0 quadrupler
+Vdd vdd 0 dc {vdd}
+Iref vdd ibias dc 10u
+Vinp inp 0 dc 1.2
+Vinn inn 0 dc 1.2
+.control
+op
+echo "gate_bias_v = $&v(ibias)"
+echo "mirror_input_v = $&v(xdut.iref)"
+echo "outp_v = $&v(outp)"
+echo "d_a_v = $&v(xdut.xcore.d_a)"
+echo "s_a_v = $&v(xdut.xcore.s_a)"
+echo "buffer_output_v = $&v(xdut.xdrive.i_p)"
+echo "buffer_tail_v = $&v(xdut.tail_i)"
+let idd_ua = -i(vdd) * 1e6
+echo "idd_ua = $&idd_ua"
+.endc
+.end
+"""
+POINT_NAMES = ("gate_bias_v", "mirror_input_v", "outp_v", "d_a_v", "s_a_v", "buffer_output_v", "buffer_tail_v", "idd_ua")
+
+# Corners outside the specification's five, for the operating point only
+CROSSINGS = {"ss_cold_rclow": ("ss", "low", -40, 1.71), "ff_hot_rchigh": ("ff", "high", 85, 1.71)}
+
+
+def operating_point(size: quadrupler.QuadruplerSize, corner: str) -> dict:
+    """DC node voltages and supply current of a sizing at one corner, with no input signal."""
+    known = {**corners(), **CROSSINGS}
+    if corner not in known:
+        raise RunError(f"unknown corner {corner!r}; known are {', '.join(known)}")
+    process, passives, temp, vdd = known[corner]
+    with tempfile.TemporaryDirectory(prefix="ottprim_point_") as folder:
+        netlist = Path(folder) / "quadrupler.spice"
+        netlist.write_text(quadrupler.netlist("quadrupler", size))
+        text, code, _ = run_text(OPERATING_POINT, [netlist], process, vdd, temp, passives=passives)
+    found = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        if name.strip() in POINT_NAMES:
+            try:
+                found[name.strip()] = float(value)
+            except ValueError as error:
+                raise RunError(f"the operating point printed {line!r}") from error
+    missing = [name for name in POINT_NAMES if name not in found]
+    if code != 0 or missing:
+        raise RunError(f"the operating point at {corner} failed (exit {code}, missing {', '.join(missing)}):\n"
+                       + "\n".join(text.splitlines()[-6:]))
+    return found
 
 
 def scaled(size, **changes):
@@ -106,7 +157,23 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description="Run the quadrupler's sizing study through the hrr bench at every corner.")
     parser.add_argument("--workers", type=int, default=4, help="ngspice runs at once, one thread each")
     parser.add_argument("--report", help="write the tables as a Markdown page")
+    parser.add_argument("--operating-point", action="store_true", help="print the block's DC operating point at every corner and stop")
     args = parser.parse_args(argv)
+
+    # Print the operating point alone
+    if args.operating_point:
+        names = [*corners(), *CROSSINGS]
+        try:
+            with ThreadPoolExecutor(args.workers) as pool:
+                points = list(pool.map(lambda corner: operating_point(quadrupler.QUADRUPLER, corner), names))
+        except RunError as error:
+            print(f"FAIL {error}", flush=True)
+            return 1
+        print("| corner | " + " | ".join(POINT_NAMES) + " |\n|---|" + "---|" * len(POINT_NAMES))
+        for corner, point in zip(names, points):
+            print(f"| {corner} | " + " | ".join(f"{point[name]:.3f}" if name.endswith("_v") else f"{point[name]:.1f}"
+                                                for name in POINT_NAMES) + " |", flush=True)
+        return 0
 
     sizings = candidates()
     names = list(corners())
