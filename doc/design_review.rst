@@ -2,19 +2,21 @@ Design review
 =============
 
 The first block of ottprim is a clock quadrupler that takes 50 MHz in and
-gives 200 MHz out at 1.8 V. Its plan was reviewed once, before any design
-work. This page lists each finding of the Design review of the quadrupler
-plan with its severity, its fix and the test or run of this project that
-covers it. When you close an item, update its row here and drop its row from
+gives 200 MHz out at 1.8 V. Its plan was reviewed before any design work, again
+after its core sizing changed, and again after it gained buffers ahead of the
+core. This page lists each finding of the Design review of the quadrupler
+plan and of its two later reviews with its severity, its fix and the test or
+run of this project that covers it. When you close an item, update its row here and drop its row from
 the pending list in ``signoff/pending``.
 
-No part of the quadrupler exists yet beyond the hand analysis of one half
-circuit. The primitives ``nfet_pair``,
-``mirror``, ``res_array`` and ``ptap_ring`` are drawn, and their benches
-measure the rows ``pair_offset``, ``mirror_copy`` and ``res_ratio`` through
-the sign-off command ``signoff run signoff/primitives.toml``. The ``covered by`` column says
-plainly which findings that reaches and which rows of the pending list keep
-the others open.
+The primitives are drawn and signed off through ``signoff run
+signoff/primitives.toml``. The quadrupler exists as a schematic twin of
+primitive instances, and ``signoff run signoff/quadrupler.toml`` judges it on
+the schematic (items NAME/schematic) at the five corners, four amplitudes and
+40 mismatch samples, while its layout is not drawn yet. Every schematic figure
+named below comes from that run and is listed in ``doc/quadrupler.md``. The
+``covered by`` column says plainly which findings that reaches and which rows
+of the pending list keep the others open.
 
 Findings
 --------
@@ -38,10 +40,13 @@ Findings
        top pair at 1 sigma, which takes about seven times the gate area.
        The primitive row ``pair_offset`` is tightened from 6 mV to 3 mV at
        3 sigma.
-     - The ``pair_offset`` primitive row is measured by the ``pair`` bench
-       of ``signoff/primitives.toml``. The ``mc_hrr_f0`` row over 40 samples
-       is not built yet, because the quadrupler is on the pending list as
-       ``ottprim:cell:quadrupler`` and ``ottprim:bench:monte_carlo``.
+     - The row ``mc_hrr_f0`` runs over 40 samples of the kit's device,
+       resistor and capacitor mismatch at tt in ``signoff run
+       signoff/quadrupler.toml``. On the schematic its worst is 28.6 dBc, and
+       the project's row ``mc_hrr_f0_ss`` gives 29.6 dBc at ss_hot_rclow. The
+       extracted item waits for the layout, as ``quadrupler:spec:mc_hrr_f0``.
+       The ``pair_offset`` primitive row is measured by the ``pair`` bench of
+       ``signoff/primitives.toml``.
    * - 2
      - At 100 mV input at ss, 85 °C and 1.62 V, 4f0 was 13.7 mV with low
        passives and 16.6 mV with high passives, against the 20 mV row. A
@@ -52,9 +57,11 @@ Findings
        26 mV at ss, 85 °C and 1.71 V with an R_L of 1.4 kΩ). The supply range
        is 1.71 V to 1.89 V, a regulated analog rail. The points at 1.62 V
        and 1.98 V run outside CI for characterisation.
-     - No test or run covers it yet. The ``out_4f0`` row at ss_hot_rclow and
-       ss_hot_rchigh and the corner crossings run stay open as
-       ``ottprim:bench:hrr`` and ``ottprim:corners:crossings``.
+     - The row ``out_4f0`` at ss_hot_rclow and ss_hot_rchigh in ``signoff run
+       signoff/quadrupler.toml`` gives 81.9 mV and 103.2 mV at 100 mV on the
+       schematic, with the real sinks, buffers and network. The points at
+       1.62 V and 1.98 V have not run yet and stay open as
+       ``ottprim:corners:crossings``.
    * - 3
      - One all-pass section per path leaves ±1.43° of quadrature error over
        the kit's RC spread of 0.73 to 1.34 times nominal. With real gate
@@ -66,9 +73,11 @@ Findings
        over 0.70 to 1.40 times nominal unloaded and are sized numerically
        against the extracted loads. The budget is 0.4° and 0.05 dB, derived
        at ss hot with 2 dB kept for layout.
-     - No test or run covers it yet. The ``hrr_2f0`` row at all five corners
-       and the phase-error bench stay open as ``ottprim:cell:qaf``,
-       ``ottprim:bench:hrr`` and ``ottprim:bench:phase_error``.
+     - The row ``hrr_2f0`` at all five corners and four amplitudes gives a
+       worst of 28.1 dBc on the schematic, with the two-section network
+       driving the real buffers and core. The stretch row ``quad_phase`` is
+       missed at 0.71°, which ``doc/quadrupler.md`` explains. The phase-error
+       bench is not written yet and stays open as ``ottprim:bench:phase_error``.
    * - 4
      - With the gates at 0.9 V, node ``d`` sat at 0.10 to 0.16 V at every
        corner, while a 200 µA low-voltage cascode needs 0.17 to 0.19 V. The
@@ -80,12 +89,15 @@ Findings
        mirror row is judged from 0.35 V to 1.2 V. The ``hrr`` bench prints
        the ``d`` voltages and the DC offset, and the stretch row
        ``out_offset`` holds the offset to 5 mV.
-     - The ``mirror`` bench of ``signoff/primitives.toml`` holds the
-       ``mirror_copy`` row from 0.35 V to 1.2 V at all five corners on the
-       extracted reference mirror, a low-voltage cascode sink of 10 µA in
-       and 200 µA out. The ``d`` margin and the rows ``out_offset`` and
-       ``core_current`` need the quadrupler and stay open as
-       ``ottprim:bench:hrr``.
+     - The gates sit at a gate bias of 1.16 to 1.38 V from the replica above
+       the bias mirror. The project's row ``d_margin`` holds the lowest ``d``
+       at 0.40 V or more at the five corners and four amplitudes, and gives
+       0.477 V on the schematic. The stretch row ``out_offset`` gives 1.34 mV.
+       The ``mirror`` bench of ``signoff/primitives.toml`` holds
+       ``mirror_copy`` from 0.35 V to 1.2 V. The operating point at ss,
+       -40 °C with low passives puts ``d`` at 0.419 V
+       (``python3 -m ottprim.blocks.study --operating-point``); the ``hrr``
+       bench there stays open as ``ottprim:corners:crossings``.
    * - 5
      - The hand model's test circuit, with an ideal injection at ``s`` and
        the drains tied to the load, gave 0.07, 0.04 and 0.11 mV of 4f0 at α
@@ -111,9 +123,12 @@ Findings
        step (20 to 25 ps) and the window from it, so that one run costs
        under 40 core-seconds. ``pnoise`` is a stretch row and runs at tt
        only, with its reason in the limits file.
-     - No test or run covers it yet. The CI run's own time can only be
-       recorded once ``ottprim:view:extraction``, ``ottprim:bench:hrr`` and
-       ``ottprim:bench:phase_noise`` are closed.
+     - One four-amplitude ``hrr`` run of the schematic took 25.8 s at tt and
+       19.9 s at ss_hot_rclow on one core, with windows of 5 periods, a 25 ps
+       step and a largest time step of 50 ps. ``doc/quadrupler.md`` records it
+       with the extracted device count (292 MOS fingers) and the time of
+       ``.ci/run`` on 2 cores. The extracted run's time waits for the layout,
+       as ``ottprim:view:extraction``.
    * - 7
      - The reading of the input amplitude is worth 19 dB. At 50 mV per leg,
        or 100 mV differential peak, the core gave 2.2 mV of 4f0.
@@ -121,9 +136,9 @@ Findings
      - The limits file's header states the reading, each leg A peak and
        differential peak 2A, with its reason. It is the amplitude of v_RF1
        and v_RF2 in the reference thesis, sections 3.3.5 and 3.4.1.
-     - No test or run covers it yet. The ``hrr`` bench that drives each leg
-       at ±A stays open as ``ottprim:bench:hrr`` and
-       ``ottprim:bench:amplitude``.
+     - The ``hrr`` bench (``benches/hrr.sp``) drives each leg at ±A about
+       1.2 V with A of 100, 200, 300 and 400 mV. The amplitude sweep from 50
+       to 450 mV stays open as ``ottprim:bench:amplitude``.
    * - 8
      - A cap trim searched on the 2f0 spur would pull the fault of one
        quadrature resistor at 0.6 times its value back to 30 dBc, with the
@@ -131,9 +146,10 @@ Findings
        ``spec:hrr_2f0``.
      - medium
      - No trim. The two-section network is the baseline.
-     - No test or run covers it yet. The planted fault stays open as
-       ``ottprim:fault:qaf_resistor_0p6``, and the network as
-       ``ottprim:cell:qaf``.
+     - The network has no trim. The planted fault ``qaf_resistor_0p6``, the
+       I2 resistor at 0.6 times its value, gives 13.3 dBc at 2f0 and is
+       caught by ``spec:hrr_2f0`` in the faults check of ``signoff run
+       signoff/quadrupler.toml``.
    * - 9
      - A locked ``NAME:*`` pending row would keep a broken build at
        SIGNOFF OPEN.
@@ -142,9 +158,8 @@ Findings
        nothing and says so. The locked wildcard only lets the project list
        items of NAME.
      - No test of this project covers it, since it rests on sign-off's own
-       handling of the list. The project has narrowed ``primitives:*`` to
-       one row per failing item and keeps ``quadrupler:*`` until the
-       quadrupler is drawn.
+       handling of the list. The project has narrowed ``primitives:*`` and
+       ``quadrupler:*`` to one row per failing item.
 
 Findings of the primitive work
 ------------------------------
@@ -179,11 +194,14 @@ the plan's review, but they bear on the quadrupler.
        by 0.9 % to 3.5 %. In an all-pass section near ω·τ = 1, 1 % of R
        moves the phase by up to 0.57°, more than the 0.4° budget.
      - high
-     - Not built yet. The quadrature network's R and C units must be sized
-       for mismatch, and its phase error must be judged over the 40
-       mismatch samples.
-     - None yet. The rule stands in the ``ottprim:cell:qaf`` row of the
-       pending list.
+     - The lattice resistors are units of 1.41 µm width and 12.8 to 27.2 µm
+       length, 0.26 % to 0.40 % of R at 1 sigma from the kit's constants.
+       The mismatch rows run through the real network with the kit's R and
+       C mismatch.
+     - Partly. The rows ``mc_hrr_2f0_tt`` and ``mc_hrr_2f0_ss`` give 25.7 and
+       24.0 dBc on the schematic, with the lattice resistors' mismatch in.
+       No row judges the lattice units on their own yet; that stays in the
+       ``ottprim:cell:qaf`` row of the pending list.
 
 Second review of the plan
 -------------------------
@@ -191,8 +209,7 @@ Second review of the plan
 A second review of the plan raised two cases. Each was probed with the
 shortest run that could show it, the plan's two half circuits with ideal
 drive and ideal sinks (``python3 -m ottprim.analysis.review_probe``, whose
-table is in ``doc/review_probe.md``). Both held for the plan. The quadrupler
-is not built yet, so each rule stands in the reason of its pending row.
+table is in ``doc/review_probe.md``). Both held for the plan.
 
 .. list-table::
    :header-rows: 1
@@ -212,13 +229,14 @@ is not built yet, so each rule stands in the reason of its pending row.
        The same seeds gave a worst HRR at f0 of 26.5 dBc at tt and 22.6 dBc
        at ss hot with the plan's 60/120 µm sizing.
      - high
-     - Not built yet. A project row will hold ``hrr_2f0`` to 20 dBc over the
-       40 mismatch samples at tt and at ss_hot_rclow. The two tail sinks must
-       match within 1 % at 3 sigma, which leaves about 40 dBc of 2f0 from
-       the sinks. The device sizing must be chosen against both HRR rows
-       under mismatch.
-     - None yet. The rules stand in the rows ``ottprim:bench:monte_carlo``
-       and ``ottprim:cell:quadrupler_core``.
+     - The project's rows ``mc_hrr_2f0_tt`` and ``mc_hrr_2f0_ss`` hold
+       ``hrr_2f0`` to 20 dBc over 40 mismatch samples at tt and at
+       ss_hot_rclow. The two tail sinks must match within 1 % at 3 sigma,
+       which leaves about 40 dBc of 2f0 from the sinks.
+     - Partly. ``signoff run signoff/quadrupler.toml`` gives 25.7 dBc at tt
+       and 24.0 dBc at ss_hot_rclow on the schematic, and both rows wait for
+       the layout. No row judges the sinks' match yet; that stays in the
+       row ``ottprim:cell:quadrupler_core``.
    * - R2
      - The run at the corners outside CI could use a bench that holds no
        binding row. At ss, -40 °C and 1.71 V the probe's ``d`` sat 57 mV
@@ -227,7 +245,163 @@ is not built yet, so each rule stands in the reason of its pending row.
        its copy within 2 % down to 0.17 V there and 0.22 V at ss hot, so
        ``d`` keeps more than 160 mV above the sink's compliance in the probe.
      - medium
-     - Not built yet. The crossings run the full ``hrr`` bench on the
-       extracted ``quadrupler``, holding every binding row and the ``d``
-       margin, with both passive corners at ss cold and ff hot.
-     - None yet. The rule stands in the row ``ottprim:corners:crossings``.
+     - The crossings run the full ``hrr`` bench on the extracted
+       ``quadrupler``, holding every binding row and the ``d`` margin, with
+       both passive corners at ss cold and ff hot. The project's row
+       ``d_margin`` judges ``d`` in CI.
+     - Partly. ``d_margin`` gives 0.477 V at the five corners on the
+       schematic, and the operating point at ss, -40 °C with low passives
+       puts ``d`` at 0.419 V. The ``hrr`` bench at the crossings has not run
+       and stays in the row ``ottprim:corners:crossings``.
+
+Review of the sizing change
+---------------------------
+
+The plan's core sizing changed to 240 µm top pairs over 120 µm doublers. One
+reviewer got only the requirements and the changed plan. The findings are
+those of the Design review of the quadrupler plan, section Review of the sizing
+change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Number
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At ss, 85 °C, 1.71 V and 100 mV, 1.5° of quadrature error gave 5.7 mV
+       of 2f0 against 50 mV of 4f0 (18.8 dBc), where the plan's formula
+       predicted 0.6 mV. Every sizing from 60/120 to 480/240 µm gave 16 to
+       19 dBc at 1.5°.
+     - high
+     - Two lattice sections per path, with a budget of 0.4° and 0.05 dB at
+       every amplitude. A ``phase_error`` bench measures the sensitivity
+       against a hand value.
+     - Partly. ``hrr_2f0`` gives a worst of 28.1 dBc at the five corners and
+       four amplitudes on the schematic. The stretch row ``quad_phase`` is
+       missed at 0.71°. The ``phase_error`` bench stays open as
+       ``ottprim:bench:phase_error``.
+   * - S2
+     - The gate load per phase at f0 falls from about 0.63 pF at 100 mV to
+       0.49 pF at 400 mV, and the single-section network's phase error
+       moved from +0.9° to +2.3° between them at ss hot.
+     - high
+     - Size the network against the large-signal load at every amplitude and
+       corner, with extracted wiring. The plan then put buffers between the
+       network and the core, so the core's gates no longer load it.
+     - Partly. The ``hrr`` bench prints ``quad_phase_deg`` and
+       ``quad_balance_db`` at the core's gates at four amplitudes: 0.71° and
+       0.049 dB at worst on the schematic. Extracted wiring waits for the
+       layout, as ``ottprim:view:extraction``.
+   * - S3
+     - The class-B gates draw a common-mode 2f0 current, which left 3.1 mV of
+       2f0 with exact quadrature (23.8 dBc) through the single-section
+       network's output impedance.
+     - high
+     - Equal and low common-mode impedance at 2f0 on all four phases, with a
+       budget of 1 mV of 2f0.
+     - Partly. The gates now hang on coupling capacitors from the buffer
+       outputs and on equal bias resistors to one node, alike on all four
+       phases. ``hrr_2f0`` with the real network and drive covers the sum of
+       every 2f0 source, 28.1 dBc at worst. The 1 mV budget of this source
+       alone is not measured.
+   * - S4
+     - The two-section network's best loaded gain of 0.79 left about 25 mV of
+       4f0 at ss hot and 100 mV, and its MIM alone took about 25,000 µm².
+     - high
+     - One joint optimisation of core and network at ss_hot_rclow. The plan
+       then put buffers with gain after the network.
+     - ``out_4f0`` gives 81.9 mV at ss_hot_rclow and 100 mV on the schematic,
+       with a network gain of 0.83 to 0.91 at f0. The network's MIM plates
+       take about 6,600 µm². The ``area`` stretch row waits for the layout.
+   * - S5
+     - The Monte Carlo budgets were optimistic: the worst of 16 seeds at 2f0
+       was 29.1 dBc, so the worst of 40 is near 28 dBc. A lattice resistor
+       1 % high adds 0.9 mV of f0.
+     - medium
+     - Budgets of 27 dBc at f0 and 22 dBc at 2f0 over 40 samples, run
+       through the real network with the kit's R and C mismatch.
+     - The 40-sample rows run through the real network and drive with the
+       kit's R and C mismatch. On the schematic the worst is 28.6 dBc (tt)
+       and 29.6 dBc (ss_hot_rclow) at f0, and 25.7 and 24.0 dBc at 2f0, so
+       these budgets hold. The rows wait for the layout.
+
+Review of the drive
+-------------------
+
+After the sizing change, the plan put AC-coupled buffers with gain between a
+lightly loaded network and the core. One reviewer got only the requirements
+and the changed plan. The findings are those of the Design review of the
+quadrupler plan, section Review of the drive.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Number
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With 79 mV at the buffers, 70 µA tails, 7 kΩ loads and 0.5 % sigma on
+       each load, the worst of 40 seeds at ss, 85 °C with low passives was
+       24.3 dBc at f0, 24.2 dBc at 2f0 and 26.6 dBc at 3f0.
+     - high
+     - Buffer gain from load resistance, more area and a matched placement
+       for the buffer pair and loads, and 40-sample rows that include
+       resistor mismatch and hold 3f0 too.
+     - Partly. The buffers get their gain from about 11.7 kΩ loads of
+       2.85 µm by 50 µm units, and the 40-sample rows hold f0, 2f0 and 3f0
+       with resistor mismatch. On the schematic the worst at ss_hot_rclow is
+       29.6, 24.0 and 29.4 dBc, and ``mc_hrr_3f0_ss`` is missed by one sample.
+       The buffer pair stays at 20 µm per device, because the network is
+       designed for its input capacitance. Both stay open in the pending list
+       for the next issue.
+   * - D2
+     - With 100 µA tails the budget summed to 500 µA, and a divider drawing
+       6.3 µA at 1.89 V, -40 °C and low resistors took the block to
+       501.3 µA.
+     - high
+     - Tails near 70 µA with gain from load resistance, and a budget of
+       480 µA closed at the worst corner and sample.
+     - ``core_current`` gives 438.9 µA at ff_cold_rclow on the schematic, and
+       the most over every corner and mismatch sample of the run is
+       444.9 µA. The tails are 80 µA, since the bias mirror's legs are whole
+       units of 10 µA; the block has no divider.
+   * - D3
+     - 4f0 at ss, 85 °C with low passives and the network's real gain was 40.5
+       to 48.4 mV against the plan's 50 mV budget.
+     - medium
+     - 10.2 kΩ loads at 70 µA.
+     - ``out_4f0`` gives 81.9 mV at ss_hot_rclow and 100 mV on the schematic.
+       The sizing study (``doc/sizing_study.md``) shows 43.2 mV with 60 µA
+       tails and 10.2 kΩ, 76.2 mV with 80 µA tails and 81.9 mV with
+       11.7 kΩ loads.
+   * - D4
+     - A VDD divider for the gate bias gave 1.14 V at 1.71 V, where ``d`` fell
+       to 0.380 V at ss, -40 °C with low passives.
+     - high
+     - Gate bias from a replica driven from ``ibias``; ss at -40 °C and 1.71 V
+       kept as a row.
+     - Partly. The gate bias is the ``ibias`` node, held by a replica
+       resistor above the bias mirror's input, at 1.16 to 1.38 V. At ss,
+       -40 °C, 1.71 V with low passives the operating point puts ``d`` at
+       0.419 V (``python3 -m ottprim.blocks.study --operating-point``). The
+       ``hrr`` bench at that crossing stays open as
+       ``ottprim:corners:crossings``.
+   * - D5
+     - The buffer's input capacitance falls from about 43 fF at 79 mV to 30 fF
+       at 316 mV, and a stand-in network moved by 0.29° and 0.14 dB when its
+       load went from 45 to 30 fF.
+     - medium
+     - Optimise the network over 25 to 50 fF plus extracted wiring, and check
+       the quadrature at 100 and 400 mV with the transistor buffers.
+     - Partly. ``python3 -m ottprim.blocks.qaf --design`` optimises over 25 to
+       50 fF plus 10 fF of wiring; no sizing of two sections meets its own
+       0.2° and 0.03 dB target there (the xfail in ``tests/test_qaf.py``). The
+       ``hrr`` bench gives 0.71° and 0.049 dB at the core's gates at four
+       amplitudes. Extracted wiring waits for the layout.

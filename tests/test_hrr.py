@@ -433,3 +433,11 @@ def test_post_script_imports_this_checkout(tmp_path):
         assert done.returncode == 0, done.stderr
         assert len(parse(done.stdout)) == 1
         assert "hrr: read" in done.stderr
+
+
+def test_no_amplitude_fails():
+    # An amplitude list with nothing in it leaves amp at zero throughout
+    table = columns([first()])
+    table["amp"] = np.zeros(len(table["amp"]))
+    with pytest.raises(HrrError, match="not positive"):
+        figures(table, F0, PERIODS, SETTLE, RESETTLE)

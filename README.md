@@ -6,7 +6,7 @@ Magic Tcl script, draws its transistors with Magic's sky130 device
 generators, and renders a SPICE schematic twin from a Jinja2 template with
 the same parameters.
 
-The first block will be a clock quadrupler, 50 MHz in and 200 MHz out at
+The first block is a clock quadrupler, 50 MHz in and 200 MHz out at
 1.8 V. It follows the sub-harmonic-mixing quadrupler of the thesis "A V-band
 Frequency Quadrupler with Spur Cancellation and Conversion Gain Enhancement"
 (sections 3.2 and 3.4), scaled down in frequency and built with resistive
@@ -96,13 +96,46 @@ The project's own checks run after sign-off, through `make checks`.
 | `python3 -m ottprim.analysis.second_run` | the mirror's extracted copy error agrees within 1.5 times with an independent schematic sweep |
 | `python3 -m ottprim.analysis.vbe` | the pnp array's delta VBE at tt and at both ss_hot corners lies within 3 % of (kT/q) ln 8 worked out by hand |
 | `python3 -m ottprim.analysis.mim` | the MIM array's simulated unit lies within 0.95 to 1.25 times the kit's model worked out by hand, at every corner |
+| `python3 -m ottprim.analysis.fourier` | every `hrr` run's FFT figures agree with ngspice's own Fourier analysis of the same run, within 5 % at 4f0 and 1 dB at each spur above 1 % of it |
 
 The fault `deleted_guard_ring` in `tests/faults/` removes the ring from the
 resistor array. Sign-off plants it in a copy and expects the layout check to
-fail. `doc/pair_offset.md`, `doc/mirror_copy.md`, `doc/pnp_dvbe.md` and
+fail. `doc/quadrupler.md` and `doc/sizing_study.md` describe the quadrupler,
+`doc/pair_offset.md`, `doc/mirror_copy.md`, `doc/pnp_dvbe.md` and
 `doc/cap_ratio.md` hold the last comparisons, `doc/review_probe.md` the probes
 of the plan's core that a second review asked for, and `doc/design_review.rst` the findings of the plan's review
 with the test or run that covers each.
+
+## Quadrupler
+
+The quadrupler's schematic twin is built from the primitives' own instances.
+Its sizes are in `ottprim/blocks/quadrupler.py` and `ottprim/blocks/qaf.py`,
+and `make blocks` renders its four cells into `build/spice/`. Its layout is not
+drawn yet, so `signoff run signoff/quadrupler.toml` judges every row on the
+schematic and ends in `SIGNOFF OPEN`. `doc/quadrupler.md` is the block's user
+guide with its results.
+
+| cell | contents | ports |
+|---|---|---|
+| `qaf` | RC quadrature all-pass network, two lattice sections per path | `inp inn ip in qp qn vss` |
+| `drive` | two buffers, eight coupling capacitors, the gate bias resistors and the replica | `ip in qp qn tap tan tbp tbn dap dan dbp dbn ibias iref tail_i tail_q vdd vss` |
+| `quadrupler_core` | two push-push half circuits, the load, the reference leg and the bias mirror | `tap tan tbp tbn dap dan dbp dbn outp outn iref tail_i tail_q vdd vss` |
+| `quadrupler` | the three cells above | `inp inn outp outn ibias vdd vss` |
+
+| bench | deck | rows |
+|---|---|---|
+| `hrr` | `benches/hrr.sp`, post-processed by `benches/hrr_post.py` | out_4f0, hrr_f0, hrr_2f0, hrr_3f0, core_current, mc_hrr_f0, the stretch rows quad_phase, quad_balance and out_offset, and the project's rows d_margin and the 40-sample rows of HRR at tt and ss_hot_rclow |
+
+The faults `half_width_top_pair` and `qaf_resistor_0p6` in `tests/faults/`
+change the block's sizes, and sign-off expects each to fail the row
+`hrr_2f0`.
+
+| command | what it does |
+|---|---|
+| `python3 -m ottprim.blocks.study --report doc/sizing_study.md` | runs the sizing study through the `hrr` bench at the five corners |
+| `python3 -m ottprim.blocks.study --operating-point` | prints the DC operating point at every corner |
+| `python3 -m ottprim.blocks.qaf` | prints the network's phase, balance, gain and input impedance from its model; `--verify` runs ngspice, `--design` reruns the optimisation |
+| `python3 -m ottprim.blocks.quadrupler --count` | counts the devices that Magic will extract |
 
 ## Hand analysis
 
@@ -120,7 +153,7 @@ prediction misses a transient by more than 3 dB. `make report` rewrites
 
 | folder | contents |
 |---|---|
-| `ottprim/` | Magic Tcl writer, primitives, checks and analysis |
+| `ottprim/` | Magic Tcl writer, primitives, blocks (sizes, schematic twins and studies), checks and analysis |
 | `templates/` | Jinja2 SPICE templates of every cell, analysis sweep and probe |
 | `benches/` | ngspice decks |
 | `signoff/` | sign-off configurations, locked limits, pending list |
