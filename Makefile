@@ -35,6 +35,7 @@ checks: layout-check
 	$(PYTHON) -m ottprim.analysis.vbe --runs $(BUILD)/signoff/primitives/spec/pnp
 	$(PYTHON) -m ottprim.analysis.mim --run $(BUILD)/signoff/primitives
 	$(PYTHON) -m ottprim.analysis.fourier --runs $(BUILD)/signoff/quadrupler/spec/hrr
+	$(PYTHON) -m ottprim.analysis.sink_match --values $(BUILD)/signoff/quadrupler/spec/values.csv --netlist $(BUILD)/spice/quadrupler_core.spice
 
 # Check the rings and dummies of every pair, mirror and resistor array
 layout-check:

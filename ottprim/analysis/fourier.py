@@ -42,8 +42,8 @@ def fourier_table(text: str, vector: str = VECTOR) -> dict:
     return found
 
 
-def last_figures(text: str) -> dict:
-    """The figures that the post script printed for its last amplitude, which the Fourier window shares."""
+def figure_blocks(text: str) -> list:
+    """The figures that a post script printed, one dict per amplitude, each opened by amplitude_mv."""
     blocks, current = [], None
     for line in text.splitlines():
         match = re.fullmatch(r"\s*([a-z0-9_]+) = (\S+)\s*", line)
@@ -62,7 +62,12 @@ def last_figures(text: str) -> dict:
         current[name] = number
     if not blocks:
         raise FourierError("the post printed no figures")
-    last = max(blocks, key=lambda block: block["amplitude_mv"])
+    return blocks
+
+
+def last_figures(text: str) -> dict:
+    """The figures that the post script printed for its last amplitude, which the Fourier window shares."""
+    last = max(figure_blocks(text), key=lambda block: block["amplitude_mv"])
     needed = ["out_4f0_mv", "hrr_f0_db", "hrr_2f0_db", "hrr_3f0_db"]
     missing = [name for name in needed if name not in last]
     if missing:

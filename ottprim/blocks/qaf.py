@@ -42,7 +42,9 @@ PLAN_OMEGA_TAU = {"i1": 1.427, "i2": 0.180, "q1": 4.902, "q2": 0.618}
 # Conditions: RC of the kit from low to high passives, R and C apart, buffer gate and wiring per phase
 RC_SPREAD = (0.70, 1.40)
 APART = 0.15
-LOADS_F = (25e-15, 50e-15)
+# The buffers' input capacitance per phase: 73 fF at 100 mV in and 50 fF at 400 mV in, from transients
+# of the drive at 0.85 times the input amplitude
+LOADS_F = (45e-15, 75e-15)
 WIRING_F = 10e-15
 
 # Targets
@@ -111,15 +113,15 @@ class QafSize:
 
 # Committed sizes, from `python3 -m ottprim.blocks.qaf --design`, then re-centred in co-simulation
 # with the real drive and core: i1_c, i2_r, q1_r and q2_c moved by under 4 % so that the phase at the
-# core's gates sits about 0.3 deg low at 100 mV and rises with the amplitude through the buffers
+# core's gates sits about 0.4 deg low at 100 mV and rises with the amplitude through the buffers
 QAF = QafSize(
-    i1_r=ResArraySize(w=1.41, l=12.83, units=2, connection="series"),
+    i1_r=ResArraySize(w=2.85, l=27.12, units=2, connection="series"),
     i1_c=CapArraySize(w=12.88, l=12.88, units=2, rows=2),
-    i2_r=ResArraySize(w=1.41, l=18.04, units=2, connection="series"),
+    i2_r=ResArraySize(w=2.85, l=37.66, units=2, connection="series"),
     i2_c=CapArraySize(w=2.00, l=2.00, units=2, rows=2),
-    q1_r=ResArraySize(w=1.41, l=27.04, units=2, connection="parallel"),
+    q1_r=ResArraySize(w=2.85, l=55.86, units=2, connection="parallel"),
     q1_c=CapArraySize(w=26.91, l=26.91, units=4, rows=2),
-    q2_r=ResArraySize(w=1.41, l=17.01, units=3, connection="series"),
+    q2_r=ResArraySize(w=2.85, l=35.58, units=3, connection="series"),
     q2_c=CapArraySize(w=5.05, l=5.05, units=2, rows=2),
 )
 
@@ -1014,7 +1016,7 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description="Figures of the qaf network from the model over the RC spread and the loads; "
                                                  "--verify runs ngspice at the five corners, --design resizes it.")
     action = parser.add_mutually_exclusive_group()
-    action.add_argument("--verify", action="store_true", help="run the ngspice AC bench at the five corners at 25 and 50 fF")
+    action.add_argument("--verify", action="store_true", help="run the ngspice AC bench at the five corners at both ends of the load range")
     action.add_argument("--design", action="store_true", help="rerun the optimisation from the plan's starting point")
     parser.add_argument("--runs", help="folder for the netlist and the run folders (default: a temporary folder)")
     args = parser.parse_args(argv)

@@ -58,11 +58,11 @@ CORE = CoreSize(
 )
 
 DRIVE = DriveSize(
-    pair_i=PairSize(w=5.0, l=0.3, units=2),
-    pair_q=PairSize(w=5.0, l=0.3, units=2),
+    pair_i=PairSize(w=5.0, l=0.6, units=2),
+    pair_q=PairSize(w=5.0, l=0.6, units=2),
     load=ResArraySize(w=2.85, l=50.0, units=2, connection="series"),
     coupling=CapArraySize(w=27.2, l=27.2, units=4, rows=2),
-    bias_resistor=ResArraySize(w=0.35, l=10.0, units=2, connection="series"),
+    bias_resistor=ResArraySize(w=1.41, l=46.18, units=2, connection="series"),
     bias_bypass=CapArraySize(w=20.0, l=20.0, units=2, rows=1),
     replica=ResArraySize(w=0.35, l=20.0, units=2, connection="series"),
 )

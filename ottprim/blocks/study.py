@@ -111,14 +111,18 @@ def candidates() -> dict:
     chosen = quadrupler.QUADRUPLER
     core, drive = chosen.core, chosen.drive
 
-    # Take the plan's probe values: 60 uA buffer tails, the nearest even leg to 70 uA, and 10 kOhm loads
+    # Take the plan's buffers of 20 um at L = 0.3 um, 60 uA tails (the nearest even leg to 70 uA) and 10 kOhm loads
+    short = scaled(drive.pair_i, l=0.3)
     plan_bias = scaled(core.bias, ratio=38, outputs=(12, 12, 6, 6, 2))
     plan_load = scaled(drive.load, l=43.0)
-    plan = scaled(chosen, core=scaled(core, bias=plan_bias), drive=scaled(drive, load=plan_load))
+    plan_drive = scaled(drive, pair_i=short, pair_q=short, load=plan_load)
+    plan = scaled(chosen, core=scaled(core, bias=plan_bias), drive=plan_drive)
 
-    # Raise the buffer tails to 80 uA, then the loads to about 11.7 kOhm
-    tails = scaled(chosen, drive=scaled(drive, load=plan_load))
-    return {"plan probe values": plan, "buffer tails 80 uA": tails, "buffer loads 11.7 kOhm (chosen)": chosen}
+    # Raise the buffer tails to 80 uA, then the loads to about 11.7 kOhm, then lengthen the buffer pairs for matching
+    tails = scaled(chosen, drive=plan_drive)
+    loads = scaled(chosen, drive=scaled(drive, pair_i=short, pair_q=short))
+    return {"plan probe values": plan, "buffer tails 80 uA": tails, "buffer loads 11.7 kOhm": loads,
+            "buffer pairs at L = 0.6 um (chosen)": chosen}
 
 
 def summary(results: list) -> dict:
@@ -145,7 +149,9 @@ instances, run through the `hrr` bench (`benches/hrr.sp`) at the five corners of
 specification and four input amplitudes. Each figure is the worst over those twenty points.
 The first sizing takes the plan's probe values as far as the primitives allow them: the bias
 mirror's legs are whole units of 10 uA, so the 125 uA sinks become 120 uA and the 70 uA buffer
-tails 60 uA.
+tails 60 uA. Every sizing uses the block's quadrature network and gate bias resistors, which
+were centred and sized for the last one, so the HRR at 2f0 of the earlier sizings is not
+their best.
 
 {table}
 
