@@ -8,35 +8,38 @@ instances, run through the `hrr` bench (`benches/hrr.sp`) at the five corners of
 specification and four input amplitudes. Each figure is the worst over those twenty points.
 The first sizing takes the plan's probe values as far as the primitives allow them: the bias
 mirror's legs are whole units of 10 uA, so the 125 uA sinks become 120 uA and the 70 uA buffer
-tails 60 uA.
+tails 60 uA. Every sizing uses the block's quadrature network and gate bias resistors, which
+were centred and sized for the last one, so the HRR at 2f0 of the earlier sizings is not
+their best.
 
 | sizing | out_4f0_mv at 100 mV, least | hrr_2f0_db, least | quad_phase_deg, largest | idd_ua, largest | d_min_v, least | zin_ohm, least |
 |---|---|---|---|---|---|---|
-| plan probe values | 43.23 | 26.68 | -0.71 | 396.01 | 0.46 | 534.40 |
-| buffer tails 80 uA | 76.20 | 27.96 | 0.71 | 438.78 | 0.48 | 534.40 |
-| buffer loads 11.7 kOhm (chosen) | 81.94 | 28.06 | -0.71 | 438.89 | 0.48 | 534.40 |
+| plan probe values | 42.46 | 24.32 | -0.78 | 395.87 | 0.46 | 532.60 |
+| buffer tails 80 uA | 75.17 | 26.90 | -0.77 | 438.60 | 0.47 | 532.60 |
+| buffer loads 11.7 kOhm | 80.82 | 27.32 | -0.77 | 438.74 | 0.48 | 532.60 |
+| buffer pairs at L = 0.6 um (chosen) | 66.63 | 27.52 | 0.91 | 438.54 | 0.47 | 532.59 |
 
 The chosen sizing at each corner:
 
 | corner | amplitude mV | 4f0 mV | HRR f0 dBc | HRR 2f0 dBc | HRR 3f0 dBc | idd uA | d min V | zin Ohm | run s |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 100 | 124.5 | 86.9 | 36.8 | 96.3 | 433.5 | 0.561 | 601 | 31 |
-| tt | 200 | 168.9 | 72.8 | 33.5 | 78.0 | 435.1 | 0.575 | 601 | 31 |
-| tt | 300 | 182.5 | 82.5 | 31.3 | 97.5 | 436.4 | 0.579 | 601 | 31 |
-| tt | 400 | 189.7 | 87.2 | 30.2 | 100.7 | 437.5 | 0.581 | 601 | 31 |
-| ss_hot_rclow | 100 | 81.9 | 90.0 | 28.1 | 85.9 | 433.6 | 0.485 | 553 | 23 |
-| ss_hot_rclow | 200 | 125.9 | 72.6 | 32.0 | 78.3 | 435.2 | 0.499 | 553 | 23 |
-| ss_hot_rclow | 300 | 139.1 | 82.2 | 34.5 | 93.6 | 436.2 | 0.503 | 553 | 23 |
-| ss_hot_rclow | 400 | 145.6 | 86.1 | 36.2 | 99.6 | 437.1 | 0.505 | 553 | 23 |
-| ss_hot_rchigh | 100 | 103.2 | 81.4 | 30.6 | 86.4 | 432.8 | 0.639 | 668 | 23 |
-| ss_hot_rchigh | 200 | 151.7 | 70.0 | 32.6 | 73.8 | 434.3 | 0.654 | 668 | 23 |
-| ss_hot_rchigh | 300 | 165.7 | 80.4 | 34.8 | 85.4 | 435.6 | 0.659 | 668 | 23 |
-| ss_hot_rchigh | 400 | 172.1 | 87.3 | 36.2 | 93.6 | 436.6 | 0.661 | 668 | 23 |
-| ff_cold_rclow | 100 | 138.6 | 91.6 | 28.6 | 86.2 | 435.0 | 0.477 | 534 | 23 |
-| ff_cold_rclow | 200 | 171.3 | 77.4 | 32.1 | 84.0 | 436.6 | 0.489 | 534 | 23 |
-| ff_cold_rclow | 300 | 181.0 | 85.3 | 34.4 | 98.1 | 437.9 | 0.493 | 534 | 23 |
-| ff_cold_rclow | 400 | 185.8 | 87.7 | 35.7 | 106.8 | 438.9 | 0.495 | 534 | 23 |
-| ff_cold_rchigh | 100 | 170.5 | 81.2 | 43.9 | 85.2 | 433.5 | 0.637 | 644 | 25 |
-| ff_cold_rchigh | 200 | 209.7 | 74.9 | 46.6 | 79.4 | 435.0 | 0.649 | 644 | 25 |
-| ff_cold_rchigh | 300 | 222.2 | 83.6 | 41.3 | 88.4 | 436.2 | 0.653 | 644 | 25 |
-| ff_cold_rchigh | 400 | 228.7 | 89.0 | 38.7 | 96.1 | 437.3 | 0.655 | 644 | 25 |
+| tt | 100 | 104.6 | 89.7 | 37.9 | 92.0 | 433.4 | 0.555 | 601 | 27 |
+| tt | 200 | 161.0 | 69.9 | 34.0 | 73.8 | 435.1 | 0.571 | 601 | 27 |
+| tt | 300 | 178.9 | 80.2 | 29.6 | 88.7 | 436.4 | 0.576 | 601 | 27 |
+| tt | 400 | 188.6 | 83.7 | 27.5 | 105.8 | 437.5 | 0.579 | 601 | 27 |
+| ss_hot_rclow | 100 | 66.6 | 88.9 | 28.3 | 84.7 | 433.5 | 0.481 | 555 | 22 |
+| ss_hot_rclow | 200 | 119.5 | 70.7 | 33.1 | 75.8 | 435.2 | 0.496 | 555 | 22 |
+| ss_hot_rclow | 300 | 136.7 | 80.7 | 38.0 | 91.3 | 436.3 | 0.501 | 555 | 22 |
+| ss_hot_rclow | 400 | 145.7 | 86.1 | 40.3 | 101.4 | 437.3 | 0.503 | 555 | 22 |
+| ss_hot_rchigh | 100 | 82.5 | 83.0 | 33.8 | 87.9 | 432.8 | 0.633 | 671 | 21 |
+| ss_hot_rchigh | 200 | 143.6 | 67.5 | 34.8 | 71.1 | 434.2 | 0.650 | 671 | 21 |
+| ss_hot_rchigh | 300 | 162.3 | 76.8 | 36.5 | 81.2 | 435.5 | 0.656 | 671 | 21 |
+| ss_hot_rchigh | 400 | 171.9 | 81.7 | 36.7 | 84.2 | 436.8 | 0.658 | 671 | 21 |
+| ff_cold_rclow | 100 | 122.6 | 89.8 | 28.3 | 84.9 | 434.6 | 0.472 | 533 | 20 |
+| ff_cold_rclow | 200 | 165.3 | 74.8 | 33.0 | 79.9 | 436.4 | 0.486 | 533 | 20 |
+| ff_cold_rclow | 300 | 178.2 | 84.6 | 38.1 | 97.3 | 437.6 | 0.490 | 533 | 20 |
+| ff_cold_rclow | 400 | 184.8 | 88.7 | 39.9 | 109.3 | 438.5 | 0.492 | 533 | 20 |
+| ff_cold_rchigh | 100 | 149.7 | 83.6 | 49.8 | 87.1 | 433.2 | 0.630 | 642 | 20 |
+| ff_cold_rchigh | 200 | 202.0 | 70.6 | 40.7 | 74.3 | 434.8 | 0.645 | 642 | 20 |
+| ff_cold_rchigh | 300 | 218.7 | 81.3 | 33.9 | 86.4 | 436.1 | 0.649 | 642 | 20 |
+| ff_cold_rchigh | 400 | 227.6 | 91.4 | 31.6 | 92.0 | 437.2 | 0.651 | 642 | 20 |
