@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .spectrum import SpectrumError, Window, last_periods, phasor, read_table, segments, time_step
+from .spectrum import SpectrumError, Window, last_periods, phasor, read_columns, segments, time_step
 
 COLUMNS = ("outp", "outn", "tap", "tan", "tbp", "tbn", "dap", "dan", "dbp", "dbn", "da", "db", "idd", "iin", "amp")
 
@@ -48,21 +48,7 @@ def wrap_degrees(angle: float) -> float:
 
 def read(path: Path) -> dict:
     """The columns of the bench's data file, each one checked present."""
-    path = Path(path)
-    if not path.is_file():
-        raise HrrError(f"no data file at {path}")
-    try:
-        text = path.read_text()
-    except UnicodeDecodeError as error:
-        raise HrrError(f"{path} is not text ({error.reason})") from None
-    try:
-        table = read_table(text)
-    except SpectrumError as error:
-        raise HrrError(f"{path}: {error}") from None
-    missing = [name for name in COLUMNS if name not in table]
-    if missing:
-        raise HrrError(f"{path} has no column {', '.join(missing)} (it holds {' '.join(table)})")
-    return table
+    return read_columns(path, COLUMNS, HrrError)
 
 
 def segment_figures(table: dict, window: Window, f0: float, periods: int, amplitude: float) -> dict:

@@ -17,7 +17,7 @@ from . import fourier
 from ..blocks import study
 from .hrr import ratio_db, wrap_degrees
 from .second_run import RunError, agree, run_text
-from .spectrum import SpectrumError, last_periods, phasor, read_table, segments, time_step
+from .spectrum import SpectrumError, last_periods, phasor, read_columns, read_table, segments, time_step
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = "benches/phase_error.sp.j2"
@@ -172,21 +172,7 @@ def render(points: list, driven: str = "both", settle=SETTLE, resettle=RESETTLE,
 
 def read(path: Path) -> dict:
     """The columns of the bench's data file, each one checked present."""
-    path = Path(path)
-    if not path.is_file():
-        raise PhaseError(f"no data file at {path}")
-    try:
-        text = path.read_text()
-    except UnicodeDecodeError as error:
-        raise PhaseError(f"{path} is not text ({error.reason})") from None
-    try:
-        table = read_table(text)
-    except SpectrumError as error:
-        raise PhaseError(f"{path}: {error}") from None
-    missing = [name for name in COLUMNS if name not in table]
-    if missing:
-        raise PhaseError(f"{path} has no column {', '.join(missing)} (it holds {' '.join(table)})")
-    return table
+    return read_columns(path, COLUMNS, PhaseError)
 
 
 def ns(seconds: float) -> str:
@@ -429,17 +415,9 @@ def compare(predicted: float, bench: float, what: str, tolerance: float = TOLERA
             f"{times(bench, predicted)}, outside {tolerance} times either way")
 
 
-def corner_setting(corner: str) -> tuple:
-    # Look the corner up in the specification
-    known = study.corners()
-    if corner not in known:
-        raise RunError(f"unknown corner {corner!r}; the specification's corners are {', '.join(known)}")
-    return known[corner]
-
-
 def run_half(driven: str, points: list, corner: str, netlists: list, log) -> list:
     """One run with only the I or only the Q buffer driven; the measured segments."""
-    process, passives, temp, vdd = corner_setting(corner)
+    process, passives, temp, vdd = study.setting(corner, study.corners())
     deck = render(points, driven=driven,
                   generator=f"python3 -m ottprim.analysis.phase_error --second, {driven.upper()} buffer only")
     start = time.monotonic()
@@ -455,18 +433,23 @@ def run_half(driven: str, points: list, corner: str, netlists: list, log) -> lis
     return measure(table)
 
 
-def second(runs: Path, build: Path, corner: str = SECOND_CORNER, amplitude: float = SECOND_AMPLITUDE, log=print) -> list:
-    """Problems between the hand rotation and the bench at one corner and amplitude; none means they agree."""
-    # Take the bench's sensitivities
+def bench_sensitivities(runs: Path, corner: str, amplitude: float) -> tuple:
+    """The bench's 2f0 per degree and per dB at one corner and amplitude, from its run folder."""
     path = Path(runs) / corner / DATA
     rows = figures(read(path))
     level = round(amplitude * 1e3, 6)
     groups = dict(amplitudes(rows))
     if level not in groups:
         raise PhaseError(f"{path} holds no points at {level:g} mV")
-    bench_degree = sensitivity(groups[level], "phase_error_deg", *DEGREE_PAIR)
-    bench_decibel = sensitivity(groups[level], "imbalance_db", *DECIBEL_PAIR)
-    log(f"second: bench at {corner}, {level:g} mV: {bench_degree:.3f} mV/deg, {bench_decibel:.3f} mV/dB ({path})")
+    return (sensitivity(groups[level], "phase_error_deg", *DEGREE_PAIR),
+            sensitivity(groups[level], "imbalance_db", *DECIBEL_PAIR))
+
+
+def second(runs: Path, build: Path, corner: str = SECOND_CORNER, amplitude: float = SECOND_AMPLITUDE, log=print) -> list:
+    """Problems between the hand rotation and the bench at one corner and amplitude; none means they agree."""
+    # Take the bench's sensitivities
+    bench_degree, bench_decibel = bench_sensitivities(runs, corner, amplitude)
+    log(f"second: bench at {corner}, {amplitude * 1e3:g} mV: {bench_degree:.3f} mV/deg, {bench_decibel:.3f} mV/dB")
 
     # Run each buffer alone, one thread each
     netlists = [Path(build) / "spice" / "drive.spice", Path(build) / "spice" / "quadrupler_core.spice"]
@@ -532,16 +515,9 @@ def block_sensitivity(hrr_runs: Path, corner: str, amplitude: float, per_decibel
 def against_block(runs: Path, hrr_runs: Path, corner: str = SECOND_CORNER, amplitude: float = SECOND_AMPLITUDE,
                   log=print) -> list:
     """Problems between the bench's sensitivity and the block's own; none means they agree."""
-    path = Path(runs) / corner / DATA
-    rows = figures(read(path))
-    level = round(amplitude * 1e3, 6)
-    groups = dict(amplitudes(rows))
-    if level not in groups:
-        raise PhaseError(f"{path} holds no points at {level:g} mV")
-    bench_degree = sensitivity(groups[level], "phase_error_deg", *DEGREE_PAIR)
-    bench_decibel = sensitivity(groups[level], "imbalance_db", *DECIBEL_PAIR)
+    bench_degree, bench_decibel = bench_sensitivities(runs, corner, amplitude)
     block_degree, block = block_sensitivity(hrr_runs, corner, amplitude, bench_decibel)
-    log(f"block at {corner}, {level:g} mV: {block['out_4f0_mv']:.2f} mV of 4f0, HRR at 2f0 {block['hrr_2f0_db']:.2f} dBc, "
+    log(f"block at {corner}, {amplitude * 1e3:g} mV: {block['out_4f0_mv']:.2f} mV of 4f0, HRR at 2f0 {block['hrr_2f0_db']:.2f} dBc, "
         f"quadrature error {block['quad_phase_deg']:+.3f} deg and {block['quad_balance_db']:+.4f} dB, "
         f"so {block_degree:.3f} mV/deg; the bench gives {bench_degree:.3f} mV/deg")
     if agree(block_degree, bench_degree, TOLERANCE):

@@ -2,6 +2,7 @@
 
 import cmath
 import math
+from pathlib import Path
 from dataclasses import dataclass
 
 import numpy as np
@@ -222,3 +223,22 @@ def last_periods(segment: Segment, time0: float, step: float, frequency: float, 
                             f"or after {bound * 1e9:.1f} ns to have settled (segment from {segment.start * 1e9:.1f} ns "
                             f"to {(time0 + segment.last * step) * 1e9:.1f} ns)")
     return Window(first, count, start)
+
+
+def read_columns(path, columns, error: type) -> dict:
+    """The named columns of a bench's data file, each one checked present; problems raise the caller's error class."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"no data file at {path}")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as problem:
+        raise error(f"{path} is not text ({problem.reason})") from None
+    try:
+        table = read_table(text)
+    except SpectrumError as problem:
+        raise error(f"{path}: {problem}") from None
+    missing = [name for name in columns if name not in table]
+    if missing:
+        raise error(f"{path} has no column {', '.join(missing)} (it holds {' '.join(table)})")
+    return table

@@ -14,7 +14,7 @@ import numpy as np
 
 from .. import spice
 from ..blocks import quadrupler
-from ..blocks.study import LIMITS, POST, corners
+from ..blocks.study import LIMITS, POST, corners, setting, write_netlist
 from .second_run import RunError, run_text
 from .spectrum import SpectrumError, last_periods, read_table, segments, time_step
 
@@ -147,14 +147,13 @@ def check_sum(row: dict, where: str, tolerance: float = TOLERANCE_UA) -> None:
 
 def run(corner: str, size: quadrupler.QuadruplerSize = quadrupler.QUADRUPLER) -> tuple:
     """One run at one corner; returns the seconds it took and the branch means per amplitude."""
-    known = corners()
-    if corner not in known:
-        raise SupplyError(f"unknown corner {corner!r}; the specification's corners are {', '.join(known)}")
-    process, passives, temp, vdd = known[corner]
+    try:
+        process, passives, temp, vdd = setting(corner, corners())
+    except RunError as error:
+        raise SupplyError(str(error)) from None
     text = deck(size.core.bias)
     with tempfile.TemporaryDirectory(prefix="ottprim_supply_") as folder:
-        netlist = Path(folder) / "quadrupler.spice"
-        netlist.write_text(quadrupler.netlist("quadrupler", size))
+        netlist = write_netlist(Path(folder), size)
         start = time.monotonic()
         log, code, data = run_text(text, [netlist], process, vdd, temp, timeout_s=1800, data=DATA, passives=passives)
         seconds = time.monotonic() - start

@@ -29,15 +29,25 @@ def corners(path: Path = LIMITS) -> dict:
     return found
 
 
+def setting(corner: str, known: dict) -> tuple:
+    """Process, passives, temperature and supply of a known corner."""
+    if corner not in known:
+        raise RunError(f"unknown corner {corner!r}; the known corners are {', '.join(known)}")
+    return known[corner]
+
+
+def write_netlist(folder: Path, size: quadrupler.QuadruplerSize) -> Path:
+    # Render the sizing's whole netlist into a run folder
+    netlist = folder / "quadrupler.spice"
+    netlist.write_text(quadrupler.netlist("quadrupler", size))
+    return netlist
+
+
 def run(size: quadrupler.QuadruplerSize, corner: str, deck: Path = DECK, seed: int | None = None) -> tuple:
     """One hrr run of a sizing at one corner; returns the seconds it took and the figures per amplitude."""
-    known = corners()
-    if corner not in known:
-        raise RunError(f"unknown corner {corner!r}; the specification's corners are {', '.join(known)}")
-    process, passives, temp, vdd = known[corner]
+    process, passives, temp, vdd = setting(corner, corners())
     with tempfile.TemporaryDirectory(prefix="ottprim_study_") as folder:
-        netlist = Path(folder) / "quadrupler.spice"
-        netlist.write_text(quadrupler.netlist("quadrupler", size))
+        netlist = write_netlist(Path(folder), size)
         start = time.monotonic()
         text, code, data = run_text(Path(deck).read_text(), [netlist], process + ("_mm" if seed else ""), vdd, temp,
                                     timeout_s=1800, data="hrr.txt", seed=seed or 1, passives=passives)
@@ -78,13 +88,9 @@ CROSSINGS = {"ss_cold_rclow": ("ss", "low", -40, 1.71), "ff_hot_rchigh": ("ff", 
 
 def operating_point(size: quadrupler.QuadruplerSize, corner: str) -> dict:
     """DC node voltages and supply current of a sizing at one corner, with no input signal."""
-    known = {**corners(), **CROSSINGS}
-    if corner not in known:
-        raise RunError(f"unknown corner {corner!r}; known are {', '.join(known)}")
-    process, passives, temp, vdd = known[corner]
+    process, passives, temp, vdd = setting(corner, {**corners(), **CROSSINGS})
     with tempfile.TemporaryDirectory(prefix="ottprim_point_") as folder:
-        netlist = Path(folder) / "quadrupler.spice"
-        netlist.write_text(quadrupler.netlist("quadrupler", size))
+        netlist = write_netlist(Path(folder), size)
         text, code, _ = run_text(OPERATING_POINT, [netlist], process, vdd, temp, passives=passives)
     found = {}
     for line in text.splitlines():
