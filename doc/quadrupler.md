@@ -373,16 +373,22 @@ The block's bias settles slowly. In a run of the first sizing that held 400 mV
 for 5.5 µs at tt, the top-pair gates' DC level rose by about 18 mV, and out_4f0
 and the supply current crept upward with it, with a time constant of about 3 µs,
 toward about 195.5 mV and 445.7 µA where the `hrr` bench reads 189.7 mV and
-437.5 µA. That is far longer than the bench's 600 ns of settling. The HRR at 2f0 of the
-`amplitude` bench, whose windows come later, differs from the `hrr` bench's by
-under 0.6 dB, and no row is near its limit for this, but out_4f0 and idd read
-about 3 % and 2 % low. The likely cause is the `ibias` node: it carries the gate
-bias to all eight gates through their bias resistors and coupling capacitors,
-about 28 pF in all, and only the replica resistor and the mirror's input, about
-50 kΩ, drive it. This has not been traced. The `ibias` branch also reads 10.06 to
-10.20 µA in the supply-current windows instead of 10 µA; with reltol at 1e-5 a
-scratch run read 10.02 to 10.03 µA, so part of that excess is numerical. No fix
-is drawn yet.
+437.5 µA. That is far longer than the bench's 600 ns of settling. The HRR at
+2f0 of the `amplitude` bench, whose windows come later, differs from the `hrr`
+bench's by under 0.6 dB, and no row is near its limit for this, but out_4f0 and
+idd read about 3 % and 2 % low.
+
+The slow mode lives on the `ibias` node, which carries the gate bias to all eight
+gates through their bias resistors and coupling capacitors and which only the
+replica resistor and the mirror's input drive. In a run at tt that held 400 mV
+for 5 µs, 4f0, the supply current and the top-pair gates' mean level rose from
+187.4 mV, 435.7 µA and 1.2717 V at 1 µs to 192.5 mV, 443.1 µA and 1.2833 V at
+5 µs. With the `ibias` node held instead by an ideal source at its 1.264 V
+operating point, all three stood still from 1 µs on, at 182.6 mV, 421.5 µA and
+1.2649 V. What moves the node under drive has not been traced. The `ibias`
+branch also reads 10.06 to 10.20 µA in the supply-current windows instead of
+10 µA; with reltol at 1e-5 a scratch run read 10.02 to 10.03 µA, so part of that
+excess may be numerical. No fix is drawn yet.
 
 The sink limit of the matching rows is looser than the review asked, for the
 reason given in the derivation, and the hand rotation of the `phase_error`
