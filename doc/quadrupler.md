@@ -361,6 +361,7 @@ of each other wherever the HRR was under 50 dBc.
 | devices that Magic will extract from `quadrupler` | 292 MOS fingers, 98 resistors and 212 MIM units, 602 in all (`python3 -m ottprim.blocks.quadrupler --count`) |
 | `signoff run signoff/quadrupler.toml` on 8 cores, with the matching benches | 6 min 14 s of spec, plus the faults |
 | `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), at the first sizing | 1684 s (28 min), while other runs loaded the machine's other cores |
+| the same, with the matching benches and rows (commit f52161b) | 1319 s (22 min); the quadrupler's spec took 977 s and its faults 121 s |
 
 The count meets the plan's budget of 300 for transistors only. The dummy rings
 of the MIM arrays add 150 units, which cost little simulation time. The bias
