@@ -203,7 +203,7 @@ the plan's review, but they bear on the quadrupler.
        the 2f0 per degree and the 2f0 budget.
      - The lattice resistors are now 2.85 µm wide, 0.12 % to 0.18 % of R at
        1 sigma, after the row ``lattice_phase_match`` (sigma of the network's
-       phase over 40 samples at tt, at most 0.14°) gave 0.175° with 1.41 µm
+       phase over 40 samples at tt, at most 0.11°) gave 0.175° with 1.41 µm
        units. On the schematic it gives 0.082°, and ``lattice_balance_match``
        0.0023 dB. Both wait for the layout.
 

@@ -85,8 +85,9 @@ held 0.61° and 0.089 dB at its own outputs, not the 0.2° and 0.03 dB that it
 aims at, because the buffer's input capacitance swings with amplitude. The
 resistors were then widened from 1.41 µm to 2.85 µm at the same values, for
 matching, and four elements were moved by under 4 % in co-simulation with the
-real drive and core, so that the phase at the core's gates sits about 0.5° low
-at 100 mV and rises through the buffers with the amplitude. The network's model
+real drive and core, so that the phase at the core's gates starts low at
+100 mV (-0.68° to +0.24° over the five corners) and rises through the buffers
+with the amplitude (-0.05° to +0.91° at 400 mV). The network's model
 now takes the longer buffers' load of 45 to 75 fF, and over it the network alone
 reaches 1.00° and 0.105 dB (`python3 -m ottprim.blocks.qaf`), while the core's
 gates hold 0.91° and 0.044 dB at the five corners and four amplitudes. Its input
@@ -152,7 +153,7 @@ The plan's own budgets hold on the schematic: 66.6 mV of 4f0 at ss_hot_rclow and
 µA against 480 µA.
 
 The stretch row `quad_phase` is missed. The network holds its phase only to
-about ±0.6° over the RC spread, and the buffers add up to 0.75° as the amplitude
+about ±0.6° over the RC spread, and the buffers add up to 0.7° as the amplitude
 rises, so the network is centred low. The HRR at 2f0 stays above 27.5 dBc at
 every corner and amplitude all the same. The stretch rows `direct_gain`,
 `pn_degradation` and `area` are not measured yet, since their benches and the
@@ -192,8 +193,8 @@ phase_error --schematic --corner tt,ss_hot_rclow`.
 
 An imbalance at the buffer inputs costs far less than the plan's 6.9 mV per dB
 for a directly driven core, because the limiting buffers cut it: 1 dB at their
-inputs is about 0.5 dB at the core's gates at 100 mV and almost nothing at 400
-mV, where it turns into about 0.36° of phase instead.
+inputs is 0.47 to 0.62 dB at the core's gates at 100 mV and under 0.05 dB at
+400 mV, where it turns into 0.35° to 0.39° of phase instead.
 
 The figure per degree was compared once with a second simulation. At
 ss_hot_rclow and 100 mV the whole block, with its real network, gives 66.63 mV of
@@ -266,21 +267,21 @@ random part in quadrature, the worst of 40 samples may carry 2.74 mV of it, and
 at about 2.5 sigma for the worst of 40 that is 1.1 mV at 1 sigma. The same 1.1 mV
 follows from the row's 20 dBc less the plan's 2 dB for layout, with the nominal
 part added in full. The top pairs and the doublers, sized by the plan, take
-0.51 mV of it. The rest, 0.97 mV, is shared out as follows, and each share over
-its sensitivity gives the row's limit.
+0.53 mV of it in quadrature. The rest, 0.96 mV, is shared out as follows, and
+each share over its sensitivity gives the row's limit.
 
 | row | share of 2f0, 1 sigma | sensitivity | limit |
 |---|---|---|---|
-| lattice_phase_match | 0.55 mV | 4.71 mV per degree | sigma at most 0.14° |
-| buffer_phase_match | 0.45 mV | 4.71 mV per degree | within ±0.36° at 3 sigma |
-| buffer_gain_match | 0.35 mV | 5.9 mV per dB (the tails' effect on gain) | within ±0.18 dB at 3 sigma |
+| lattice_phase_match | 0.55 mV | 4.71 mV per degree | sigma at most 0.11° |
+| buffer_phase_match | 0.45 mV | 4.71 mV per degree | within ±0.28° at 3 sigma |
+| buffer_gain_match | 0.35 mV | 5.9 mV per dB at the gates (the tails' effect on gain) | within ±0.18 dB at 3 sigma |
 | tail_match | 0.35 mV | 0.367 mV per % | within ±2.9 % at 3 sigma |
-| lattice_balance_match | 0.30 mV | 5.9 mV per dB | sigma at most 0.05 dB |
+| lattice_balance_match | 0.30 mV | 0.97 mV per dB at the buffer inputs (phase_error bench) | sigma at most 0.3 dB |
 | sink_match | 0.10 mV | 0.052 mV per % | within ±5.8 % at 3 sigma |
 
 The buffers' gain and their tails share one budget, since the tails set most of
-the gain. The shares add to 0.85 mV in quadrature and leave 0.12 mV for the
-coupling capacitors and the rest. The sink limit is far looser than the 1 % at 3
+the gain. The shares add to 0.85 mV in quadrature and leave 0.44 mV for the
+coupling capacitors and the rest. Each limit is the quotient rounded down. The sink limit is far looser than the 1 % at 3
 sigma that the second review asked (case R1), because the bypass at `d` and the
 class-C doubler make the output's 2f0 almost blind to the sink current: 0.052 mV
 per % here against 0.29 mV per % in the review's probe with ideal drive.
@@ -290,9 +291,9 @@ per % here against 0.29 mV per % in the review's probe with ideal drive.
 | sink_match | `sinks`, core with both `d` nodes held at 0.45 V | 1.18 % (mean ± 3 sigma) | ±5.8 % |
 | tail_match | `sinks` | 1.58 % | ±2.9 % |
 | buffer_gain_match | `buffers`, both buffers fed alike, AC at f0 | 0.091 dB | ±0.18 dB |
-| buffer_phase_match | `buffers` | 0.097° | ±0.36° |
-| lattice_phase_match | `lattice`, network into the real buffers, AC at f0 | sigma 0.082° | 0.14° |
-| lattice_balance_match | `lattice` | sigma 0.0023 dB | 0.05 dB |
+| buffer_phase_match | `buffers` | 0.097° | ±0.28° |
+| lattice_phase_match | `lattice`, network into the real buffers, AC at f0 | sigma 0.082° | 0.11° |
+| lattice_balance_match | `lattice` | sigma 0.0023 dB | 0.3 dB |
 
 Two rows missed their shares before the resizing. The lattice phase spread was
 0.175° with resistors of 1.41 µm width, whose heads dominate their mismatch; at
