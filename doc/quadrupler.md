@@ -276,12 +276,14 @@ each share over its sensitivity gives the row's limit.
 | buffer_phase_match | 0.45 mV | 4.71 mV per degree | within ±0.28° at 3 sigma |
 | buffer_gain_match | 0.35 mV | 5.9 mV per dB at the gates (the tails' effect on gain) | within ±0.18 dB at 3 sigma |
 | tail_match | 0.35 mV | 0.367 mV per % | within ±2.9 % at 3 sigma |
-| lattice_balance_match | 0.30 mV | 0.97 mV per dB at the buffer inputs (phase_error bench) | sigma at most 0.3 dB |
+| lattice_balance_match | 0.30 mV | 0.97 mV per dB at the buffer inputs (phase_error bench) | sigma at most 0.3 dB by the derivation; the row holds 0.05 dB |
 | sink_match | 0.10 mV | 0.052 mV per % | within ±5.8 % at 3 sigma |
 
 The buffers' gain and their tails share one budget, since the tails set most of
 the gain. The shares add to 0.85 mV in quadrature and leave 0.44 mV for the
-coupling capacitors and the rest. Each limit is the quotient rounded down. The sink limit is far looser than the 1 % at 3
+coupling capacitors and the rest. Each limit is the quotient rounded down. The
+row lattice_balance_match keeps the tighter 0.05 dB that it was given before the
+derivation took in how the buffers cut an imbalance at their inputs. The sink limit is far looser than the 1 % at 3
 sigma that the second review asked (case R1), because the bypass at `d` and the
 class-C doubler make the output's 2f0 almost blind to the sink current: 0.052 mV
 per % here against 0.29 mV per % in the review's probe with ideal drive.
@@ -293,7 +295,7 @@ per % here against 0.29 mV per % in the review's probe with ideal drive.
 | buffer_gain_match | `buffers`, both buffers fed alike, AC at f0 | 0.091 dB | ±0.18 dB |
 | buffer_phase_match | `buffers` | 0.097° | ±0.28° |
 | lattice_phase_match | `lattice`, network into the real buffers, AC at f0 | sigma 0.082° | 0.11° |
-| lattice_balance_match | `lattice` | sigma 0.0023 dB | 0.3 dB |
+| lattice_balance_match | `lattice` | sigma 0.0023 dB | 0.05 dB |
 
 Two rows missed their shares before the resizing. The lattice phase spread was
 0.175° with resistors of 1.41 µm width, whose heads dominate their mismatch; at
