@@ -533,6 +533,19 @@ class Parser(argparse.ArgumentParser):
         self.exit(2, f"phase_error: {message}\n")
 
 
+def verdict(check, what: str, passed: str) -> int:
+    """Run one comparison, print each problem and a last line of pass or FAIL; 0 when it passes."""
+    try:
+        problems = check()
+    except (PhaseError, RunError, SpectrumError, OSError) as error:
+        print(f"FAIL phase_error {what}: {error}", flush=True)
+        return 1
+    for problem in problems:
+        print(f"FAIL {problem}", flush=True)
+    print(f"FAIL phase_error {what}" if problems else f"pass phase_error: {passed}", flush=True)
+    return 1 if problems else 0
+
+
 def main(argv=None) -> int:
     parser = Parser(prog="python3 -m ottprim.analysis.phase_error",
                     description="Print the phase_error bench's figures per point and its 2f0 sensitivities, write "
@@ -574,34 +587,18 @@ def main(argv=None) -> int:
         if not args.runs:
             print("phase_error: --block needs --runs, the bench's run folder", file=sys.stderr)
             return 2
-        try:
-            problems = against_block(Path(args.runs), Path(args.block), args.corner, args.amplitude / 1e3,
-                                     log=lambda line: print(line, flush=True))
-        except (PhaseError, SpectrumError, OSError) as error:
-            print(f"FAIL phase_error against the block: {error}", flush=True)
-            return 1
-        for problem in problems:
-            print(f"FAIL {problem}", flush=True)
-        print("FAIL phase_error against the block" if problems else
-              f"pass phase_error: the bench's 2f0 per degree agrees with the block's within {TOLERANCE} times", flush=True)
-        return 1 if problems else 0
+        return verdict(lambda: against_block(Path(args.runs), Path(args.block), args.corner, args.amplitude / 1e3,
+                                             log=lambda line: print(line, flush=True)),
+                       "against the block", f"the bench's 2f0 per degree agrees with the block's within {TOLERANCE} times")
 
     # Check the hand rotation
     if args.second:
         if not args.runs:
             print("phase_error: --second needs --runs, the bench's run folder", file=sys.stderr)
             return 2
-        try:
-            problems = second(Path(args.runs), Path(args.build), args.corner, args.amplitude / 1e3,
-                              log=lambda line: print(line, flush=True))
-        except (PhaseError, RunError, SpectrumError, OSError) as error:
-            print(f"FAIL phase_error second calculation: {error}", flush=True)
-            return 1
-        for problem in problems:
-            print(f"FAIL {problem}", flush=True)
-        print("FAIL phase_error second calculation" if problems else
-              "pass phase_error: the hand rotation meets the bench's sensitivities", flush=True)
-        return 1 if problems else 0
+        return verdict(lambda: second(Path(args.runs), Path(args.build), args.corner, args.amplitude / 1e3,
+                                      log=lambda line: print(line, flush=True)),
+                       "second calculation", "the hand rotation meets the bench's sensitivities")
 
     # Plot the runs
     if args.plot:
