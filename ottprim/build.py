@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import library
-from .blocks import quadrupler
+from .blocks import layouts, quadrupler
 
 
 def main(argv=None) -> int:
@@ -21,9 +21,13 @@ def main(argv=None) -> int:
     if unknown:
         parser.error(f"unknown cell {', '.join(unknown)}; known: {', '.join(known)}")
     for name in names:
-        # Render a block's schematic twin; its layout is not drawn yet
+        # Render a block's schematic twin and draw its layout
         if name in quadrupler.CELLS:
             print(f"netlist {name}: {quadrupler.write(name, Path(args.build))}", flush=True)
+            if not args.netlists_only and name in layouts.DRAWN:
+                result = layouts.build(name, Path(args.build))
+                width, height = (result.bbox[2] - result.bbox[0]) * 0.005, (result.bbox[3] - result.bbox[1]) * 0.005
+                print(f"layout {name}: {result.gds} {width:.2f} x {height:.2f} um, Magic DRC clean", flush=True)
             continue
 
         cell = library.CELLS[name]

@@ -26,6 +26,9 @@ LAYERS = {
     "via3", "m4", "poly", "pc", "via4", "m5",
 }
 
+# Magic's getcell orientations: N keeps the child, h mirrors x, v mirrors y, 180 does both
+ORIENTATIONS = {"N": "0", "h": "h", "v": "v", "180": "180"}
+
 PREAMBLE = """\
 # Procedures shared by every cell
 proc ottprim_device {name generator cx cy params} {
@@ -69,6 +72,7 @@ class Layout:
     kit: str = "sky130"
     lines: list = field(default_factory=list)
     ports: list = field(default_factory=list)
+    children: list = field(default_factory=list)
 
     def __post_init__(self):
         if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", self.cell):
@@ -101,9 +105,44 @@ class Layout:
         self.lines.append(f"box {x0} {y0} {x1} {y1}; label {text} c {layer}")
         self.lines.append(f"port {text} make {index}")
 
+    def place(self, child: "Layout", name: str, x: int, y: int, orientation: str = "N"):
+        """Place a child cell with its origin at (x, y), turned by one of ORIENTATIONS."""
+        if orientation not in ORIENTATIONS:
+            raise LayoutError(f"orientation {orientation!r} is not one of {', '.join(ORIENTATIONS)}")
+        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
+            raise LayoutError(f"instance name {name!r} is not a plain identifier")
+        for value in (x, y):
+            if not isinstance(value, int):
+                raise LayoutError(f"coordinate {value!r} is not a whole number of 5 nm units")
+        if child.cell == self.cell:
+            raise LayoutError(f"cell {self.cell} cannot hold itself")
+        known = next((cell for cell in self.children if cell.cell == child.cell), None)
+        if known is not None and known is not child:
+            raise LayoutError(f"two different layouts are both named {child.cell}")
+        if known is None:
+            self.children.append(child)
+        turn = ORIENTATIONS[orientation]
+        self.lines.append(f"box 0 0 0 0; getcell {child.cell} {turn} child 0 0 parent {x} {y}; identify {name}; select clear")
+
+    def cells(self) -> list:
+        """Every cell below this one and the cell itself, each once, children first."""
+        found = {}
+        for child in self.children:
+            for cell in child.cells():
+                known = found.setdefault(cell.cell, cell)
+                if known is not cell:
+                    raise LayoutError(f"two different layouts are both named {cell.cell}")
+        found.setdefault(self.cell, self)
+        return list(found.values())
+
+    def body(self) -> list:
+        return [f"load {self.cell} -force", "box 0 0 0 0", *self.lines]
+
     def script(self, gds: Path) -> str:
-        head = ["snap internal", PREAMBLE, f"load {self.cell} -force", "box 0 0 0 0"]
-        return "\n".join(head + self.lines) + "\n" + EPILOGUE.replace("{gds}", str(gds))
+        head = ["snap internal", PREAMBLE]
+        for cell in self.cells():
+            head += cell.body()
+        return "\n".join(head) + "\n" + EPILOGUE.replace("{gds}", str(gds))
 
 
 @dataclass

@@ -109,6 +109,11 @@ def rows(size: MirrorSize) -> list:
 
 def mirror_cell(size: MirrorSize, name: str = "mirror", kit: str = "sky130") -> Layout:
     """The mirror cell: ports iref, out or out1 to outN, and vss."""
+    return mirror_drawn(size, name, kit)[0]
+
+
+def mirror_drawn(size: MirrorSize, name: str = "mirror", kit: str = "sky130") -> tuple:
+    """The mirror cell and where its rows put the straps."""
     layout = Layout(name, kit)
     length = units(size.resistor_l)
     head = units(RESISTOR_SPAN_UM)
@@ -127,4 +132,4 @@ def mirror_cell(size: MirrorSize, name: str = "mirror", kit: str = "sky130") -> 
         mosrows.via(layout, "via2", placed.straps[net], y)
 
     mosrows.label_straps(layout, placed, {"x": "iref", **{leg.port: leg.port for leg in size.legs}})
-    return layout
+    return layout, placed
