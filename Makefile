@@ -37,9 +37,9 @@ checks: layout-check
 	$(PYTHON) -m ottprim.analysis.fourier --runs $(BUILD)/signoff/quadrupler/spec/hrr
 	$(PYTHON) -m ottprim.analysis.sink_match --values $(BUILD)/signoff/quadrupler/spec/values.csv --netlist $(BUILD)/spice/quadrupler_core.spice
 
-# Check the rings and dummies of every pair, mirror and resistor array
+# Check the rings and dummies of every pair, mirror and resistor array, alone and placed in each block
 layout-check:
-	$(PYTHON) -m ottprim.checks.layout --gds $(BUILD)/gds $(LAYOUTS)
+	$(PYTHON) -m ottprim.checks.layout --gds $(BUILD)/gds $(LAYOUTS) $(addprefix --block ,$(BLOCKS))
 
 # Compare the hand model with transients and sweep the injection phase
 analysis:

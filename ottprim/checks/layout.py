@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .rings import DIFF, LI, LICON, MCON, MET1, MET1_LABEL, NWELL, POLY, PSDM, TAP, CheckError, Ring, find_rings, load, region, run_cells
+from .rings import DIFF, LI, LICON, MCON, MET1, MET1_LABEL, NWELL, POLY, PSDM, TAP, CheckError, Ring, find_rings, load, region
 
 # More sky130 GDS layers
 POLY_RES = (66, 13)
@@ -23,6 +23,14 @@ TERMINALS = {"MOS": {"G": "gate", "S": "source", "D": "drain"}, "RES": {"A": "en
 
 # A common-centroid pnp array matches its units without dummies
 WITHOUT_DUMMIES = {"pnp_array"}
+
+# Blocks drawn from placed primitive cells
+BLOCKS = ("quadrupler_core", "qaf", "drive", "quadrupler")
+
+# Check kind of each primitive a block places
+# A MIM capacitor array has no tap ring or dummy rows to judge here.
+BLOCK_KINDS = {"nfet_pair": "pair", "mirror": "mirror", "res_array": "res_array"}
+NOT_JUDGED = {"cap_array"}
 
 
 @dataclass
@@ -179,8 +187,13 @@ def check(path: Path, cell: str, kind: str) -> LayoutReport:
     if kind not in KINDS:
         raise CheckError(f"{cell}: unknown kind {kind!r}; known: {', '.join(sorted(KINDS))}")
     layout, top = load(path, cell)
+    return check_cell(layout, top, kind)
+
+
+def check_cell(layout, top, kind: str) -> LayoutReport:
+    """Judge one cell of a loaded layout in its own coordinates, as `check` does."""
     l2n, tap, extracted = extract(layout, top)
-    report = LayoutReport(cell, kind, [device for device in extracted if device.kind == KINDS[kind]])
+    report = LayoutReport(top.name, kind, [device for device in extracted if device.kind == KINDS[kind]])
     noun = NOUNS[KINDS[kind]][1]
     if not report.devices:
         report.problems.append(f"no {noun} in the cell")
@@ -230,21 +243,109 @@ def check(path: Path, cell: str, kind: str) -> LayoutReport:
     return report
 
 
+def details(report: LayoutReport) -> str:
+    # Say what failed, or what was found
+    return "; ".join(report.problems if not report.passed else report.found)
+
+
+def block_instances(block: str) -> list:
+    """The primitive instances that a block's layout places, from the block's Python sizes."""
+    if block not in BLOCKS:
+        raise CheckError(f"{block}: unknown block; known: {', '.join(sorted(BLOCKS))}")
+
+    # Import the blocks late, since the qaf pulls in scipy, about 1 s
+    from ..blocks import qaf, quadrupler
+    parts = {
+        "quadrupler_core": lambda: quadrupler.part_instances("core", quadrupler.CORE),
+        "drive": lambda: quadrupler.part_instances("drive", quadrupler.DRIVE),
+        "qaf": lambda: qaf.instances(qaf.QAF),
+    }
+    parts["quadrupler"] = lambda: parts["qaf"]() + parts["drive"]() + parts["quadrupler_core"]()
+    return parts[block]()
+
+
+def check_block(folder: Path, block: str):
+    """Judge the subcell of every pair, mirror and resistor array that a block places, each in its own coordinates.
+
+    Yields (passed, line) for each instance, and (None, line) for the block's heading.
+    """
+    instances = block_instances(block)
+    path = Path(folder) / f"{block}.gds"
+    judged = [instance for instance in instances if instance.kind in BLOCK_KINDS]
+    skipped = [instance.name for instance in instances if instance.kind in NOT_JUDGED]
+    yield None, (f"block {block} in {path}: {len(judged)} of {len(instances)} instances to judge; "
+                 f"capacitor arrays not judged: {', '.join(skipped) or 'none'}")
+
+    # Read the block once
+    if not path.is_file():
+        raise CheckError(f"{block}: no block layout at {path}")
+    layout, top = load(path, block)
+    placed = set(top.called_cells())
+    if not judged:
+        yield False, f"{block}: no pair, mirror or resistor array to judge"
+
+    # Judge each instance's subcell
+    for instance in instances:
+        if instance.kind in NOT_JUDGED:
+            continue
+        kind = BLOCK_KINDS.get(instance.kind)
+        label = f"{block}/{instance.name} ({kind or instance.kind})"
+        cell = layout.cell(instance.name)
+        if kind is None:
+            yield False, f"{label}: no layout check for kind {instance.kind}"
+        elif cell is None:
+            yield False, f"{label}: no subcell {instance.name} in {path}"
+        elif cell.cell_index() not in placed:
+            yield False, f"{label}: subcell {instance.name} is in the GDS but not placed under {block}"
+        else:
+            report = check_cell(layout, cell, kind)
+            yield report.passed, f"{label}: {details(report)}"
+
+
+def run(jobs: list) -> int:
+    """Print the lines of each job and a closing count; 1 when any fails or none passes.
+
+    A job yields (passed, line), or (None, line) for a heading; a CheckError fails the job where it stands.
+    """
+    passed = failed = 0
+    for job in jobs:
+        try:
+            for result, line in job():
+                if result is None:
+                    print(line, flush=True)
+                    continue
+                print(("pass " if result else "FAIL ") + line, flush=True)
+                passed += bool(result)
+                failed += not result
+        except CheckError as error:
+            print(f"FAIL {error}", flush=True)
+            failed += 1
+    print(f"{passed} passed, {failed} failed", flush=True)
+    return 1 if failed or not passed else 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description="Check that each pair, mirror, resistor array and pnp array has a closed p-tap ring around its devices, "
                                                  "and, except a pnp array, a dummy at both ends of every row.")
-    parser.add_argument("cells", nargs="+", help=f"CELL=KIND, KIND one of {', '.join(sorted(KINDS))}")
-    parser.add_argument("--gds", default="build/gds", help="folder of CELL.gds files")
+    parser.add_argument("cells", nargs="*", help=f"CELL=KIND, KIND one of {', '.join(sorted(KINDS))}")
+    parser.add_argument("--block", action="append", default=[], metavar="BLOCK",
+                        help=f"judge every pair, mirror and resistor array placed in BLOCK.gds, BLOCK one of {', '.join(BLOCKS)}; repeatable")
+    parser.add_argument("--gds", default="build/gds", help="folder of CELL.gds and BLOCK.gds files")
     args = parser.parse_args(argv)
+    if not args.cells and not args.block:
+        parser.error("name at least one CELL=KIND or --block BLOCK")
 
-    def judge(cell, kind):
+    def cell_job(entry):
+        # Judge one library cell
+        cell, _, kind = entry.partition("=")
         if not kind:
             raise CheckError(f"{cell}: no kind given; write {cell}=KIND, KIND one of {', '.join(sorted(KINDS))}")
         report = check(Path(args.gds) / f"{cell}.gds", cell, kind)
-        details = "; ".join(report.problems if not report.passed else report.found)
-        return report.passed, f"{cell} ({kind}): {details}"
+        yield report.passed, f"{cell} ({kind}): {details(report)}"
 
-    return run_cells(args.cells, judge)
+    jobs = [lambda entry=entry: cell_job(entry) for entry in args.cells]
+    jobs += [lambda block=block: check_block(Path(args.gds), block) for block in args.block]
+    return run(jobs)
 
 
 if __name__ == "__main__":
