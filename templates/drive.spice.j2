@@ -10,7 +10,7 @@ Xload_i_n vdd i_n vss {{ load }}
 Xpair_q qp qn q_n q_p tail_q vss {{ pair_q }}
 Xload_q_p vdd q_p vss {{ load }}
 Xload_q_n vdd q_n vss {{ load }}
-{%- for output, first, second in (("i_p", "dap", "tbp"), ("i_n", "dan", "tbn"), ("q_p", "tap", "dbp"), ("q_n", "tan", "dbn")) %}
+{%- for output, first, second in (("i_p", "dap", "tbp"), ("i_n", "dan", "tbn"), ("q_p", "dbp", "tap"), ("q_n", "dbn", "tan")) %}
 Xcoupling_{{ output }}{% for _ in range(coupling_units // 2) %} {{ first }}{% endfor %}{% for _ in range(coupling_units // 2) %} {{ second }}{% endfor %} {{ output }} vss {{ coupling }}
 {%- endfor %}
 {%- for gate in ("tap", "tan", "tbp", "tbn", "dap", "dan", "dbp", "dbn") %}

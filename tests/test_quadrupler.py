@@ -69,7 +69,8 @@ def test_each_buffer_output_feeds_one_top_gate_and_one_doubler_gate():
     _, body = subcircuits(quadrupler.netlist("drive"))["drive"]
     calls = {line.split()[0]: line.split()[1:] for line in body}
     half = quadrupler.DRIVE.coupling.units // 2
-    expected = {"i_p": ("dap", "tbp"), "i_n": ("dan", "tbn"), "q_p": ("tap", "dbp"), "q_n": ("tan", "dbn")}
+    # The lower row of every array feeds a doubler gate, so mirrored arrays give both halves the same wiring
+    expected = {"i_p": ("dap", "tbp"), "i_n": ("dan", "tbn"), "q_p": ("dbp", "tap"), "q_n": ("dbn", "tan")}
     for output, (first, second) in expected.items():
         nets = calls[f"Xcoupling_{output}"]
         assert nets[:2 * half] == [first] * half + [second] * half

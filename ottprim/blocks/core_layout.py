@@ -204,6 +204,11 @@ def draw(size: CoreSize = CORE, name: str = "quadrupler_core") -> floorplan.Draw
     ring = mirror.pin("vss")
     pins["vss"] = [Pin("m1", (ring.box[0], ring.box[1], ring.box[2], ring.box[1] + 2000))]
 
+    # Name the inner nodes that benches probe
+    for net, cell, port in (("d_a", doubler_a, "s"), ("d_b", doubler_b, "s"), ("s_a", top_a, "s"), ("s_b", top_b, "s")):
+        x0, y0, x1, y1 = cell.pin(port).box
+        label(layout, net, Pin("m3", (x0, y0, x1, y0 + 200)), port=False)
+
     # Label the ports in the schematic's order
     for port in PORTS:
         if port not in pins:

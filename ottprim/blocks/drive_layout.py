@@ -1,0 +1,277 @@
+# Quadrupler drive layout
+
+from ..magic import Layout, LayoutError
+from . import core_layout, floorplan
+from .core_layout import bridge, centre, drop, strap_to
+from .floorplan import Pin, contact, label, place, wire
+from .quadrupler import DRIVE, DriveSize, part_instances
+
+# Ports in the schematic's order
+PORTS = ("ip", "in", "qp", "qn", "tap", "tan", "tbp", "tbn", "dap", "dan", "dbp", "dbn",
+         "ibias", "iref", "tail_i", "tail_q", "vdd", "vss")
+
+# Gates of the core and the buffer output behind each, lower row first, as templates/drive.spice.j2 wires them
+COUPLING = {"i_p": ("dap", "tbp"), "i_n": ("dan", "tbn"), "q_p": ("dbp", "tap"), "q_n": ("dbn", "tan")}
+BIAS_ORDER = ("dan", "dap", "tan", "tap")      # left group from the axis outwards; the right group mirrors it
+
+# Floorplan in 5 nm units
+CENTRE_GAP = 1600             # half the gap between the inner arrays, where two risers run
+COLUMN = 7144                 # buffer column between a path's two arrays
+COLUMN_GAP = 400              # column contents to the arrays, and between the two loads
+BIAS_INNER = 4300             # gate bias resistors start this far from the axis, clear of the gate straps
+BIAS_GAP = 200
+FEED_PITCH = 140              # metal 2 tracks under the gate bias resistors
+GATE_PITCH = 480              # metal 4 gate tracks between the resistors and the arrays
+GATE_TRACK = 300
+RISER = 800                   # riser from the centre gap's edge
+BAR_REACH = 600               # metal 5 bars beyond the arrays
+
+
+def drawn_parts(size: DriveSize) -> dict:
+    # Draw each primitive once
+    return {instance.name.removeprefix("drive_"): floorplan.primitive(instance) for instance in part_instances("drive", size)}
+
+
+def core_pins() -> dict:
+    # Take the core's top edge, where the drive's bottom edge sits
+    core = core_layout.draw()
+    top = core.outline[3]
+    return {net: centre(pins[0])[0] for net, pins in core.pins.items() if pins[0].box[3] == top}
+
+
+def mirrored(x: int, side: int) -> int:
+    return x * side
+
+
+def draw(size: DriveSize = DRIVE, name: str = "drive") -> floorplan.Drawn:
+    """The drive: the I path left of x = 0 and the Q path, its mirror image, to the right."""
+    parts = drawn_parts(size)
+    layout = Layout(name)
+    targets = core_pins()
+    pins = {}
+    array, load, pair = parts["coupling"], parts["load"], parts["pair_i"]
+
+    # Stack the bands from the bottom edge up
+    feeds = [300 + index * FEED_PITCH for index in range(10)]
+    band_low = feeds[-1] + 400
+    band_high = band_low + max(parts["bias_bypass"].height, parts["bias_resistor"].height)
+    tracks = [band_high + 700 + index * GATE_PITCH for index in range(10)]
+    arrays_low = tracks[-1] + 1000
+    arrays_high = arrays_low + array.height
+    bars = arrays_high + BAR_REACH
+    supply = bars + 800
+    edge = supply + 600
+
+    # Place the arrays and buffer columns of both paths
+    placed = {}
+    for path, side in (("i", -1), ("q", 1)):
+        inner = (-CENTRE_GAP - array.width, CENTRE_GAP)[side > 0]
+        outer = (-CENTRE_GAP - 2 * array.width - COLUMN, CENTRE_GAP + array.width + COLUMN)[side > 0]
+        column = (-CENTRE_GAP - array.width - COLUMN, CENTRE_GAP + array.width)[side > 0]
+        placed[f"{path}_p"] = place(layout, array, f"xcoupling_{path}_p", inner, arrays_low, "N" if side < 0 else "h")
+        placed[f"{path}_n"] = place(layout, array, f"xcoupling_{path}_n", outer, arrays_low, "h" if side < 0 else "N")
+
+        # Centre the pair on the arrays' bottom-plate pins, its loads above it
+        middle = column + COLUMN // 2
+        level = centre(placed[f"{path}_p"].pin("b"))[1]
+        turn = "N" if side < 0 else "h"
+        placed[f"pair_{path}"] = place(layout, parts[f"pair_{path}"], f"xpair_{path}", middle - pair.width // 2,
+                                       level - pair.height // 2, turn)
+        loads_low = placed[f"pair_{path}"].outline[3] + 600
+        near, far = (middle + COLUMN_GAP // 2, middle - COLUMN_GAP // 2 - load.width)
+        placed[f"load_{path}_p"] = place(layout, load, f"xload_{path}_p", near if side < 0 else far, loads_low,
+                                         "N" if side < 0 else "h")
+        placed[f"load_{path}_n"] = place(layout, load, f"xload_{path}_n", far if side < 0 else near, loads_low,
+                                         "h" if side < 0 else "N")
+        placed[f"middle_{path}"] = middle
+
+    # Place the gate bias resistors, four each side, clear of the straps
+    resistor = parts["bias_resistor"]
+    for side in (-1, 1):
+        for index, gate in enumerate(BIAS_ORDER):
+            net = gate if side < 0 else {"dan": "dbn", "dap": "dbp", "tan": "tbn", "tap": "tbp"}[gate]
+            start = BIAS_INNER + index * (resistor.width + BIAS_GAP)
+            x = -start - resistor.width if side < 0 else start
+            placed[f"bias_{net}"] = place(layout, resistor, f"xbias_{net}", x, band_low, "N" if side < 0 else "h")
+
+    # Place the bias bypass outside the left group and the replica outside the right group
+    outermost = BIAS_INNER + 4 * (resistor.width + BIAS_GAP)
+    bypass = parts["bias_bypass"]
+    placed["bias_bypass"] = place(layout, bypass, "xbias_bypass", -outermost - 600 - bypass.width, band_low)
+    placed["replica"] = place(layout, parts["replica"], "xreplica", outermost + 600, band_low)
+
+    # Bring the core's gates, tails and reference up from the bottom edge
+    order = ("tap", "tan", "tbp", "tbn", "dap", "dan", "dbp", "dbn")
+    for index, gate in enumerate(order):
+        x = targets[gate]
+        wire(layout, "m3", x, 0, x, tracks[index])
+        pins[gate] = [Pin("m3", (x - 40, 0, x + 40, 200))]
+    for net in ("tail_i", "tail_q", "iref"):
+        x = targets[net]
+        pins[net] = [Pin("m3", (x - 40, 0, x + 40, 200))]
+
+    # Feed each gate's bias resistor on its own metal 2 track
+    for index, gate in enumerate(order):
+        resistor_pin = placed[f"bias_{gate}"].pin("a")
+        x, y = centre(resistor_pin)
+        contact(layout, x, y, "m1", "m3")
+        wire(layout, "m3", x, y, x, feeds[index + 1])
+        contact(layout, x, feeds[index + 1], "m2", "m3", pad=80)
+        contact(layout, targets[gate], feeds[index + 1], "m2", "m3", pad=80)
+        wire(layout, "m2", x, feeds[index + 1], targets[gate], feeds[index + 1])
+
+    # Join the resistors' far ends, the replica and the bypass on the ibias track
+    y = feeds[0]
+    ends = []
+    for gate in order:
+        x, y_pad = centre(placed[f"bias_{gate}"].pin("b"))
+        contact(layout, x, y_pad, "m1", "m3")
+        wire(layout, "m3", x, y_pad, x, y)
+        contact(layout, x, y, "m2", "m3", pad=80)
+        ends.append(x)
+    x, y_pad = centre(placed["replica"].pin("a"))
+    contact(layout, x, y_pad, "m1", "m3")
+    wire(layout, "m3", x, y_pad, x, y)
+    contact(layout, x, y, "m2", "m3", pad=80)
+    ends.append(x)
+
+    # Gather the bypass's tops above it and bring them down beside it
+    cap = placed["bias_bypass"]
+    bar = cap.outline[3] + 300
+    xs = []
+    for net in ("t1", "t2"):
+        x, y_pin = centre(cap.pin(net))
+        wire(layout, "m5", x, y_pin, x, bar)
+        xs.append(x)
+    down = cap.outline[2] + 300
+    wire(layout, "m5", min(xs), bar, down, bar)
+    contact(layout, down, bar, "m3", "m5")
+    wire(layout, "m3", down, bar, down, y)
+    contact(layout, down, y, "m2", "m3", pad=80)
+    left_edge = -CENTRE_GAP - 2 * array.width - COLUMN
+    wire(layout, "m2", left_edge, y, max(ends), y)
+    pins["ibias"] = [Pin("m2", (left_edge, y - 30, left_edge + 400, y + 30))]
+
+    # Tie the bypass's bottom plates to its ring
+    ring, plates = cap.pin("vss"), cap.pin("b")
+    x, y_plate = centre(ring)[0], centre(plates)[1]
+    contact(layout, x, y_plate, "m1", "m2")
+    contact(layout, plates.box[0] + 60, y_plate, "m2", "m3", pad=80)
+    wire(layout, "m2", x, y_plate, plates.box[0] + 60, y_plate)
+
+    # Take the reference current to the replica
+    y = feeds[-1]
+    x, y_pad = centre(placed["replica"].pin("b"))
+    contact(layout, x, y_pad, "m1", "m3")
+    wire(layout, "m3", x, y_pad, x, y)
+    contact(layout, x, y, "m2", "m3", pad=80)
+    contact(layout, targets["iref"], y, "m2", "m3", pad=80)
+    wire(layout, "m3", targets["iref"], 0, targets["iref"], y)
+    wire(layout, "m2", targets["iref"], y, x, y)
+
+    # Route each array's lower row down to its doubler gate and its upper row round to its top gate
+    for output, (first, second) in COUPLING.items():
+        cap = placed[output]
+        path, leg = output.split("_")
+        side = -1 if path == "i" else 1
+        for net, row in ((first, ("t1", "t2")), (second, ("t3", "t4"))):
+            y_track = tracks[order.index(net)]
+            xs = []
+            if row[0] == "t1":
+                for port in row:
+                    x, y_pin = centre(cap.pin(port))
+                    wire(layout, "m5", x, y_pin, x, y_track)
+                    contact(layout, x, y_track, "m4", "m5")
+                    xs.append(x)
+            else:
+                riser = side * RISER if leg == "p" else (cap.outline[2] + 400 if side < 0 else cap.outline[0] - 400)
+                for port in row:
+                    x, y_pin = centre(cap.pin(port))
+                    wire(layout, "m5", x, y_pin, x, bars)
+                    xs.append(x)
+                wire(layout, "m5", min(xs + [riser]), bars, max(xs + [riser]), bars)
+                wire(layout, "m5", riser, bars, riser, y_track)
+                contact(layout, riser, y_track, "m4", "m5")
+                xs = [riser]
+            contact(layout, targets[net], y_track, "m3", "m4", pad=80)
+            wire(layout, "m4", min(xs + [targets[net]]), y_track, max(xs + [targets[net]]), y_track, GATE_TRACK)
+
+    # Wire each buffer: outputs to the arrays' bottom plates and the loads, inputs up, tail down
+    for path, side in (("i", -1), ("q", 1)):
+        pair_cell = placed[f"pair_{path}"]
+        middle = placed[f"middle_{path}"]
+        for leg, strap in (("p", "db"), ("n", "da")):
+            cap = placed[f"{path}_{leg}"]
+            plates = cap.pin("b")
+            y = centre(plates)[1]
+            facing_left = plates.box[0] < centre(Pin("m1", cap.outline))[0]
+            inside = plates.box[0] + 60 if facing_left else plates.box[2] - 60
+            outside = cap.outline[0] - 300 if facing_left else cap.outline[2] + 300
+            contact(layout, inside, y, "m2", "m3", pad=80)
+            wire(layout, "m2", inside, y, outside, y)
+            contact(layout, outside, y, "m2", "m4")
+            x_strap = drop(layout, pair_cell.pin(strap), y)
+
+            # Take the load's output pad down to the same bus
+            load_pin = placed[f"load_{path}_{leg}"].pin("b")
+            x_load, y_load = centre(load_pin)
+            contact(layout, x_load, y_load, "m1", "m3")
+            wire(layout, "m3", x_load, y_load, x_load, y)
+            contact(layout, x_load, y, "m3", "m4", pad=80)
+            wire(layout, "m4", min(outside, x_strap, x_load), y, max(outside, x_strap, x_load), y)
+
+            # Feed the load from the supply bus
+            x_supply, y_supply = centre(placed[f"load_{path}_{leg}"].pin("a"))
+            contact(layout, x_supply, y_supply, "m1", "m3")
+            wire(layout, "m3", x_supply, y_supply, x_supply, supply)
+            contact(layout, x_supply, supply, "m3", "m4", pad=80)
+
+        # Take the inputs up to the top edge
+        for port, net in (("ga", f"{path}p"), ("gb", f"{path}n")):
+            strap = pair_cell.pin(port)
+            x = centre(strap)[0]
+            strap_to(layout, strap, edge - 100)
+            wire(layout, "m3", x, strap.box[3] - 100, x, edge)
+            pins[net] = [Pin("m3", (x - 40, edge - 200, x + 40, edge))]
+
+        # Bring the tail current from the core's mirror to the pair's sources
+        tail = f"tail_{path}"
+        y_track = tracks[8 if path == "i" else 9]
+        x_core = targets[tail]
+        wire(layout, "m3", x_core, 0, x_core, y_track)
+        contact(layout, x_core, y_track, "m3", "m4", pad=80)
+        x_source = drop(layout, pair_cell.pin("s"), y_track)
+        wire(layout, "m4", min(x_core, x_source), y_track, max(x_core, x_source), y_track)
+
+    # Run the supply bus across the top
+    right_edge = -left_edge
+    wire(layout, "m4", left_edge, supply, right_edge, supply, 200)
+    pins["vdd"] = [Pin("m4", (left_edge, supply - 100, left_edge + 400, supply + 100))]
+
+    # Join every ring into one ground
+    cells = {key: value for key, value in placed.items() if isinstance(value, floorplan.Placed)}
+    for path in ("i", "q"):
+        pair_cell = cells[f"pair_{path}"]
+        for leg in ("p", "n"):
+            load_cell = cells[f"load_{path}_{leg}"]
+            bridge(layout, pair_cell, load_cell, centre(Pin("m1", pair_cell.outline))[0] + (400 if load_cell.outline[0] > pair_cell.outline[0] else -400), True)
+            bridge(layout, load_cell, cells[f"{path}_{leg}"], load_cell.outline[1] + 3000, False)
+    bridge(layout, cells["i_p"], cells["q_p"], arrays_low + array.height // 2, False)
+    resistors = sorted((cell for key, cell in cells.items() if key.startswith("bias_") or key == "replica"), key=lambda cell: cell.outline[0])
+    for first, second in zip(resistors, resistors[1:]):
+        if first.outline[2] < 0 < second.outline[0]:
+            continue
+        bridge(layout, first, second, band_low + 2000, False)
+    for key in ("bias_tap", "bias_tbp"):
+        above = cells["i_p"] if key == "bias_tap" else cells["q_p"]
+        bridge(layout, cells[key], above, centre(Pin("m1", cells[key].outline))[0], True)
+    ring = cells["bias_bypass"].pin("vss")
+    pins["vss"] = [Pin("m1", (ring.box[0], band_low + 200, ring.box[2], band_low + 2200))]
+
+    # Label the ports in the schematic's order
+    for port in PORTS:
+        if port not in pins:
+            raise LayoutError(f"{name}: port {port} is not drawn")
+        label(layout, port, pins[port][0])
+    outline = (left_edge, 0, right_edge, edge)
+    return floorplan.Drawn(layout, {port: pins[port] for port in PORTS}, outline)
