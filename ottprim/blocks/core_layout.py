@@ -216,4 +216,4 @@ def draw(size: CoreSize = CORE, name: str = "quadrupler_core") -> floorplan.Draw
         label(layout, port, pins[port][0])
     ports = {port: pins[port] for port in PORTS}
     outline = (bypass_a.outline[0], bottom, bypass_b.outline[2], edge)
-    return floorplan.Drawn(layout, ports, outline)
+    return floorplan.Drawn(layout, ports, outline, {"top": floorplan.ring_side(bypass_a, "top")})

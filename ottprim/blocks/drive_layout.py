@@ -274,4 +274,5 @@ def draw(size: DriveSize = DRIVE, name: str = "drive") -> floorplan.Drawn:
             raise LayoutError(f"{name}: port {port} is not drawn")
         label(layout, port, pins[port][0])
     outline = (left_edge, 0, right_edge, edge)
-    return floorplan.Drawn(layout, {port: pins[port] for port in PORTS}, outline)
+    landings = {"bottom": floorplan.ring_side(cells["bias_bypass"], "bottom"), "top": floorplan.ring_side(cells["i_p"], "top")}
+    return floorplan.Drawn(layout, {port: pins[port] for port in PORTS}, outline, landings)

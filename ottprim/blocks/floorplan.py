@@ -35,11 +35,16 @@ class Pin:
 
 @dataclass
 class Drawn:
-    """A drawn cell, the pins of its ports in its own coordinates and its outline."""
+    """A drawn cell, the pins of its ports in its own coordinates and its outline.
+
+    Landings are stretches of guard ring on its top and bottom sides, where the ground of a
+    part above or below may join it.
+    """
 
     layout: Layout
     pins: dict
     outline: tuple
+    landings: dict = field(default_factory=dict)
 
     @property
     def width(self) -> int:
@@ -81,6 +86,12 @@ class Placed:
     @property
     def outline(self) -> tuple:
         return self.box(self.drawn.outline)
+
+    def landing(self, side: str) -> Pin:
+        if side not in self.drawn.landings:
+            raise LayoutError(f"{self.name} has no ring landing on its {side} side")
+        found = self.drawn.landings[side]
+        return Pin(found.layer, self.box(found.box))
 
 
 def place(parent: Layout, drawn: Drawn, name: str, x: int, y: int, orientation: str = "N") -> Placed:
@@ -140,6 +151,14 @@ def label(layout: Layout, text: str, pin: Pin, port: bool = True):
 
 
 # Primitive cells
+
+def ring_side(placed: Placed, side: str) -> Pin:
+    """The metal 1 of a placed cell's ring along its top or bottom side, short of the corners."""
+    x0, y0, x1, y1 = placed.outline
+    if side == "top":
+        return Pin("m1", (x0 + 400, y1 - rings.M1_INSET - rings.M1_WIDTH, x1 - 400, y1 - rings.M1_INSET))
+    return Pin("m1", (x0 + 400, y0 + rings.M1_INSET, x1 - 400, y0 + rings.M1_INSET + rings.M1_WIDTH))
+
 
 def ring_pin(outline: tuple) -> Pin:
     # Take the left side of a ring's metal 1

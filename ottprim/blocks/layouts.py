@@ -3,10 +3,10 @@
 from pathlib import Path
 
 from .. import magic
-from . import core_layout, drive_layout, qaf_layout
+from . import core_layout, drive_layout, qaf_layout, top_layout
 
 # Block cells whose layouts are drawn
-DRAWN = {"quadrupler_core": core_layout.draw, "drive": drive_layout.draw, "qaf": qaf_layout.draw}
+DRAWN = {"quadrupler_core": core_layout.draw, "drive": drive_layout.draw, "qaf": qaf_layout.draw, "quadrupler": top_layout.draw}
 
 
 def build(name: str, build: Path) -> magic.BuildResult:

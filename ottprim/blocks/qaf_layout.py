@@ -236,7 +236,8 @@ def draw_plan(size: QafSize = QAF, name: str = "qaf") -> tuple:
     straps = [x for path in paths.values() for x in path["straps"]]
     outline = (min(straps) - PORT_HALF, 0, max(straps) + PORT_HALF, edge)
     ports = {port: pins[port] for port in PORTS}
-    return floorplan.Drawn(layout, ports, outline), Plan(placed, axes)
+    landings = {"bottom": floorplan.ring_side(paths["i"]["rows"][0]["n"], "bottom")}
+    return floorplan.Drawn(layout, ports, outline, landings), Plan(placed, axes)
 
 
 def draw(size: QafSize = QAF, name: str = "qaf") -> floorplan.Drawn:
