@@ -6,7 +6,8 @@ import klayout.db as db
 import pytest
 
 from ottprim import magic
-from ottprim.primitives.cap_array import CapArraySize, cap_array_cell, draw, geometry, top_nets
+from ottprim.primitives import rings
+from ottprim.primitives.cap_array import CAPM_CLEARANCE, CapArraySize, cap_array_cell, draw, geometry, top_nets
 from ottprim.spice import render
 
 
@@ -112,3 +113,88 @@ def test_magic_builds_clean_array(count, rows, tmp_path):
     placed = draw(magic.Layout("scratch"), size)
     expected = sorted((x - g["half_w"], y - g["half_l"], x + g["half_w"], y + g["half_l"]) for x, y in placed["plates"])
     assert found == expected
+
+
+# GDS layers of the metal stack and the MIM plate
+LAYERS = {"m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
+          "via3": (70, 44), "m4": (71, 20), "via4": (71, 44), "m5": (72, 20), "capm": (89, 44)}
+
+
+def test_bottom_pin_stays_on_the_left_edge_below_the_lower_row():
+    size = CapArraySize(27.2, 27.2, 4)
+    placed = draw(magic.Layout("pin"), size)
+    g = geometry(size)
+    x0, y0, x1, y1 = placed["bottom"]
+    assert x0 == rings.TAP_WIDTH + 120
+    plates_y = sorted({y for _, y in placed["plates"]})
+    assert plates_y[0] + g["half_l"] + CAPM_CLEARANCE <= y0
+    assert y1 + CAPM_CLEARANCE <= plates_y[1] - g["half_l"]
+
+
+@pytest.fixture(scope="module")
+def connected(tmp_path_factory):
+    # Runs Magic once, about 2 s, then joins the metals with KLayout
+    size = CapArraySize(4.0, 4.0, 4)
+    build = tmp_path_factory.mktemp("nets")
+    print(f"drawing caps_nets with Magic into {build}")
+    result = magic.run(cap_array_cell(size, name="caps_nets"), build)
+    assert result.drc_count == 0, result.drc_reasons
+    layout = db.Layout()
+    layout.read(str(result.gds))
+    netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, layout.top_cell(), []))
+    regions = {name: netlist.make_layer(layout.layer(*pair), name) for name, pair in LAYERS.items()}
+
+    # Split via3 into the plates' own contacts and the bottom contacts beside them
+    on_plate = regions["via3"] & regions["capm"]
+    off_plate = regions["via3"] - regions["capm"]
+    netlist.register(on_plate, "via3_plate")
+    netlist.register(off_plate, "via3_bottom")
+    for region in [*regions.values(), on_plate, off_plate]:
+        netlist.connect(region)
+    stack = ["m1", "via1", "m2", "via2", "m3"]
+    for low, high in zip(stack, stack[1:]):
+        netlist.connect(regions[low], regions[high])
+    for via, low in ((off_plate, regions["m3"]), (on_plate, regions["capm"])):
+        netlist.connect(via, low)
+        netlist.connect(via, regions["m4"])
+    netlist.connect(regions["m4"], regions["via4"])
+    netlist.connect(regions["via4"], regions["m5"])
+    print("joining the metals of caps_nets")
+    netlist.extract_netlist()
+
+    # Keep the layout alive as long as the netlist that reads it
+    def net(layer: str, x: int, y: int, source=layout):
+        found = netlist.probe_net(regions[layer], db.DPoint(x * 0.005, y * 0.005))
+        assert found is not None, f"nothing on {layer} at ({x}, {y})"
+        return found.cluster_id
+
+    return size, draw(magic.Layout("scratch"), size), net
+
+
+def plates(size: CapArraySize, placed: dict) -> dict:
+    # Sort plate centres into active units and dummies
+    columns, rows = size.columns + 2, size.rows + 2
+    found = {"active": [], "dummy": []}
+    for index, centre in enumerate(placed["plates"]):
+        row, column = divmod(index, columns)
+        dummy = row in (0, rows - 1) or column in (0, columns - 1)
+        found["dummy" if dummy else "active"].append(centre)
+    return found
+
+
+def test_bottom_sheet_holds_only_active_plates(connected):
+    size, placed, net = connected
+    x0, y0, x1, y1 = placed["bottom"]
+    bottom = net("m3", (x0 + x1) // 2, (y0 + y1) // 2)
+    units = plates(size, placed)
+    assert len(units["active"]) == size.units
+    assert all(net("m3", x, y) == bottom for x, y in units["active"])
+    assert not any(net("m3", x, y) == bottom for x, y in units["dummy"])
+
+
+def test_dummy_plates_sit_on_the_ring(connected):
+    size, placed, net = connected
+    ring = net("m1", rings.M1_INSET + rings.M1_WIDTH // 2, placed["outline"][3] // 2)
+    units = plates(size, placed)
+    assert all(net("capm", x, y) == ring and net("m3", x, y) == ring for x, y in units["dummy"])
+    assert not any(net("capm", x, y) == ring or net("m3", x, y) == ring for x, y in units["active"])

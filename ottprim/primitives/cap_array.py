@@ -30,6 +30,12 @@ BRIDGE = 200                  # metal 4 from a dummy's top plate to its bottom c
 OVERLAP = 10                  # own metal 4 into the generator's metal 4 that it joins
 RING_CLEARANCE = 120          # metal 3 or strap end to the ring's inner edge
 
+# Magic's capm.11 keeps metal 3 that is not a plate's own bottom plate 1.34 um from the plate, so the
+# dummies' sheet and the active sheet stand that far off each other's plates
+CAPM_CLEARANCE = 268
+FEED = 80                     # bottom plate feed through the left dummy column, one via2 pad high
+TIE_INSET = 60                # via2 of a dummy tie inside the right edge of the dummies' sheet
+
 
 @dataclass(frozen=True)
 class CapArraySize:
@@ -66,9 +72,16 @@ def top_nets(size: CapArraySize) -> list[str]:
 def geometry(size: CapArraySize) -> dict:
     # Derive pitches from the unit size
     width, length = units(size.w), units(size.l)
+    column_space = BOTTOM_SURROUND + CONTACT_REACH + COLUMN_GAP
+    row_space = 2 * BOTTOM_SURROUND + ROW_GAP
+
+    # Widen the plate gaps between the dummies and the active block only as far as capm.11 asks
     return dict(half_w=width // 2, half_l=length // 2,
-                pitch_x=width + BOTTOM_SURROUND + CONTACT_REACH + COLUMN_GAP,
-                pitch_y=length + 2 * BOTTOM_SURROUND + ROW_GAP)
+                pitch_x=width + column_space,
+                pitch_y=length + row_space,
+                side_extra=CONTACT_REACH + CAPM_CLEARANCE - column_space,
+                low_extra=2 * CAPM_CLEARANCE + FEED - row_space,
+                high_extra=BOTTOM_SURROUND + CAPM_CLEARANCE - row_space)
 
 
 def column_box(x: int, width: int, y_a: int, y_b: int) -> tuple:
@@ -77,7 +90,14 @@ def column_box(x: int, width: int, y_a: int, y_b: int) -> tuple:
 
 
 def draw(layout: Layout, size: CapArraySize, origin=(0, 0)) -> dict:
-    """Draw the array into a layout; return each top port's box, a box on the bottom plates and the outline."""
+    """Draw the array into a layout; return each top port's box, a box on the bottom plates and the outline.
+
+    The active bottom plates share one metal 3 sheet, fed through the left dummy column. The dummies'
+    plates share a separate sheet, tied to the ring's metal 1 along the right side.
+    """
+    # Import the contact helpers here, since floorplan imports this module
+    from ..blocks.floorplan import contact, wire
+
     g = geometry(size)
     half_w, half_l = g["half_w"], g["half_l"]
     columns, rows = size.columns + 2, size.rows + 2
@@ -87,8 +107,10 @@ def draw(layout: Layout, size: CapArraySize, origin=(0, 0)) -> dict:
 
     # Lay out the plate centres inside the ring
     sheet_x0, sheet_y0 = ox + margin_x, oy + margin_y
-    centres_x = [sheet_x0 + BOTTOM_SURROUND + half_w + column * g["pitch_x"] for column in range(columns)]
-    centres_y = [sheet_y0 + BOTTOM_SURROUND + half_l + row * g["pitch_y"] for row in range(rows)]
+    centres_x = [sheet_x0 + BOTTOM_SURROUND + half_w + column * g["pitch_x"]
+                 + g["side_extra"] * ((column > 0) + (column == columns - 1)) for column in range(columns)]
+    centres_y = [sheet_y0 + BOTTOM_SURROUND + half_l + row * g["pitch_y"]
+                 + g["low_extra"] * (row > 0) + g["high_extra"] * (row == rows - 1) for row in range(rows)]
     sheet_x1 = centres_x[-1] + half_w + CONTACT_REACH
     sheet_y1 = centres_y[-1] + half_l + BOTTOM_SURROUND
     x_ring, y_ring = sheet_x1 + margin_x, sheet_y1 + margin_y
@@ -118,13 +140,43 @@ def draw(layout: Layout, size: CapArraySize, origin=(0, 0)) -> dict:
             layout.paint("m5", *column_box(x, STRAP, via_near - direction * (STRAP - VIA) // 2, strap_far))
             tops.append((row, column, column_box(x, STRAP, strap_far - direction * STRAP, strap_far)))
 
-    # Join every bottom plate into one metal 3 sheet
-    for x in centres_x[:-1]:
-        layout.paint("m3", x + half_w + CONTACT_REACH, sheet_y0, x + g["pitch_x"] - half_w - BOTTOM_SURROUND, sheet_y1)
-    for y in centres_y[:-1]:
-        layout.paint("m3", sheet_x0, y + half_l + BOTTOM_SURROUND, sheet_x1, y + g["pitch_y"] - half_l - BOTTOM_SURROUND)
-    gap = (centres_y[0] + half_l + BOTTOM_SURROUND, centres_y[1] - half_l - BOTTOM_SURROUND)
-    bottom = (sheet_x0, gap[0], sheet_x0 + STRAP, gap[1])
+    # Edges of each row's and each column's metal 3
+    lows = [y - half_l - BOTTOM_SURROUND for y in centres_y]
+    highs = [y + half_l + BOTTOM_SURROUND for y in centres_y]
+    lefts = [x - half_w - BOTTOM_SURROUND for x in centres_x]
+    rights = [x + half_w + CONTACT_REACH for x in centres_x]
+
+    # Join the active bottom plates into one sheet, with a strip down its left side to the feed.
+    # The strip is as wide as a column gap, so the left column sees the metal 3 that an inner column
+    # sees, and it spans both rows, which keeps the rows' surroundings alike for the ratio row.
+    feed_high = centres_y[1] - half_l - CAPM_CLEARANCE
+    feed_low = feed_high - FEED
+    for column in range(1, columns - 2):
+        layout.paint("m3", rights[column], lows[1], lefts[column + 1], highs[rows - 2])
+    for row in range(1, rows - 2):
+        layout.paint("m3", lefts[1], highs[row], rights[columns - 2], lows[row + 1])
+    layout.paint("m3", lefts[1] - COLUMN_GAP, feed_low, lefts[1], highs[rows - 2])
+    layout.paint("m3", sheet_x0, feed_low, lefts[1] - COLUMN_GAP, feed_high)
+    bottom = (sheet_x0, feed_low, sheet_x0 + STRAP, feed_high)
+
+    # Join the dummies into their own sheet, open where the feed passes
+    for row in (0, rows - 1):
+        for column in range(columns - 1):
+            layout.paint("m3", rights[column], lows[row], lefts[column + 1], highs[row])
+    for column in (0, columns - 1):
+        for row in range(rows - 1):
+            if (row, column) != (0, 0):
+                layout.paint("m3", lefts[column], highs[row], rights[column], lows[row + 1])
+
+    # Tie the dummies' sheet to the ring in every gap of the right column.
+    # The contact sits 5 nm left of the ring's centre line, which keeps its metal 2 pad inside the outline.
+    x_tie = x_ring - rings.M1_INSET - rings.M1_WIDTH // 2 - 1
+    x_drop = sheet_x1 - TIE_INSET
+    for row in range(rows - 1):
+        y = (highs[row] + lows[row + 1]) // 2
+        contact(layout, x_tie, y, "m1", "m2")
+        wire(layout, "m2", x_tie, y, x_drop, y)
+        contact(layout, x_drop, y, "m2", "m3")
 
     # Close the guard ring around everything
     rings.tap_ring(layout, ox, oy, x_ring, y_ring)
