@@ -18,9 +18,9 @@ layouts:
 netlists:
 	$(PYTHON) -m ottprim.build --build $(BUILD) --netlists-only $(CELLS) $(BLOCKS)
 
-# Render the quadrupler's schematic twins, whose layouts are not drawn yet
+# Render the quadrupler's schematic twins and draw its layouts
 blocks:
-	$(PYTHON) -m ottprim.build --build $(BUILD) --netlists-only $(BLOCKS)
+	$(PYTHON) -m ottprim.build --build $(BUILD) $(BLOCKS)
 
 # Sign off, then run the project's own checks
 signoff: layouts

@@ -81,17 +81,17 @@ def draw(size: CoreSize = CORE, name: str = "quadrupler_core") -> floorplan.Draw
     parts = drawn_parts(size)
     layout = Layout(name)
 
-    # Place the bias mirror with its port straps centred on the axis
+    # Place the bias mirror with its twin legs' straps either side of the axis
     bias = parts["bias"]
-    straps = [bias.pins[port][0].box for port in ("out1", "iref")]
+    straps = [bias.pins[port][0].box for port in ("out1", "out2")]
     mirror_centre = (straps[0][0] + straps[1][2]) // 2
     mirror = place(layout, bias, "xbias", -mirror_centre, -bias.height)
 
     # Place the load and reference either side of the strap channel
     low = 3 * BAND
-    channel = 520
+    channel = 1000
     load = place(layout, parts["load"], "xload", -channel - parts["load"].width, low, "v")
-    reference = place(layout, parts["reference"], "xreference", channel, low)
+    reference = place(layout, parts["reference"], "xreference", channel, low, "v")
     high = low + max(parts["load"].height, parts["reference"].height)
     buses = [high + index * BAND for index in range(1, 8)]
 
@@ -170,17 +170,18 @@ def draw(size: CoreSize = CORE, name: str = "quadrupler_core") -> floorplan.Draw
     bus(layout, y, xs)
     pins["outp"] = [port_strap(layout, "outp", x, y, bottom)]
 
-    # Join the reference output to its mirror leg, down to the bottom edge
-    y = buses[0]
+    # Join the reference output to its mirror leg just above the mirror, far from the tails' straps
+    y = 2 * BAND
     pin = reference.pin("b")
     x = pin.box[2] - 125
     resistor_contact(layout, pin, x)
+    wire(layout, "m3", x, centre(pin)[1], x, y)
     contact(layout, x, y, "m3", "m4", pad=80)
     bus(layout, y, [x, drop(layout, mirror.pin("out5"), y)])
     pins["outn"] = [port_strap(layout, "outn", x, y, bottom)]
 
     # Feed both resistors from a supply bus below them
-    y = low // 2
+    y = BAND
     xs = []
     for cell in (load, reference):
         pin = cell.pin("a")
@@ -197,8 +198,8 @@ def draw(size: CoreSize = CORE, name: str = "quadrupler_core") -> floorplan.Draw
     middle = row + parts["top_pair_a"].height // 2
     bridge(layout, mirror, load, load.outline[0] + 300, True)
     bridge(layout, mirror, reference, reference.outline[2] - 300, True)
-    bridge(layout, load, doubler_a, doubler_a.outline[2] - 300, True)
-    bridge(layout, reference, doubler_b, doubler_b.outline[0] + 300, True)
+    bridge(layout, load, doubler_a, load.outline[2] - 400, True)
+    bridge(layout, reference, doubler_b, reference.outline[0] + 400, True)
     for first, second in ((top_a, doubler_a), (top_b, doubler_b), (bypass_a, top_a), (bypass_b, top_b)):
         bridge(layout, first, second, middle, False)
     ring = mirror.pin("vss")

@@ -13,6 +13,14 @@ PORTS = ("ip", "in", "qp", "qn", "tap", "tan", "tbp", "tbn", "dap", "dan", "dbp"
 # Gates of the core and the buffer output behind each, lower row first, as templates/drive.spice.j2 wires them
 COUPLING = {"i_p": ("dap", "tbp"), "i_n": ("dan", "tbn"), "q_p": ("dbp", "tap"), "q_n": ("dbn", "tan")}
 BIAS_ORDER = ("dan", "dap", "tan", "tap")      # left group from the axis outwards; the right group mirrors it
+# Rows of the metal 2 feeds under the bias resistors and of the metal 4 gate tracks above them,
+# from the bottom; each pair of twin gates sits between ground shields, so that no gate runs
+# beside another phase
+FEED_ROWS = ("ibias", "shield_0", "tap", "tan", "shield_1", "tbp", "tbn", "shield_2", "dap", "dan",
+             "shield_3", "dbp", "dbn", "shield_4", "iref")
+TRACK_ROWS = ("shield_0", "tap", "tan", "shield_1", "tbp", "tbn", "shield_2", "dap", "dan", "shield_3",
+              "dbp", "dbn", "shield_4", "tail_i", "tail_q")
+TWIN = {"tap": "tan", "tan": "tap", "tbp": "tbn", "tbn": "tbp", "dap": "dan", "dan": "dap", "dbp": "dbn", "dbn": "dbp"}
 
 # Floorplan in 5 nm units
 CENTRE_GAP = 1600             # half the gap between the inner arrays, where two risers run
@@ -23,7 +31,7 @@ BIAS_GAP = 200
 FEED_PITCH = 140              # metal 2 tracks under the gate bias resistors
 GATE_PITCH = 480              # metal 4 gate tracks between the resistors and the arrays
 GATE_TRACK = 300
-RISER = 800                   # riser from the centre gap's edge
+RISER = 800                   # riser beside the array's inner edge
 BAR_REACH = 600               # metal 5 bars beyond the arrays
 
 
@@ -52,11 +60,11 @@ def draw(size: DriveSize = DRIVE, name: str = "drive") -> floorplan.Drawn:
     array, load, pair = parts["coupling"], parts["load"], parts["pair_i"]
 
     # Stack the bands from the bottom edge up
-    feeds = [300 + index * FEED_PITCH for index in range(10)]
-    band_low = feeds[-1] + 400
+    feeds = {name: 300 + index * FEED_PITCH for index, name in enumerate(FEED_ROWS)}
+    band_low = feeds["iref"] + 400
     band_high = band_low + max(parts["bias_bypass"].height, parts["bias_resistor"].height)
-    tracks = [band_high + 700 + index * GATE_PITCH for index in range(10)]
-    arrays_low = tracks[-1] + 1000
+    tracks = {name: band_high + 1200 + index * GATE_PITCH for index, name in enumerate(TRACK_ROWS)}
+    arrays_low = tracks["tail_q"] + 1000
     arrays_high = arrays_low + array.height
     bars = arrays_high + BAR_REACH
     supply = bars + 800
@@ -104,24 +112,28 @@ def draw(size: DriveSize = DRIVE, name: str = "drive") -> floorplan.Drawn:
     order = ("tap", "tan", "tbp", "tbn", "dap", "dan", "dbp", "dbn")
     for index, gate in enumerate(order):
         x = targets[gate]
-        wire(layout, "m3", x, 0, x, tracks[index])
+        wire(layout, "m3", x, 0, x, max(tracks[gate] for gate in order))
         pins[gate] = [Pin("m3", (x - 40, 0, x + 40, 200))]
     for net in ("tail_i", "tail_q", "iref"):
         x = targets[net]
         pins[net] = [Pin("m3", (x - 40, 0, x + 40, 200))]
 
-    # Feed each gate's bias resistor on its own metal 2 track
+    # Feed each gate's bias resistor on its own metal 2 track, twins over the same span
+    reach = {}
     for index, gate in enumerate(order):
         resistor_pin = placed[f"bias_{gate}"].pin("a")
         x, y = centre(resistor_pin)
         contact(layout, x, y, "m1", "m3")
-        wire(layout, "m3", x, y, x, feeds[index + 1])
-        contact(layout, x, feeds[index + 1], "m2", "m3", pad=80)
-        contact(layout, targets[gate], feeds[index + 1], "m2", "m3", pad=80)
-        wire(layout, "m2", x, feeds[index + 1], targets[gate], feeds[index + 1])
+        wire(layout, "m3", x, y, x, feeds[gate])
+        contact(layout, x, feeds[gate], "m2", "m3", pad=80)
+        contact(layout, targets[gate], feeds[gate], "m2", "m3", pad=80)
+        reach[gate] = (x, targets[gate])
+    for index, gate in enumerate(order):
+        ends = [*reach[gate], *reach[TWIN[gate]]]
+        wire(layout, "m2", min(ends), feeds[gate], max(ends), feeds[gate])
 
     # Join the resistors' far ends, the replica and the bypass on the ibias track
-    y = feeds[0]
+    y = feeds["ibias"]
     ends = []
     for gate in order:
         x, y_pad = centre(placed[f"bias_{gate}"].pin("b"))
@@ -160,7 +172,7 @@ def draw(size: DriveSize = DRIVE, name: str = "drive") -> floorplan.Drawn:
     wire(layout, "m2", x, y_plate, plates.box[0] + 60, y_plate)
 
     # Take the reference current to the replica
-    y = feeds[-1]
+    y = feeds["iref"]
     x, y_pad = centre(placed["replica"].pin("b"))
     contact(layout, x, y_pad, "m1", "m3")
     wire(layout, "m3", x, y_pad, x, y)
@@ -170,31 +182,54 @@ def draw(size: DriveSize = DRIVE, name: str = "drive") -> floorplan.Drawn:
     wire(layout, "m2", targets["iref"], y, x, y)
 
     # Route each array's lower row down to its doubler gate and its upper row round to its top gate
+    # Every drop and riser runs down to the lowest gate track, and twin gates' tracks span the same
+    # width, so that a gate and its twin carry the same wiring whichever array feeds them.
+    lowest = min(tracks[gate] for gate in order)
+    spans = {}
     for output, (first, second) in COUPLING.items():
         cap = placed[output]
-        path, leg = output.split("_")
-        side = -1 if path == "i" else 1
+        inward = cap.outline[2] + RISER if output.startswith("i") else cap.outline[0] - RISER
         for net, row in ((first, ("t1", "t2")), (second, ("t3", "t4"))):
-            y_track = tracks[order.index(net)]
+            y_track = tracks[net]
             xs = []
             if row[0] == "t1":
                 for port in row:
                     x, y_pin = centre(cap.pin(port))
-                    wire(layout, "m5", x, y_pin, x, y_track)
+                    wire(layout, "m5", x, y_pin, x, lowest)
                     contact(layout, x, y_track, "m4", "m5")
                     xs.append(x)
             else:
-                riser = side * RISER if leg == "p" else (cap.outline[2] + 400 if side < 0 else cap.outline[0] - 400)
                 for port in row:
                     x, y_pin = centre(cap.pin(port))
                     wire(layout, "m5", x, y_pin, x, bars)
                     xs.append(x)
-                wire(layout, "m5", min(xs + [riser]), bars, max(xs + [riser]), bars)
-                wire(layout, "m5", riser, bars, riser, y_track)
-                contact(layout, riser, y_track, "m4", "m5")
-                xs = [riser]
+                wire(layout, "m5", min(xs + [inward]), bars, max(xs + [inward]), bars)
+                wire(layout, "m5", inward, bars, inward, lowest)
+                contact(layout, inward, y_track, "m4", "m5")
+                xs = [inward]
             contact(layout, targets[net], y_track, "m3", "m4", pad=80)
-            wire(layout, "m4", min(xs + [targets[net]]), y_track, max(xs + [targets[net]]), y_track, GATE_TRACK)
+            spans[net] = (min(xs + [targets[net]]), max(xs + [targets[net]]))
+    for net, (low, high) in spans.items():
+        twin = spans[TWIN[net]]
+        wire(layout, "m4", min(low, twin[0]), tracks[net], max(high, twin[1]), tracks[net], GATE_TRACK)
+
+    # Shield the twin pairs from each other with grounded tracks, tied to rings at both ends
+    ends = (placed["i_n"].outline[0] + 41, placed["q_n"].outline[2] - 41)
+    resistors_out = (placed["bias_tap"].outline[0] + 41, placed["bias_tbp"].outline[2] - 41)
+    for name in TRACK_ROWS:
+        if name.startswith("shield"):
+            wire(layout, "m4", ends[0], tracks[name], ends[1], tracks[name], GATE_TRACK)
+            for x in ends:
+                contact(layout, x, tracks[name], "m1", "m4")
+    for name in FEED_ROWS:
+        if name.startswith("shield"):
+            wire(layout, "m2", resistors_out[0], feeds[name], resistors_out[1], feeds[name])
+            for x in resistors_out:
+                contact(layout, x, feeds[name], "m1", "m2")
+    for x in ends:
+        layout.paint("m1", x - 29, tracks["shield_0"] - 200, x + 29, arrays_low + 100)
+    for x in resistors_out:
+        layout.paint("m1", x - 29, feeds["shield_0"] - 100, x + 29, band_low + 100)
 
     # Wire each buffer: outputs to the arrays' bottom plates and the loads, inputs up, tail down
     for path, side in (("i", -1), ("q", 1)):
@@ -236,7 +271,7 @@ def draw(size: DriveSize = DRIVE, name: str = "drive") -> floorplan.Drawn:
 
         # Bring the tail current from the core's mirror to the pair's sources
         tail = f"tail_{path}"
-        y_track = tracks[8 if path == "i" else 9]
+        y_track = tracks[tail]
         x_core = targets[tail]
         wire(layout, "m3", x_core, 0, x_core, y_track)
         contact(layout, x_core, y_track, "m3", "m4", pad=80)

@@ -178,7 +178,7 @@ def strap_pins(placed: mosrows.Placed, names: dict) -> dict:
 def pair(instance: Instance) -> Drawn:
     size = instance.size
     layout = Layout(instance.name)
-    placed = mosrows.draw(layout, mosrows.Finger(size.w, size.l), nfet_pair.rows(size))
+    placed = mosrows.draw(layout, mosrows.Finger(size.w, size.l), nfet_pair.rows(size), swap=nfet_pair.SWAP)
     names = {net: net for net in ("ga", "gb", "da", "db", "s")}
     mosrows.label_straps(layout, placed, names)
     return Drawn(layout, {**strap_pins(placed, names), "vss": [ring_pin(placed.outline)]}, placed.outline)

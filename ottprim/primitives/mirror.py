@@ -107,6 +107,32 @@ def rows(size: MirrorSize) -> list:
             cascode + [mosrows.Unit("x", "y", "p")] + cascode[::-1]]
 
 
+def orders(size: MirrorSize) -> tuple:
+    """Track orders of both rows and the strap order, with legs 1 and 2, 3 and 4 and so on as mirror twins.
+
+    Each twin's output runs beside its own node and the next pair's node, the way the other
+    twin's does, so that a signal on one output couples into the legs as much as its twin's does.
+    """
+    legs = size.legs
+    twins = [(legs[index], legs[index + 1]) for index in range(0, len(legs) - 1, 2)]
+    odd = [legs[-1]] if len(legs) % 2 else []
+    nodes_left, nodes_right, cascode_left, cascode_right, straps_left, straps_right = [], [], [], [], [], []
+    for first, second in twins:
+        nodes_left += [first.node]
+        nodes_right = [second.node] + nodes_right
+        cascode_left += [first.node, first.port]
+        cascode_right = [second.port, second.node] + cascode_right
+        straps_left += [first.node, first.port]
+        straps_right = [second.port, second.node] + straps_right
+    # Keep quiet nets between the two sides, so that no output runs beside its twin, and the
+    # reference leg's output at the edge, away from the tails
+    odd_nodes, odd_ports = [leg.node for leg in odd], [leg.port for leg in odd]
+    mirror_row = nodes_left + odd_nodes + ["vss", "p"] + nodes_right
+    cascode_row = odd_ports + odd_nodes + cascode_left + ["y", "p"] + cascode_right
+    strap_list = straps_left + ["y"] + odd_nodes + ["x"] + odd_ports + ["p"] + straps_right
+    return [mirror_row, cascode_row], strap_list
+
+
 def mirror_cell(size: MirrorSize, name: str = "mirror", kit: str = "sky130") -> Layout:
     """The mirror cell: ports iref, out or out1 to outN, and vss."""
     return mirror_drawn(size, name, kit)[0]
@@ -117,7 +143,9 @@ def mirror_drawn(size: MirrorSize, name: str = "mirror", kit: str = "sky130") ->
     layout = Layout(name, kit)
     length = units(size.resistor_l)
     head = units(RESISTOR_SPAN_UM)
-    placed = mosrows.draw(layout, mosrows.Finger(size.w, size.l), rows(size), spare_height=length + 2 * head + 200)
+    channels, straps = orders(size) if size.outputs else (None, None)
+    placed = mosrows.draw(layout, mosrows.Finger(size.w, size.l), rows(size), spare_height=length + 2 * head + 200,
+                          channels=channels, straps=straps)
 
     # Place the bias resistor at the right of the spare band
     x0, y0, x1, y1 = placed.spare

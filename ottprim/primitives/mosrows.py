@@ -88,11 +88,32 @@ class Placed:
     outline: tuple
 
 
-def draw(layout: Layout, finger: Finger, rows: list, spare_height: int = 0) -> Placed:
+def swapped(unit: Unit, swap: dict) -> Unit:
+    return Unit(swap.get(unit.gate, unit.gate), swap.get(unit.drain, unit.drain), swap.get(unit.source, unit.source))
+
+
+def strap_order(nets: list, swap: dict) -> list:
+    """Straps of two swapped sides mirror each other about the middle: gates outermost, shared nets in the centre."""
+    sides = [net for net in nets if swap.get(net, net) != net]
+    first = []
+    for net in sides:
+        if net not in first and swap[net] not in first:
+            first.append(net)
+    left = sorted(first, key=lambda net: 0 if net.startswith("g") else 1)
+    centre = [net for net in nets if swap.get(net, net) == net]
+    return left + centre + [swap[net] for net in reversed(left)]
+
+
+def draw(layout: Layout, finger: Finger, rows: list, spare_height: int = 0, swap: dict | None = None,
+         channels: list | None = None, straps: list | None = None) -> Placed:
     """Draw rows of units with a dummy at each end, strap every net but ground, and ring it all.
 
     A spare band of the given height is kept free above the rows, inside the ring, and the
-    straps run through it.
+    straps run through it. With a swap of net names, two rows are drawn as mirror images about
+    the line between them, the upper row carrying the swapped nets, so that each net and its
+    twin see the same wiring; the straps then mirror each other about the middle. Channels
+    give each row's track order from the bottom and straps the strap order from the left, in
+    place of the order in which the nets first appear.
     """
     width, length = units(finger.w), units(finger.l)
     half = width // 2
@@ -104,14 +125,23 @@ def draw(layout: Layout, finger: Finger, rows: list, spare_height: int = 0) -> P
 
     # Assign tracks in each row
     check_room(finger, rows)
+    if swap is not None and (len(rows) != 2 or spare_height or rows[1] != [swapped(unit, swap) for unit in rows[0]]):
+        raise ValueError("mirrored rows need two rows, the second the first with its nets swapped, and no spare band")
     plans = []
-    for row in rows:
+    for index, row in enumerate(rows):
         channel = ordered(name for unit in row for name in (unit.drain, unit.source))
+        if channels is not None:
+            if sorted(channels[index]) != sorted(channel):
+                raise ValueError(f"row {index + 1} track order {channels[index]} does not hold the row's nets {channel}")
+            channel = list(channels[index])
         gates = ordered(unit.gate for unit in row)
         step = width // (len(channel) + 1)
         tracks = {net: -half + (index + 1) * step for index, net in enumerate(channel)}
         buses = {net: half + PAD_HIGH + (index + 1) * BUS_GAP + index * TRACK + TRACK // 2 for index, net in enumerate(gates)}
         plans.append((tracks, buses))
+    if swap is not None:
+        tracks, buses = plans[0]
+        plans[1] = ({swap.get(net, net): -dy for net, dy in tracks.items()}, {swap.get(net, net): -dy for net, dy in buses.items()})
     heights = [width + PAD_HIGH + len(buses) * (BUS_GAP + TRACK) + 2 * BUS_GAP + PAD_HIGH for _, buses in plans]
 
     # Place the rows bottom up
@@ -125,8 +155,20 @@ def draw(layout: Layout, finger: Finger, rows: list, spare_height: int = 0) -> P
     x_ring = row_right + RING_CLEARANCE + rings.TAP_WIDTH
     y_ring = top + spare_height + RING_CLEARANCE + rings.TAP_WIDTH
 
+    # Mirror the upper row about the line above the lower row's buses
+    if swap is not None:
+        line = centres[0] + half + PAD_HIGH + len(plans[0][1]) * (BUS_GAP + TRACK) + BUS_GAP
+        centres[1] = 2 * line - centres[0]
+        y_ring = 2 * line
+
     # Place the straps near the middle
     nets = ordered(net for tracks, buses in plans for net in [*tracks, *buses] if net != GROUND)
+    if swap is not None:
+        nets = strap_order(nets, swap)
+    if straps is not None:
+        if sorted(straps) != sorted(nets):
+            raise ValueError(f"strap order {straps} does not hold the strapped nets {nets}")
+        nets = list(straps)
     middle = x_first + (columns - 1) * unit_pitch // 2
     strap_x = {net: middle + round((index - (len(nets) - 1) / 2) * STRAP_PITCH) for index, net in enumerate(nets)}
     x_start = min([x_first + unit_pitch - pitch - VIA] + [x - STRAP for x in strap_x.values()])
@@ -149,8 +191,10 @@ def draw(layout: Layout, finger: Finger, rows: list, spare_height: int = 0) -> P
             # Join the gate pads at each end and rise to the gate bus
             for low, high in ((half + PAD_LOW, half + PAD_HIGH), (-half - PAD_HIGH, -half - PAD_LOW)):
                 layout.paint("m1", cx - pitch // 2 - PAD_HALF, cy + low, cx + pitch // 2 + PAD_HALF, cy + high)
-            layout.paint("m1", cx - VIA // 2, cy + half + PAD_LOW, cx + VIA // 2, cy + buses[unit.gate])
-            via(layout, "via1", cx, cy + buses[unit.gate])
+            reach = buses[unit.gate]
+            start = half + PAD_LOW if reach > 0 else -half - PAD_LOW
+            layout.paint("m1", cx - VIA // 2, cy + min(start, reach), cx + VIA // 2, cy + max(start, reach))
+            via(layout, "via1", cx, cy + reach)
 
             # Connect the drain column and the two source columns
             via(layout, "via1", cx, cy + tracks[unit.drain])

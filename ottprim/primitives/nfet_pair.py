@@ -34,6 +34,10 @@ def pattern(count: int) -> list[list[str]]:
     return [first, second]
 
 
+# Nets that trade places between the two rows
+SWAP = {"ga": "gb", "gb": "ga", "da": "db", "db": "da"}
+
+
 def rows(size: PairSize) -> list:
     # Map A and B onto the pair's nets
     unit = {"A": mosrows.Unit("ga", "da", "s"), "B": mosrows.Unit("gb", "db", "s")}
@@ -43,6 +47,6 @@ def rows(size: PairSize) -> list:
 def nfet_pair_cell(size: PairSize, name: str = "nfet_pair", kit: str = "sky130") -> Layout:
     """The nfet_pair cell with every port labelled on metal."""
     layout = Layout(name, kit)
-    placed = mosrows.draw(layout, mosrows.Finger(size.w, size.l), rows(size))
+    placed = mosrows.draw(layout, mosrows.Finger(size.w, size.l), rows(size), swap=SWAP)
     mosrows.label_straps(layout, placed, {net: net for net in ("ga", "gb", "da", "db", "s")})
     return layout
