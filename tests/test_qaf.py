@@ -100,8 +100,9 @@ def test_committed_sizes_meet_phase_and_balance(extremes):
 
 def test_committed_sizes_hold_their_design_figures(extremes):
     # These are the figures that the design reaches, not the targets; a change that loses them fails here.
-    # The network is centred about 0.4 deg low, against the buffers' phase that grows with amplitude.
-    assert np.abs(extremes.phase_deg).max() <= 1.00
+    # The network is centred for the extracted block, whose wiring lifts the phase; alone, without
+    # that wiring, it sits about 1 deg low, and 1.57 deg at its worst extreme.
+    assert np.abs(extremes.phase_deg).max() <= 1.60
     assert np.abs(extremes.balance_db).max() <= 0.105
 
 

@@ -113,7 +113,9 @@ class QafSize:
 
 # Committed sizes, from `python3 -m ottprim.blocks.qaf --design`, then re-centred in co-simulation
 # with the real drive and core: i1_c, i2_r, q1_r and q2_c moved by under 4 % so that the phase at the
-# core's gates sits about 0.4 deg low at 100 mV and rises with the amplitude through the buffers
+# core's gates sits about 0.4 deg low at 100 mV and rises with the amplitude through the buffers.
+# After extraction the phase sat 0.2 to 1.1 deg high over the corners, so q2_r grew by 1.3 %, from
+# 35.58 um, to centre it on the extracted block (doc/quadrupler.md, Extracted block).
 QAF = QafSize(
     i1_r=ResArraySize(w=2.85, l=27.12, units=2, connection="series"),
     i1_c=CapArraySize(w=12.88, l=12.88, units=2, rows=2),
@@ -121,7 +123,7 @@ QAF = QafSize(
     i2_c=CapArraySize(w=2.00, l=2.00, units=2, rows=2),
     q1_r=ResArraySize(w=2.85, l=55.86, units=2, connection="parallel"),
     q1_c=CapArraySize(w=26.91, l=26.91, units=4, rows=2),
-    q2_r=ResArraySize(w=2.85, l=35.58, units=3, connection="series"),
+    q2_r=ResArraySize(w=2.85, l=36.04, units=3, connection="series"),
     q2_c=CapArraySize(w=5.05, l=5.05, units=2, rows=2),
 )
 

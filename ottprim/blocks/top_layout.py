@@ -33,8 +33,13 @@ def draw(name: str = "quadrupler") -> floorplan.Drawn:
     channel_low = middle.outline[3]
     outputs = ("ip", "in", "qp", "qn")
     channel_high = channel_low + 2 * CHANNEL_MARGIN + len(outputs) * CHANNEL_PITCH
-    width = network.outline[2] - network.outline[0]
-    upper = place(layout, network, "xqaf", -width // 2, channel_high)
+    # Place the network so that its I outputs step left as far as its Q outputs step right
+    def mean_x(drawn, nets, shift=0):
+        return sum(centre(drawn.pins[net][0])[0] for net in nets) // len(nets) + shift
+    drive_shift = middle.x
+    left = (mean_x(drive, ("ip", "in"), drive_shift) + mean_x(drive, ("qp", "qn"), drive_shift)
+            - mean_x(network, ("ip", "in")) - mean_x(network, ("qp", "qn"))) // 2
+    upper = place(layout, network, "xqaf", left + network.outline[0], channel_high)
 
     # Join the network's outputs to the buffers' inputs across the channel
     for index, net in enumerate(outputs):
