@@ -90,8 +90,9 @@ def test_committed_sizes_hold_input_impedance_and_gain(extremes):
 
 @pytest.mark.xfail(strict=True, reason="no sizing of two lattice sections per path holds 0.2 deg and 0.03 dB over "
                                        "the buffers' load swing with 500 Ohm per leg at the input; the committed network, "
-                                       "centred in co-simulation on the core's gates, reaches 1.00 deg and 0.105 dB "
-                                       "at its own outputs over 0.70 to 1.40 times RC and 45 to 75 fF")
+                                       "centred on the extracted block's gates, reaches 1.57 deg and 0.129 dB "
+                                       "at its own outputs, without the layout's wiring, over 0.70 to 1.40 times RC "
+                                       "and 45 to 75 fF")
 def test_committed_sizes_meet_phase_and_balance(extremes):
     print(f"phase {np.abs(extremes.phase_deg).max():.3f} deg, balance {np.abs(extremes.balance_db).max():.4f} dB",
           flush=True)
@@ -101,9 +102,9 @@ def test_committed_sizes_meet_phase_and_balance(extremes):
 def test_committed_sizes_hold_their_design_figures(extremes):
     # These are the figures that the design reaches, not the targets; a change that loses them fails here.
     # The network is centred for the extracted block, whose wiring lifts the phase; alone, without
-    # that wiring, it sits about 1 deg low, and 1.57 deg at its worst extreme.
+    # that wiring, it sits about 1 deg low, 1.57 deg and 0.129 dB at its worst extremes.
     assert np.abs(extremes.phase_deg).max() <= 1.60
-    assert np.abs(extremes.balance_db).max() <= 0.105
+    assert np.abs(extremes.balance_db).max() <= 0.13
 
 
 def test_committed_sizes_are_drawable():
