@@ -1,13 +1,15 @@
 * hrr: harmonics of the quadrupler's output at four input amplitudes in one transient
 * Each leg of inp/inn is a sine of A peak about 1.2 V at 50 MHz, with A stepping through
 * 100, 200, 300 and 400 mV. The first amplitude ramps up from zero over two periods and
-* settles for 600 ns; each later step ramps over two periods and settles for 200 ns. The
+* settles for 400 ns; each later step ramps over two periods and settles for 150 ns. The
 * last 5 whole periods before each step are the window. A 10 uA ideal source from VDD
 * feeds ibias. benches/hrr_post.py reads hrr.txt and prints the figures per amplitude.
+* The settling and the 100 ps largest step keep the extracted block's 85 runs within CI's
+* time; doc/quadrupler.md compares them with 600 ns, 200 ns and 50 ps.
 
 .param f0=50e6 vcm=1.2 iref=10u ramp=40n
 .param a1=0.1 a2=0.2 a3=0.3 a4=0.4
-.param t1=700n t2=1000n t3=1300n tstop=1600n
+.param t1=500n t2=750n t3=1000n tstop=1250n
 .csparam a1={a1} a2={a2} a3={a3} a4={a4} t1={t1} t2={t2} t3={t3} tstop={tstop}
 
 Xdut inp inn outp outn ibias vdd 0 quadrupler
@@ -25,7 +27,7 @@ Vinn source_n inn dc 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 25p $&tstop 0 50p
+tran 25p $&tstop 0 100p
 linearize v(outp) v(outn) v(xdut.tap) v(xdut.tan) v(xdut.tbp) v(xdut.tbn) v(xdut.dap) v(xdut.dan) v(xdut.dbp) v(xdut.dbn) v(xdut.xcore.d_a) v(xdut.xcore.d_b) i(vdd) i(vinp)
 
 * Name the columns and mark each segment with its target amplitude
