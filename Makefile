@@ -7,7 +7,7 @@ BLOCKS := qaf drive quadrupler_core quadrupler
 RINGS := ptap_ring nwell_ring=n
 LAYOUTS := nfet_pair=pair mirror=mirror res_array=res_array pnp_array=pnp_array
 
-.PHONY: all layouts netlists blocks signoff checks layout-check analysis report test clean
+.PHONY: all layouts netlists blocks signoff checks layout-check analysis report floorplan crossings test clean
 
 all: layouts signoff analysis
 
@@ -44,6 +44,15 @@ layout-check:
 # Compare the hand model with transients and sweep the injection phase
 analysis:
 	$(PYTHON) -m ottprim.analysis.hand_model
+
+# Draw the quadrupler's floorplan from its GDS into doc/
+floorplan: layouts
+	$(PYTHON) -m ottprim.blocks.floorplan_image --gds $(BUILD)/gds/quadrupler.gds --image doc/quadrupler_floorplan.png
+
+# Run the hrr bench on the extracted block at the specification's corners and the crossings,
+# outside CI; the table lands in $(BUILD)/signoff/crossings.sim.hrr/spec
+crossings: layouts
+	signoff sim signoff/crossings.toml hrr --samples 0
 
 # Regenerate the committed analysis report and its plot
 report:

@@ -51,7 +51,7 @@ def main(argv=None) -> int:
     parser.add_argument("--cell", default="quadrupler")
     parser.add_argument("--image", default="doc/quadrupler_floorplan.png")
     parser.add_argument("--width", type=int, default=1400, help="image width in pixels")
-    parser.add_argument("--depth", type=int, default=3, help="levels of the hierarchy drawn in full")
+    parser.add_argument("--depth", type=int, default=2, help="levels of the hierarchy drawn in full; deeper cells are named boxes")
     args = parser.parse_args(argv)
     try:
         box = draw(Path(args.gds), args.cell, Path(args.image), args.width, args.depth)

@@ -1,0 +1,47 @@
+* direct: the core's 4f0 against direct generation at equal DC current
+* Two chains of the network, the drive and the core share one input source. In the
+* second chain the doubler gates sit on the gate bias node ibias and the drive's doubler
+* outputs are left open, so each doubler only sinks the DC current of its mirror leg, as
+* the laser cut of the reference thesis (chapter 4) left it. Each chain has its own supply
+* and reference current. The amplitude steps and windows are those of the hrr bench.
+* benches/direct_post.py prints both 4f0 and their ratio per amplitude.
+
+.param f0=50e6 vcm=1.2 iref=10u ramp=40n
+.param a1=0.1 a2=0.2 a3=0.3 a4=0.4
+.param t1=500n t2=750n t3=1000n tstop=1250n
+.csparam a1={a1} a2={a2} a3={a3} a4={a4} t1={t1} t2={t2} t3={t3} tstop={tstop}
+
+* Normal chain
+Xqaf_normal inp inn ip_n in_n qp_n qn_n 0 qaf
+Xdrive_normal ip_n in_n qp_n qn_n tap_n tan_n tbp_n tbn_n dap_n dan_n dbp_n dbn_n ibias_n iref_n tail_i_n tail_q_n vdd_n 0 drive
+Xcore_normal tap_n tan_n tbp_n tbn_n dap_n dan_n dbp_n dbn_n outp_n outn_n iref_n tail_i_n tail_q_n vdd_n 0 quadrupler_core
+Vdd_normal vdd_n 0 dc {vdd}
+Iref_normal vdd_n ibias_n dc {iref}
+
+* Chain with the doubler signal path opened
+Xqaf_direct inp inn ip_d in_d qp_d qn_d 0 qaf
+Xdrive_direct ip_d in_d qp_d qn_d tap_d tan_d tbp_d tbn_d open_ap open_an open_bp open_bn ibias_d iref_d tail_i_d tail_q_d vdd_d 0 drive
+Xcore_direct tap_d tan_d tbp_d tbn_d ibias_d ibias_d ibias_d ibias_d outp_d outn_d iref_d tail_i_d tail_q_d vdd_d 0 quadrupler_core
+Vdd_direct vdd_d 0 dc {vdd}
+Iref_direct vdd_d ibias_d dc {iref}
+
+* Ramp each amplitude step over two periods to keep the coupling network's charge balanced
+Venvelope envelope 0 pwl(0 0 {ramp} {a1} {t1} {a1} {t1 + ramp} {a2} {t2} {a2} {t2 + ramp} {a3} {t3} {a3} {t3 + ramp} {a4})
+Bsource_p inp 0 V = {vcm} + v(envelope)*sin(2*pi*f0*time)
+Bsource_n inn 0 V = {vcm} - v(envelope)*sin(2*pi*f0*time)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 25p $&tstop 0 100p
+linearize v(outp_n) v(outn_n) v(outp_d) v(outn_d) i(vdd_normal) i(vdd_direct)
+
+* Name the columns and mark each segment with its target amplitude
+let normal = v(outp_n) - v(outn_n)
+let direct = v(outp_d) - v(outn_d)
+let idd_normal = -i(vdd_normal)
+let idd_direct = -i(vdd_direct)
+let amp = a1 + (a2 - a1)*(time ge (t1 - 10p)) + (a3 - a2)*(time ge (t2 - 10p)) + (a4 - a3)*(time ge (t3 - 10p))
+wrdata direct.txt normal direct idd_normal idd_direct amp
+.endc
+.end
