@@ -1,34 +1,37 @@
 * direct: the core's 4f0 against direct generation at equal DC current
-* Two chains of the network, the drive and the core share one input source. In the
-* second chain the doubler gates sit on the gate bias node ibias and the drive's doubler
-* outputs are left open, so each doubler only sinks the DC current of its mirror leg, as
-* the laser cut of the reference thesis (chapter 4) left it. Each chain has its own supply
-* and reference current. The amplitude steps and windows are those of the hrr bench.
+* A bench with ideal sources, never a signed-off cell. Two copies of the drive and the core
+* share ideal quadrature sources about 1.2 V at the buffer inputs, each leg a sine of
+* g*A peak, where g = 0.85 is the network's gain at f0, as in the phase_error bench; the
+* network itself is left out because its extracted resistance makes two copies too slow for
+* CI. In the second copy the doubler gates sit on the gate bias node ibias and the drive's
+* doubler outputs are left open, so each doubler only sinks the DC current of its mirror
+* leg, as the laser cut of the reference thesis (chapter 4) left it. Each copy has its own
+* supply and reference current. The amplitude steps and windows are those of the hrr bench.
 * benches/direct_post.py prints both 4f0 and their ratio per amplitude.
 
-.param f0=50e6 vcm=1.2 iref=10u ramp=40n
+.param f0=50e6 vcm=1.2 iref=10u ramp=40n gain=0.85
 .param a1=0.1 a2=0.2 a3=0.3 a4=0.4
 .param t1=500n t2=750n t3=1000n tstop=1250n
 .csparam a1={a1} a2={a2} a3={a3} a4={a4} t1={t1} t2={t2} t3={t3} tstop={tstop}
 
-* Normal chain
-Xqaf_normal inp inn ip_n in_n qp_n qn_n 0 qaf
-Xdrive_normal ip_n in_n qp_n qn_n tap_n tan_n tbp_n tbn_n dap_n dan_n dbp_n dbn_n ibias_n iref_n tail_i_n tail_q_n vdd_n 0 drive
+* Normal copy
+Xdrive_normal ip in qp qn tap_n tan_n tbp_n tbn_n dap_n dan_n dbp_n dbn_n ibias_n iref_n tail_i_n tail_q_n vdd_n 0 drive
 Xcore_normal tap_n tan_n tbp_n tbn_n dap_n dan_n dbp_n dbn_n outp_n outn_n iref_n tail_i_n tail_q_n vdd_n 0 quadrupler_core
 Vdd_normal vdd_n 0 dc {vdd}
 Iref_normal vdd_n ibias_n dc {iref}
 
-* Chain with the doubler signal path opened
-Xqaf_direct inp inn ip_d in_d qp_d qn_d 0 qaf
-Xdrive_direct ip_d in_d qp_d qn_d tap_d tan_d tbp_d tbn_d open_ap open_an open_bp open_bn ibias_d iref_d tail_i_d tail_q_d vdd_d 0 drive
+* Copy with the doubler signal path opened
+Xdrive_direct ip in qp qn tap_d tan_d tbp_d tbn_d open_ap open_an open_bp open_bn ibias_d iref_d tail_i_d tail_q_d vdd_d 0 drive
 Xcore_direct tap_d tan_d tbp_d tbn_d ibias_d ibias_d ibias_d ibias_d outp_d outn_d iref_d tail_i_d tail_q_d vdd_d 0 quadrupler_core
 Vdd_direct vdd_d 0 dc {vdd}
 Iref_direct vdd_d ibias_d dc {iref}
 
 * Ramp each amplitude step over two periods to keep the coupling network's charge balanced
 Venvelope envelope 0 pwl(0 0 {ramp} {a1} {t1} {a1} {t1 + ramp} {a2} {t2} {a2} {t2 + ramp} {a3} {t3} {a3} {t3 + ramp} {a4})
-Bsource_p inp 0 V = {vcm} + v(envelope)*sin(2*pi*f0*time)
-Bsource_n inn 0 V = {vcm} - v(envelope)*sin(2*pi*f0*time)
+Bsource_ip ip 0 V = {vcm} + {gain}*v(envelope)*sin(2*pi*f0*time)
+Bsource_in in 0 V = {vcm} - {gain}*v(envelope)*sin(2*pi*f0*time)
+Bsource_qp qp 0 V = {vcm} + {gain}*v(envelope)*cos(2*pi*f0*time)
+Bsource_qn qn 0 V = {vcm} - {gain}*v(envelope)*cos(2*pi*f0*time)
 
 .control
 set wr_singlescale
