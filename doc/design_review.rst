@@ -10,11 +10,12 @@ run of this project that covers it. When you close an item, update its row here 
 the pending list in ``signoff/pending``.
 
 The primitives are drawn and signed off through ``signoff run
-signoff/primitives.toml``. The quadrupler exists as a schematic twin of
-primitive instances, and ``signoff run signoff/quadrupler.toml`` judges it on
-the schematic (items NAME/schematic) at the five corners, four amplitudes and
-40 mismatch samples, while its layout is not drawn yet. Every schematic figure
-named below comes from that run and is listed in ``doc/quadrupler.md``. The
+signoff/primitives.toml``. The quadrupler is drawn from primitive instances, and
+``signoff run signoff/quadrupler.toml`` judges Magic's extraction of it at the
+five corners, four amplitudes and 40 mismatch samples. Figures called extracted
+below come from that run; figures called schematic come from the schematic twin
+before the layout, and ``doc/quadrupler.md`` lists both. ``make crossings`` runs
+the ``hrr`` bench on the extracted block at ten more corners outside CI. The
 ``covered by`` column says plainly which findings that reaches and which rows
 of the pending list keep the others open.
 
@@ -45,8 +46,10 @@ Findings
        signoff/quadrupler.toml``. On the schematic its worst is 31.5 dBc, and
        the project's row ``mc_hrr_f0_ss`` gives 29.2 dBc at ss_hot_rclow. The
        top pair's and doubler's offsets cost 0.67 and 0.44 mV of f0 per mV
-       there (``doc/quadrupler.md``, section Mismatch). The extracted item
-       waits for the layout, as ``quadrupler:spec:mc_hrr_f0``. The
+       there (``doc/quadrupler.md``, section Mismatch). After extraction
+       the row is missed, at 20.7 dBc at tt and 18.3 dBc at ss_hot_rclow,
+       because the extracted 4f0 is 9 dB below the schematic's; it stays
+       open as ``quadrupler:spec:mc_hrr_f0`` with that figure. The
        ``pair_offset`` primitive row is measured by the ``pair`` bench of
        ``signoff/primitives.toml``.
    * - 2
@@ -60,10 +63,11 @@ Findings
        is 1.71 V to 1.89 V, a regulated analog rail. The points at 1.62 V
        and 1.98 V run outside CI for characterisation.
      - The row ``out_4f0`` at ss_hot_rclow and ss_hot_rchigh in ``signoff run
-       signoff/quadrupler.toml`` gives 66.6 mV and 82.5 mV at 100 mV on the
-       schematic, with the real sinks, buffers and network. The points at
-       1.62 V and 1.98 V have not run yet and stay open as
-       ``ottprim:corners:crossings``.
+       signoff/quadrupler.toml`` gives 21.7 mV and 23.0 mV at 100 mV on the
+       extracted block (66.4 mV on the schematic), with the real sinks,
+       buffers and network. The budget of 23 mV is missed at ss_hot_rclow
+       after extraction, and the row held. ``make crossings`` gives 37.1 mV
+       at tt and 1.62 V and 39.1 mV at 1.98 V.
    * - 3
      - One all-pass section per path leaves ±1.43° of quadrature error over
        the kit's RC spread of 0.73 to 1.34 times nominal. With real gate
@@ -76,10 +80,11 @@ Findings
        against the extracted loads. The budget is 0.4° and 0.05 dB, derived
        at ss hot with 2 dB kept for layout.
      - The row ``hrr_2f0`` at all five corners and four amplitudes gives a
-       worst of 27.5 dBc on the schematic, with the two-section network
-       driving the real buffers and core. The stretch row ``quad_phase`` is
-       missed at 0.91°, which ``doc/quadrupler.md`` explains. The phase-error
-       bench is not written yet and stays open as ``ottprim:bench:phase_error``.
+       worst of 28.7 dBc on the extracted block, with the two-section network
+       driving the real buffers and core and centred on the extraction. The
+       stretch row ``quad_phase`` is missed at -0.56°, which
+       ``doc/quadrupler.md`` explains. The ``phase_error`` bench stays open as
+       ``ottprim:bench:phase_error`` for its hand rotation only.
    * - 4
      - With the gates at 0.9 V, node ``d`` sat at 0.10 to 0.16 V at every
        corner, while a 200 µA low-voltage cascode needs 0.17 to 0.19 V. The
@@ -94,12 +99,14 @@ Findings
      - The gates sit at a gate bias of 1.16 to 1.38 V from the replica above
        the bias mirror. The project's row ``d_margin`` holds the lowest ``d``
        at 0.40 V or more at the five corners and four amplitudes, and gives
-       0.472 V on the schematic. The stretch row ``out_offset`` gives 1.27 mV.
+       0.460 V on the extracted block. The stretch row ``out_offset`` gives
+       2.06 mV.
        The ``mirror`` bench of ``signoff/primitives.toml`` holds
        ``mirror_copy`` from 0.35 V to 1.2 V. The operating point at ss,
        -40 °C with low passives puts ``d`` at 0.419 V
-       (``python3 -m ottprim.blocks.study --operating-point``); the ``hrr``
-       bench there stays open as ``ottprim:corners:crossings``.
+       (``python3 -m ottprim.blocks.study --operating-point``), and the
+       ``hrr`` bench on the extracted block there (``make crossings``) gives
+       0.440 V at its lowest, with every binding row held.
    * - 5
      - The hand model's test circuit, with an ideal injection at ``s`` and
        the drains tied to the load, gave 0.07, 0.04 and 0.11 mV of 4f0 at α
@@ -125,12 +132,12 @@ Findings
        step (20 to 25 ps) and the window from it, so that one run costs
        under 40 core-seconds. ``pnoise`` is a stretch row and runs at tt
        only, with its reason in the limits file.
-     - One four-amplitude ``hrr`` run of the schematic took 24.3 s at tt and
-       18.8 s at ss_hot_rclow on one core, with windows of 5 periods, a 25 ps
-       step and a largest time step of 50 ps. ``doc/quadrupler.md`` records it
-       with the extracted device count (292 MOS fingers) and the time of
-       ``.ci/run`` on 2 cores. The extracted run's time waits for the layout,
-       as ``ottprim:view:extraction``.
+     - One four-amplitude ``hrr`` run of the extracted block took 49.9 s at tt
+       on one core with the schematic's settling and step, and 21.9 s after
+       the settling went to 400 and 150 ns and the largest time step to
+       100 ps, which moved the 4f0 by under 0.6 % and the HRRs by under 0.7 dB.
+       Magic extracts 602 devices, 292 of them MOS fingers. ``doc/quadrupler.md``
+       records the time of ``.ci/run`` on 2 cores.
    * - 7
      - The reading of the input amplitude is worth 19 dB. At 50 mV per leg,
        or 100 mV differential peak, the core gave 2.2 mV of 4f0.
@@ -205,7 +212,7 @@ the plan's review, but they bear on the quadrupler.
        1 sigma, after the row ``lattice_phase_match`` (sigma of the network's
        phase over 40 samples at tt, at most 0.11°) gave 0.175° with 1.41 µm
        units. On the schematic it gives 0.082°, and ``lattice_balance_match``
-       0.0023 dB. Both wait for the layout.
+       0.0023 dB. On the extracted block they give 0.099° and 0.0030 dB.
 
 Second review of the plan
 -------------------------
@@ -245,7 +252,8 @@ table is in ``doc/review_probe.md``). Both held for the plan.
        ideal drive, so the 1 % of the fix is not the limit.
        ``python3 -m ottprim.analysis.sink_match`` checks the spread against
        Pelgrom within 0.6 to 1.4 times (0.404 % by hand, 0.386 % simulated).
-       All wait for the layout.
+       On the extracted block the two 2f0 rows give 25.3 dBc and 24.1 dBc and
+       ``sink_match`` 1.23 %.
    * - R2
      - The run at the corners outside CI could use a bench that holds no
        binding row. At ss, -40 °C and 1.71 V the probe's ``d`` sat 57 mV
@@ -258,10 +266,13 @@ table is in ``doc/review_probe.md``). Both held for the plan.
        ``quadrupler``, holding every binding row and the ``d`` margin, with
        both passive corners at ss cold and ff hot. The project's row
        ``d_margin`` judges ``d`` in CI.
-     - Partly. ``d_margin`` gives 0.477 V at the five corners on the
-       schematic, and the operating point at ss, -40 °C with low passives
-       puts ``d`` at 0.419 V. The ``hrr`` bench at the crossings has not run
-       and stays in the row ``ottprim:corners:crossings``.
+     - ``make crossings`` ran the extracted block at ss at -40 °C and ff at
+       85 °C, both at 1.71 V with low and high passives, sf and fs with low
+       and high passives, and tt at 1.62 V and 1.98 V. Every binding row
+       holds there; the lowest ``d`` is 0.440 V at ss cold with low passives,
+       and the least 4f0 23.5 mV at ff hot with low passives
+       (``doc/quadrupler.md``, section Corner crossings). ``d_margin`` gives
+       0.460 V at the five corners in CI.
 
 Review of the sizing change
 ---------------------------
@@ -306,8 +317,9 @@ change.
        network and the core, so the core's gates no longer load it.
      - Partly. The ``hrr`` bench prints ``quad_phase_deg`` and
        ``quad_balance_db`` at the core's gates at four amplitudes: 0.71° and
-       0.049 dB at worst on the schematic. Extracted wiring waits for the
-       layout, as ``ottprim:view:extraction``.
+       0.049 dB at worst on the schematic. On the extracted block they give
+       -0.56° to +0.43° and up to 0.072 dB, after the network was centred on
+       the extraction; both stretch rows are missed there.
    * - S3
      - The class-B gates draw a common-mode 2f0 current, which left 3.1 mV of
        2f0 with exact quadrature (23.8 dBc) through the single-section
@@ -328,7 +340,8 @@ change.
        then put buffers with gain after the network.
      - ``out_4f0`` gives 81.9 mV at ss_hot_rclow and 100 mV on the schematic,
        with a network gain of 0.83 to 0.91 at f0. The network's MIM plates
-       take about 6,600 µm². The ``area`` stretch row waits for the layout.
+       take about 6,600 µm². The ``area`` stretch row reads 411,227 µm² on
+       the drawn block against 20,000 µm² and is missed.
    * - S5
      - The Monte Carlo budgets were optimistic: the worst of 16 seeds at 2f0
        was 29.1 dBc, so the worst of 40 is near 28 dBc. A lattice resistor
@@ -339,7 +352,9 @@ change.
      - The 40-sample rows run through the real network and drive with the
        kit's R and C mismatch. On the schematic the worst is 31.5 dBc (tt) and
        29.2 dBc (ss_hot_rclow) at f0, and 25.2 and 26.0 dBc at 2f0, so these
-       budgets hold. The rows wait for the layout.
+       budgets hold. On the extracted block the rows at 2f0 hold, 25.3 and
+       24.1 dBc, and those at f0 are missed, 20.7 and 18.3 dBc, as
+       ``quadrupler:spec:mc_hrr_f0`` and ``quadrupler:spec:mc_hrr_f0_ss``.
 
 Review of the drive
 -------------------
@@ -374,7 +389,9 @@ quadrupler plan, section Review of the drive.
        29.2, 26.0 and 32.8 dBc. The rows ``buffer_gain_match`` and
        ``buffer_phase_match`` judge the two buffers against each other over
        40 samples, 0.091 dB and 0.097° at 3 sigma, after the gate bias
-       resistors were widened to 1.41 µm. All wait for the layout.
+       resistors were widened to 1.41 µm. On the extracted block they give
+       0.080 dB and 0.067°; the HRR rows at f0 and 3f0 over 40 samples are
+       missed there and stay open with their figures.
    * - D2
      - With 100 µA tails the budget summed to 500 µA, and a divider drawing
        6.3 µA at 1.89 V, -40 °C and low resistors took the block to
@@ -420,4 +437,5 @@ quadrupler plan, section Review of the drive.
        longer buffers now load it with 73 fF at 100 mV and 50 fF at 400 mV,
        and the network was re-centred in co-simulation. The ``hrr`` bench
        gives 0.91° and 0.044 dB at the core's gates at four amplitudes.
-       Extracted wiring waits for the layout.
+       After extraction the phase sat 0.2° to 1.1° high, and the Q2 resistor
+       grew by 1.3 % to centre it, at -0.56° to +0.43° on the extracted block.

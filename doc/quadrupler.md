@@ -4,8 +4,8 @@ The quadrupler takes a 50 MHz differential clock and gives 200 MHz at 1.8 V. It
 follows the sub-harmonic-mixing quadrupler of the thesis "A V-band Frequency
 Quadrupler with Spur Cancellation and Conversion Gain Enhancement" (sections 3.2
 and 3.4), scaled down in frequency and built with resistive loads. This page
-describes the schematic twin. The layout is not drawn yet, so every figure below
-is a schematic figure.
+describes the block as drawn from the primitives and as signed off on Magic's
+extraction. Where a figure is a schematic figure, the text says so.
 
 ## Design
 
@@ -76,7 +76,7 @@ ss_hot_rchigh, where the supply is lowest and the gate bias high.
 | I1 | 2 units of 2.85 µm by 27.12 µm in series, 6.46 kΩ | 2 units of 12.88 µm square, 679 fF | 1.38 |
 | I2 | 2 units of 2.85 µm by 37.66 µm in series, 8.87 kΩ | 2 units of 2 µm square, the smallest, 18.5 fF | 0.05 |
 | Q1 | 2 units of 2.85 µm by 55.86 µm in parallel, 3.25 kΩ | 4 units of 26.91 µm square, 5.86 pF | 5.99 |
-| Q2 | 3 units of 2.85 µm by 35.58 µm in series, 12.59 kΩ | 2 units of 5.05 µm square, 108 fF | 0.43 |
+| Q2 | 3 units of 2.85 µm by 36.04 µm in series, 12.75 kΩ | 2 units of 5.05 µm square, 108 fF | 0.44 |
 
 `python3 -m ottprim.blocks.qaf --design` sized the network numerically against a
 buffer load of 25 to 50 fF plus 10 fF of wiring per phase, over 0.70 to 1.40
@@ -92,6 +92,10 @@ now takes the longer buffers' load of 45 to 75 fF, and over it the network alone
 reaches 1.00° and 0.105 dB (`python3 -m ottprim.blocks.qaf`), while the core's
 gates hold 0.91° and 0.044 dB at the five corners and four amplitudes. Its input
 impedance is 533 to 671 Ω per leg at f0, and it holds 13.3 pF of MIM in all.
+After extraction the phase at the core's gates sat 0.2° to 1.1° high over the
+corners, so the Q2 resistor grew by 1.3 %, from 35.58 µm to 36.04 µm, which
+centres it at -0.56° to +0.43° on the extracted block. The network alone, without
+the layout's wiring, now reaches 1.57° and 0.129 dB over the same spread.
 
 ## Ports
 
@@ -128,36 +132,145 @@ through the replica resistor. It is set 60 mV above the plan's 1.2 V, so that
 `d` sits at 0.419 V at ss, -40 °C with low passives, where it is lowest. The
 `hrr` bench runs at that crossing in a later issue.
 
+## Layout
+
+Python generators in `ottprim/blocks/` write the Magic Tcl of each cell:
+`qaf_layout.py`, `drive_layout.py`, `core_layout.py` and `top_layout.py`, on the
+floorplan helpers of `floorplan.py`. Each primitive instance is its own Magic cell,
+drawn by the primitive's generator at the instance's size and named as its
+subcircuit, so every pair and resistor array keeps its ring and dummies. `make
+layouts` draws them into `build/gds/`, and Magic's rule check must find no error.
+`make floorplan` draws the image below from the GDS.
+
+![Floorplan of the quadrupler](quadrupler_floorplan.png)
+
+| cell | size | area | extraction | devices |
+|---|---|---|---|---|
+| `qaf` | 348.4 µm by 276.6 µm | 96,360 µm² | R and C | 38 |
+| `drive` | 573.1 µm by 260.7 µm | 149,390 µm² | C | 52 |
+| `quadrupler_core` | 286.6 µm by 159.1 µm | 45,603 µm² | C | 126 |
+| `quadrupler` | 582.8 µm by 705.6 µm | 411,227 µm² | C | 216 |
+
+The device counts are LVS's, after parallel devices are merged. Magic extracts
+292 MOS fingers, 98 resistors and 212 MIM units from `quadrupler`, 602 devices in
+all, as `python3 -m ottprim.blocks.quadrupler --count` predicts, plus 342
+coupling and ground capacitors. The `area` stretch row reads 411,227 µm² against
+its 20,000 µm², and is missed by 20 times. The MIM arrays take most of it: each
+coupling array of four 27.2 µm units sits in a ring of twelve dummies.
+
+The core sits at the bottom, the drive on it and the network above, each about
+the block's vertical axis. The core's halves are mirror images, with the load and
+the reference between them and the bias mirror below. The drive's I path lies
+left of the axis and its Q path, the mirror image, right of it, each buffer
+between its two coupling arrays. The network's outputs step to the buffers'
+inputs over routes of equal length.
+
+The layout keeps each net and its twin under the same wiring, because the
+extracted block showed how little the cancellation forgives. 10 fF more on one
+gate than on its twin took the HRR at f0 from 90 to 31 dBc in a scratch run of
+the schematic at tt. Four measures hold the twins within 2.4 fF of each other:
+
+| measure | where |
+|---|---|
+| The pair's second row is the first mirrored about the line between them, with A and B swapped, and its straps mirror each other about the middle. `ga` and `gb` now extract to 40.18 fF each in the library pair. | `mosrows.draw(..., swap=...)`, `nfet_pair` |
+| The mirror's legs are ordered as twins on both rows and on the straps, with the reference leg at the edge of the cascode row, away from the buffer tails; 3.4 fF from `tail_q` to `outn` had cost 3 dB at 2f0. | `mirror.orders` |
+| Every drive gate's drops and risers run to the lowest gate track, twin gates' tracks span the same width, and grounded tracks lie between each pair of twins. | `drive_layout.py` |
+| The reference output joins its mirror leg just above the mirror, not beside the tail straps in the channel. | `core_layout.py` |
+
+The MIM arrays' dummies no longer hang on the bottom plate: the active plates
+have their own sheet, which cut the buffer outputs' capacitance to ground from 215
+to 67 fF.
+
+Magic's resistance extraction meshes the block's large `vss` sheets and rings. It
+gives 198,710 resistors for `quadrupler`, 196,864 of them on `vss`, and one `hrr`
+run on that netlist reached 81 ns of its 1600 ns in 94 minutes on one core. The
+network keeps R and C, since its wiring sits in series with its lattice
+resistors. The core keeps C only: with R it gives 19,836 resistors, and one run
+of the `direct` bench, which holds two cores, ran for over 13 minutes at tt
+before it was stopped. That leaves out one real effect. With R, the `sinks`
+bench at tt reads 124.4 µA and 124.3 µA in the two tail sinks and 82.8 µA in each
+buffer tail, 3.7 % above the 119.9 µA and 80.0 µA without it, because the
+mirror's long ground rails lift the input unit's source (section Known
+weaknesses).
+
+The layout check, `python3 -m ottprim.checks.layout --block NAME`, finds every
+pair, mirror and resistor array of a block in its GDS and judges its ring and
+dummies; `make layout-check` runs it on the four block cells, 44 items in all.
+
 ## Results
 
-Every figure in this table comes from `signoff run signoff/quadrupler.toml` on
-the schematic twin (items NAME/schematic), at the five corners of the
-specification and the four input amplitudes of the `hrr` bench. Each is the
-worst over its points.
+The extracted figures come from `signoff run signoff/quadrupler.toml`, which
+simulates Magic's extraction of `quadrupler` at the five corners of the
+specification and the four input amplitudes of the `hrr` bench. The schematic
+figures come from `signoff sim signoff/quadrupler.toml hrr --schematic --samples
+0` with the same sizes. Each is the worst over its points.
 
-| row | limit | worst figure | where |
-|---|---|---|---|
-| out_4f0 | at least 20 mV | 66.6 mV | ss_hot_rclow, 100 mV |
-| hrr_f0 | at least 30 dBc | 67.5 dBc | ss_hot_rchigh |
-| hrr_2f0 | at least 20 dBc | 27.5 dBc | tt, 400 mV |
-| hrr_3f0 | at least 30 dBc | 71.1 dBc | ss_hot_rchigh |
-| core_current | at most 500 µA | 438.5 µA | ff_cold_rclow |
-| mc_hrr_f0, 40 samples at tt | at least 25 dBc | 31.5 dBc | sample 17 |
-| d_margin (project row) | at least 0.40 V | 0.472 V | ff_cold_rclow |
-| quad_phase (stretch) | within ±0.4° | -0.68° to +0.91°, missed at 8 of 20 points | ff_cold_rclow, 100 mV, and tt, 400 mV |
-| quad_balance (stretch) | within ±0.05 dB | -0.009 to +0.044 dB | ss_hot_rchigh |
-| out_offset (stretch) | at most 5 mV | 1.27 mV | ss_hot_rchigh |
+| row | limit | extracted | where | schematic |
+|---|---|---|---|---|
+| out_4f0 | at least 20 mV | 21.7 mV | ss_hot_rclow, 100 mV | 66.4 mV |
+| hrr_f0 | at least 30 dBc | 32.3 dBc | ss_hot_rchigh | 62.4 dBc |
+| hrr_2f0 | at least 20 dBc | 28.7 dBc | tt, 400 mV | 22.4 dBc |
+| hrr_3f0 | at least 30 dBc | 35.5 dBc | ss_hot_rchigh | 67.8 dBc |
+| core_current | at most 500 µA | 440.1 µA | ff_cold_rclow | 436.9 µA |
+| d_margin (project row) | at least 0.40 V | 0.460 V | ff_cold_rclow | 0.470 V |
+| quad_phase (stretch) | within ±0.4° | -0.56° to +0.43°, missed at 3 of 20 points | ss_hot_rchigh, 400 mV, and tt, 400 mV | -1.20° to +0.29° |
+| quad_balance (stretch) | within ±0.05 dB | +0.04 to +0.072 dB, missed at 15 of 20 points | ss_hot_rclow | -0.020 to +0.041 dB |
+| out_offset (stretch) | at most 5 mV | 2.06 mV | ff_cold_rchigh | 1.09 mV |
+| area (stretch) | at most 20,000 µm² | 411,227 µm², missed | bounding box | |
 
-The plan's own budgets hold on the schematic: 66.6 mV of 4f0 at ss_hot_rclow and
-100 mV against 50 mV, a worst HRR at 2f0 of 27.5 dBc against 26 dBc, and 438.5
-µA against 480 µA.
+Every binding row holds on the extracted block. The mismatch rows follow in the
+section Mismatch; four of them are missed after extraction.
 
-The stretch row `quad_phase` is missed. The network holds its phase only to
-about ±0.6° over the RC spread, and the buffers add up to 0.7° as the amplitude
-rises, so the network is centred low. The HRR at 2f0 stays above 27.5 dBc at
-every corner and amplitude all the same. The stretch rows `direct_gain`,
-`pn_degradation` and `area` are not measured yet, since their benches and the
-layout come in later issues.
+Each change of more than 1 dB has one of three causes.
+
+- The 4f0 falls by 9.7 dB at ss_hot_rclow and 100 mV, and by 8.9 dB at tt (106
+  to 38 mV). The schematic twin left out the capacitance that the layout adds.
+  With only the core extracted, the 4f0 at tt and 100 mV falls by 3.3 dB: 1.0 dB
+  from the junctions of the top pairs' drains and sources, the rest from the
+  wiring at `outp` and the tail nodes. With only the drive extracted it falls by
+  4.6 dB: the gate wiring loads buffers whose outputs already sit past their pole,
+  and the 4f0 follows the gates' swing to a high power. The network adds 0.4 dB.
+- HRR at f0 and at 3f0 fall by about 30 dB. The schematic's halves and twins are
+  exact, so its f0 and 3f0 come only from the nonlinearity; the extracted twins
+  differ by up to 2.4 fF, and the same leakage then stands against a 4f0 that is
+  9 dB lower.
+- HRR at 2f0 rises by 6.3 dB at its worst point, because the network is now
+  centred on the extracted block: on the schematic, without the wiring, its phase
+  sits up to 1.2° low, which costs 2f0 at ss_hot_rclow.
+
+The plan's own budgets for 4f0 (50 mV at ss_hot_rclow and 100 mV) and for the HRR
+at 2f0 (26 dBc) are missed after extraction at 21.7 mV, and held at 28.7 dBc. The
+current budget, 480 µA, holds at 440.1 µA.
+
+### Corner crossings
+
+`make crossings` runs `signoff sim signoff/crossings.toml hrr --samples 0` on the
+extracted block, outside CI, at the specification's five corners and ten more.
+The configuration holds the cold slow and hot fast corners at 1.71 V with both
+passive corners (second review, case R2), the skewed processes with both
+passive corners at 27 °C and 1.8 V, and tt at 1.62 V and 1.98 V as
+characterisation points. Each figure is the worst over the four amplitudes,
+from the run in `build/signoff/crossings.sim.hrr/spec`.
+
+| corner | out_4f0 | hrr_f0 | hrr_2f0 | hrr_3f0 | core current | lowest `d` |
+|---|---|---|---|---|---|---|
+| ss, -40 °C, 1.71 V, low passives | 54.1 mV | 37.0 dBc | 33.4 dBc | 39.9 dBc | 440.6 µA | 0.440 V |
+| ss, -40 °C, 1.71 V, high passives | 59.4 mV | 35.3 dBc | 37.1 dBc | 38.6 dBc | 438.7 µA | 0.587 V |
+| ff, 85 °C, 1.71 V, low passives | 23.5 mV | 34.3 dBc | 35.3 dBc | 36.9 dBc | 437.4 µA | 0.491 V |
+| ff, 85 °C, 1.71 V, high passives | 24.6 mV | 33.2 dBc | 30.3 dBc | 35.7 dBc | 436.6 µA | 0.648 V |
+| sf, 27 °C, 1.8 V, low passives | 38.2 mV | 36.0 dBc | 34.7 dBc | 38.4 dBc | 438.4 µA | 0.469 V |
+| sf, 27 °C, 1.8 V, high passives | 41.7 mV | 34.7 dBc | 35.2 dBc | 37.2 dBc | 436.9 µA | 0.620 V |
+| fs, 27 °C, 1.8 V, low passives | 34.2 mV | 35.6 dBc | 34.2 dBc | 38.4 dBc | 439.0 µA | 0.461 V |
+| fs, 27 °C, 1.8 V, high passives | 37.2 mV | 33.8 dBc | 33.8 dBc | 37.2 dBc | 437.7 µA | 0.612 V |
+| tt, 27 °C, 1.62 V | 37.1 mV | 34.9 dBc | 28.8 dBc | 37.5 dBc | 438.1 µA | 0.541 V |
+| tt, 27 °C, 1.98 V | 39.1 mV | 34.8 dBc | 28.8 dBc | 37.6 dBc | 437.9 µA | 0.542 V |
+
+Every binding row and the `d` margin hold at every crossing, so no case became a
+row of the project's configuration. The hot fast corners lose 4f0 as the hot
+slow ones do, and keep 1.8 mV more than ss_hot_rclow. The lowest `d`, 0.440 V at
+ss cold with low passives, sits 21 mV above the schematic operating point's
+0.419 V there. The supply hardly moves any figure, because the bias and the gate
+bias come from the 10 µA reference and not from VDD.
 
 ### Dynamic range
 
@@ -221,23 +334,86 @@ two tail sinks take 122.3 µA each, the buffer tails 81.5 µA each, the referenc
 units because the `ibias` branch itself reads 10.06 to 10.20 µA in the window; see
 Known weaknesses.
 
+## Direct generation
+
+The `direct` bench (`benches/direct.sp`) holds two copies of `drive` and
+`quadrupler_core`, fed alike by ideal quadrature sources at the buffer inputs, at
+0.85 times A, the network's gain, as in the `phase_error` bench. The network is
+left out, since its extracted resistance made two copies of it too slow for CI.
+In the second copy the doubler gates sit on the gate bias node and the drive's
+doubler outputs are left open, so each doubler only sinks its mirror leg's DC
+current, as the laser cut of the thesis (chapter 4, figure 4.9) did. Both copies
+draw the same supply current within 0.01 %, and `benches/direct_post.py` fails a
+run where they differ by more than 2 %. The stretch row `direct_gain` reads the
+4f0 of the normal copy over that of the opened one.
+
+| corner | 100 mV | 200 mV | 300 mV | 400 mV |
+|---|---|---|---|---|
+| tt | 5.43 dB | 5.72 dB | 5.73 dB | 5.94 dB |
+| ss_hot_rclow | 4.60 dB | 5.01 dB | 5.23 dB | 5.60 dB |
+| ss_hot_rchigh | 4.84 dB | 5.68 dB | 5.53 dB | 5.59 dB |
+| ff_cold_rclow | 6.18 dB | 6.30 dB | 6.56 dB | 6.91 dB |
+| ff_cold_rchigh | 6.42 dB | 6.37 dB | 6.24 dB | 6.34 dB |
+
+The row holds at 4.6 dB or more against its 3 dB. Over amplitude the gain rises,
+by 0.5 to 1.0 dB from 100 to 400 mV at four corners, and stays within 0.2 dB at
+ff_cold_rchigh. The thesis's measured gain over direct generation (chapter 4,
+table 4.1) falls as the input power rises, from about 7.5 dB at 1 dBm to about
+4.7 dB at 12 dBm, so the trend here has the opposite sign. The likely reason is
+the bias, though it has not been checked by a run. The thesis's core drew about
+five times more power at 12 dBm than at 1 dBm, and after the cut the doublers'
+gate bias was raised at each input level to draw the same power (section 4.2.3),
+so its direct generation ran at a current that grew with the drive. Here the
+mirror holds both copies at the same current at every amplitude, 431 µA at tt,
+so the direct generation gains nothing from a growing bias. The buffers, which
+limit as the amplitude rises, may add to it.
+
+## Phase noise
+
+The `pnoise` bench (`benches/pnoise.sp`) drives `quadrupler` at 300 mV with a
+phase that is white noise from trnoise, 10 mrad rms with a new value every 10 ns.
+After 400 ns of settling, `benches/pnoise_post.py` takes the phase of the input at
+f0 and of the output at 4f0, one value per period of f0 from the period's mean of
+the signal times a complex exponential, which removes every other harmonic. It
+takes out each phase's mean and slope and compares their power from 1 to 10 MHz
+offset. At tt the input holds 3.78 mrad and the output 14.97 mrad in that band, and
+the stretch row `pn_degradation` reads 11.96 dB against 20 log10(4) = 12.04 dB,
+within its 11.04 to 13.04 dB. trnoise differs from run to run, which sign-off
+notes, so the figure moves a little between runs.
+
+The measurement was compared with a hand calculation. A sine with sinusoidal
+phase modulation of index 10 mrad at 2.5 MHz holds b²/2 of mean-square phase at
+its offset, 7.07 mrad rms. `tests/test_pnoise.py` reads back 7.07 mrad within
+2 % from the sine drawn in Python and within 3 % from the sine drawn by ngspice,
+and 12.04 dB within 0.1 dB for its fourth harmonic; a factor of 2 in the output's
+index reads as 6.02 dB.
+
 ## Mismatch
 
 The same sign-off run holds the project's rows over 40 fixed-seed samples of the
-kit's device, resistor and capacitor mismatch.
+kit's device, resistor and capacitor mismatch. The schematic column is the run
+of the issue that sized the block, before the network was centred on the
+extraction.
 
-| row | limit | worst of 40 | plan's budget |
-|---|---|---|---|
-| mc_hrr_f0 at tt (specification) | at least 25 dBc | 31.5 dBc | 27 dBc |
-| mc_hrr_f0_ss at ss_hot_rclow | at least 25 dBc | 29.2 dBc | 27 dBc |
-| mc_hrr_2f0_tt | at least 20 dBc | 25.2 dBc | 25 dBc |
-| mc_hrr_2f0_ss | at least 20 dBc | 26.0 dBc | 25 dBc |
-| mc_hrr_3f0_tt | at least 30 dBc | 34.1 dBc | 32 dBc |
-| mc_hrr_3f0_ss | at least 30 dBc | 32.8 dBc | 32 dBc |
+| row | limit | extracted, worst of 40 | schematic, worst of 40 | plan's budget |
+|---|---|---|---|---|
+| mc_hrr_f0 at tt (specification) | at least 25 dBc | 20.7 dBc, missed | 31.5 dBc | 27 dBc |
+| mc_hrr_f0_ss at ss_hot_rclow | at least 25 dBc | 18.3 dBc, missed | 29.2 dBc | 27 dBc |
+| mc_hrr_2f0_tt | at least 20 dBc | 25.3 dBc | 25.2 dBc | 25 dBc |
+| mc_hrr_2f0_ss | at least 20 dBc | 24.1 dBc | 26.0 dBc | 25 dBc |
+| mc_hrr_3f0_tt | at least 30 dBc | 27.5 dBc, missed | 34.1 dBc | 32 dBc |
+| mc_hrr_3f0_ss | at least 30 dBc | 25.5 dBc, missed | 32.8 dBc | 32 dBc |
 
-Every row and every budget of the plan holds. Before the resizing below, the
-worst at ss_hot_rclow was 29.6, 24.0 and 29.4 dBc at f0, 2f0 and 3f0, and
-`mc_hrr_3f0_ss` was missed by one sample.
+Four rows are missed after extraction, by 2.5 to 6.7 dB, with 3 to 19 of 160
+points outside. They stay in `signoff/pending` with these figures. The worst
+sample at tt, sample 26 at 100 mV, carries 3.5 mV of f0 against 38.2 mV of 4f0;
+the 4f0 there is 9 dB lower than on the schematic (section Results), while the
+spurs that mismatch leaves do not shrink with it. The rows at 2f0 hold, since the
+network's centring on the extraction took the nominal 2f0 down.
+Getting the 4f0 back is the way to close them. In a scratch run of the extracted
+block with 20 µA more in each buffer tail (an ideal sink added at each tail, 40 µA
+in all), the 4f0 at ss_hot_rclow and 100 mV rose from 21.7 to 34.2 mV and the
+nominal HRR at f0 by 1.5 dB there. No sizing change has been made yet.
 
 ### Sensitivities
 
@@ -288,14 +464,17 @@ sigma that the second review asked (case R1), because the bypass at `d` and the
 class-C doubler make the output's 2f0 almost blind to the sink current: 0.052 mV
 per % here against 0.29 mV per % in the review's probe with ideal drive.
 
-| row | bench | figure over 40 samples at tt | limit |
-|---|---|---|---|
-| sink_match | `sinks`, core with both `d` nodes held at 0.45 V | 1.18 % (mean ± 3 sigma) | ±5.8 % |
-| tail_match | `sinks` | 1.58 % | ±2.9 % |
-| buffer_gain_match | `buffers`, both buffers fed alike, AC at f0 | 0.091 dB | ±0.18 dB |
-| buffer_phase_match | `buffers` | 0.097° | ±0.28° |
-| lattice_phase_match | `lattice`, network into the real buffers, AC at f0 | sigma 0.082° | 0.11° |
-| lattice_balance_match | `lattice` | sigma 0.0023 dB | 0.05 dB |
+| row | bench | extracted, 40 samples at tt | schematic | limit |
+|---|---|---|---|---|
+| sink_match | `sinks`, core with both `d` nodes held at 0.45 V | 1.18 % (mean ± 3 sigma) | 1.18 % | ±5.8 % |
+| tail_match | `sinks` | 1.53 % | 1.58 % | ±2.9 % |
+| buffer_gain_match | `buffers`, both buffers fed alike, AC at f0 | 0.081 dB | 0.091 dB | ±0.18 dB |
+| buffer_phase_match | `buffers` | 0.069° | 0.097° | ±0.28° |
+| lattice_phase_match | `lattice`, network into the real buffers, AC at f0 | sigma 0.099° | sigma 0.082° | 0.11° |
+| lattice_balance_match | `lattice` | sigma 0.0030 dB | sigma 0.0023 dB | 0.05 dB |
+
+Every matching row holds after extraction. The lattice's phase spread grew from
+0.082° to 0.099° with the extracted wiring, within its 0.11°.
 
 Two rows missed their shares before the resizing. The lattice phase spread was
 0.175° with resistors of 1.41 µm width, whose heads dominate their mismatch; at
@@ -316,13 +495,15 @@ of 0.95. The check fails outside 0.6 to 1.4.
 
 ### Planted faults
 
-Each fault is a patch in `tests/faults/` that sign-off applies to a copy, and
-each must fail the row `hrr_2f0`. Both are caught in the last run.
+Each fault is a patch in `tests/faults/` that sign-off applies to a copy, builds
+with `make blocks`, which draws the layouts too, and judges on the extracted
+block. All three are caught in the last run.
 
-| fault | change | HRR at 2f0 in the fault's run |
+| fault | change | caught by |
 |---|---|---|
-| `half_width_top_pair` | half B's top pair at 2 units per device instead of 4 | 5.0 to 9.3 dBc, all 20 points under 20 dBc |
-| `qaf_resistor_0p6` | the p-leg resistor of section I2 at 0.6 times its value | 5.5 to 13.8 dBc, all 20 points under 20 dBc |
+| `half_width_top_pair` | half B's top pair at 2 units per device instead of 4, in the schematic and the layout | `hrr_2f0`, 2.6 to 13.7 dBc, all 20 points under 20 dBc |
+| `qaf_resistor_0p6` | the p-leg resistor of section I2 at 0.6 times its value, in the schematic and the layout | `hrr_2f0`, -1.3 to 10.1 dBc, all 20 points under 20 dBc |
+| `shorted_tail` | a metal 1 strap from the `d_a` riser beside bypass A to its guard ring, in the core's layout generator | LVS of `quadrupler_core`, port `vss` gains devices of `d_a` |
 
 The I2 resistor was chosen because its fault moved the quadrature at the core's
 gates least of the eight lattice resistors, 2.2° to 3.5° against 4.2° to 14.8°
@@ -343,11 +524,17 @@ matching, bring it back to 66.6 mV.
 
 The `hrr` bench (`benches/hrr.sp`) drives each leg of `inp`/`inn` at A peak
 about 1.2 V and steps A through 100, 200, 300 and 400 mV in one transient. Each
-step ramps over two periods. The first window starts 600 ns after start-up and
-each later one 200 ns after its step. A window is 5 whole periods at a fixed
-step of 25 ps, with a largest time step of 50 ps. `benches/hrr_post.py` takes
+step ramps over two periods. The first window starts 400 ns after start-up and
+each later one 150 ns after its step. A window is 5 whole periods at a fixed
+step of 25 ps, with a largest time step of 100 ps. `benches/hrr_post.py` takes
 the FFT of each window with no window function and prints the figures once per
 amplitude.
+
+The settling and the largest step were 600 ns, 200 ns and 50 ps on the schematic.
+They were cut so that the extracted block's 85 runs fit CI's time. On the
+extracted block at tt the cut took one run from 49.9 s to 21.9 s on one core and
+moved the 4f0 by 0.6 % at 100 mV and 1.1 % at 400 mV, and each HRR by under
+0.7 dB; the largest time step alone moved the 4f0 by up to 1.7 %.
 
 The figures were checked once against a second method. ngspice's own Fourier
 analysis of the last period, printed by the same run, agreed with the FFT at 4f0
@@ -360,16 +547,15 @@ of each other wherever the HRR was under 50 dBc.
 
 | item | figure |
 |---|---|
-| one four-amplitude `hrr` run on one core, schematic | 24.3 s at tt, 18.8 s at ss_hot_rclow |
-| devices that Magic will extract from `quadrupler` | 292 MOS fingers, 98 resistors and 212 MIM units, 602 in all (`python3 -m ottprim.blocks.quadrupler --count`) |
-| `signoff run signoff/quadrupler.toml` on 8 cores, with the matching benches | 6 min 14 s of spec, plus the faults |
-| `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), at the first sizing | 1684 s (28 min), while other runs loaded the machine's other cores |
-| the same, with the matching benches and rows (commit f52161b) | 1319 s (22 min); the quadrupler's spec took 977 s and its faults 121 s |
+| one four-amplitude `hrr` run on one core, extracted block at tt | 21.9 s with the settling and step above; 49.9 s with the schematic's |
+| one four-amplitude `hrr` run on one core, schematic at tt, the schematic's settling and step | 24.3 s |
+| devices that Magic extracts from `quadrupler` | 292 MOS fingers, 98 resistors and 212 MIM units, 602 in all, and 342 capacitors of wiring |
+| `signoff run signoff/quadrupler.toml`, with the faults | 12 min 25 s on 6 cores while CI ran on the other two; 617.6 s of spec and 126.0 s of faults |
+| `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 0,1`) | CI_TIME |
 
-The count meets the plan's budget of 300 for transistors only. The dummy rings
-of the MIM arrays add 150 units, which cost little simulation time. The bias
-mirror alone has 180 fingers, because the library has no PMOS to fan the
-reference out at a higher current.
+The dummy rings of the MIM arrays add 150 units, which cost little simulation
+time. The bias mirror alone has 180 fingers, because the library has no PMOS to
+fan the reference out at a higher current.
 
 ## Known weaknesses
 
@@ -397,3 +583,37 @@ excess may be numerical. No fix is drawn yet.
 The sink limit of the matching rows is looser than the review asked, for the
 reason given in the derivation, and the hand rotation of the `phase_error`
 bench misses by a factor of 2, as above.
+
+After extraction the 4f0 is 9 dB below the schematic's, and four rows of HRR
+under mismatch are missed (section Mismatch). The schematic twin left out the
+junction and wiring capacitance, and the sizing study ran on it.
+
+The block, the core and the drive are simulated with their wiring capacitance
+only. The core's wiring resistance lifts the bias mirror's leg currents by 3.7 %
+in the `sinks` bench at tt, 124.4 µA against 119.9 µA in the tail sinks and
+82.8 µA against 80.0 µA in the buffer tails, because the 420 µA of the output legs
+returns along ground rails that reach the ring only at the rows' ends. The
+extracted core current is therefore about 16 µA higher than the runs show, still
+under the 500 µA row. The mirror's rows need more ground straps.
+
+Each buffer output feeds its doubler gate from the coupling array's lower row,
+straight down, and its top-pair gate from the upper row, round the array. The two
+routes differ: the top-pair gates extract to 236 to 238 fF of wiring and the
+doubler gates to 225 to 228 fF. The layout gives each gate and its twin the same
+wiring instead, within 2.4 fF, and both halves the same, which is what the
+cancellation needs; the issue's equal wiring from each buffer output to its two
+gates is not met.
+
+The lattice's p and n legs sit in separate arrays placed as mirror images side by
+side, not interdigitated in common arrays. The lattice matching rows hold without
+it.
+
+Magic writes a chip-level marker, `LOWTAPDENSITY` (81/14), into the GDS of a top
+cell larger than 500 µm on both sides, the cell's box less 250 µm all round, and
+so into `quadrupler`'s. The kit's Magic technology file marks it as the top of a
+chip, where the latch-up rule allows taps up to 15 µm from a device instead of
+6 µm. Every device of the block sits inside a tap ring, so the looser rule
+changes nothing here, but the marker should not be in a block.
+
+The block is 411,227 µm², 20 times the `area` stretch row, mostly in the rings of
+dummy MIM units around small arrays.
