@@ -304,8 +304,9 @@ value by {(HIGH - 1) * 100:.0f} %, for wiring, but may fall at most {(1 - LOW) *
 of 2, such as a unit lost or counted twice, or a size read in the wrong unit.
 
 The kit's matching constant gives one unit a spread of {sigma:.3f} % at 1 sigma, well inside
-the {ROW} limit of 0.5 %; the row is about unequal wiring, which the array avoids by giving
-every active unit the same strap and the same neighbours.
+the {ROW} limit of 0.5 %; the row is about unequal wiring, which the array keeps small by giving
+every active unit the same strap and, but for the bottom plates' feed along the left side, the
+same neighbours.
 """
 
 

@@ -31,11 +31,11 @@ wiring column is the mean over the top plates of every extracted capacitor on th
 
 | corner | parameter file | hand (fF) | simulated (fF) | wiring (fF) | rest (fF) | ratio | check | cap_ratio (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | parameters_cap_nom.spice | 206.05 | 221.71 | 15.67 | +0.00 | 1.0760 | pass | 0 |
-| ss_hot_rclow | parameters_cap_low.spice | 179.96 | 195.63 | 15.67 | +0.00 | 1.0870 | pass | 0 |
-| ss_hot_rchigh | parameters_cap_high.spice | 234.06 | 249.73 | 15.67 | +0.00 | 1.0669 | pass | 0 |
-| ff_cold_rclow | parameters_cap_low.spice | 179.96 | 195.63 | 15.67 | +0.00 | 1.0870 | pass | 0 |
-| ff_cold_rchigh | parameters_cap_high.spice | 234.06 | 249.73 | 15.67 | +0.00 | 1.0669 | pass | 0 |
+| tt | parameters_cap_nom.spice | 206.05 | 221.26 | 15.21 | +0.00 | 1.0738 | pass | 0.0332 |
+| ss_hot_rclow | parameters_cap_low.spice | 179.96 | 195.18 | 15.21 | +0.00 | 1.0845 | pass | 0.0377 |
+| ss_hot_rchigh | parameters_cap_high.spice | 234.06 | 249.28 | 15.21 | +0.00 | 1.0650 | pass | 0.0295 |
+| ff_cold_rclow | parameters_cap_low.spice | 179.96 | 195.18 | 15.21 | +0.00 | 1.0845 | pass | 0.0377 |
+| ff_cold_rchigh | parameters_cap_high.spice | 234.06 | 249.28 | 15.21 | +0.00 | 1.0650 | pass | 0.0295 |
 
 The check passes while the ratio of simulated to hand lies within 0.95 to 1.25 at every
 corner. The window is lopsided because wiring only adds: the simulated unit may exceed the hand
@@ -43,5 +43,6 @@ value by 25 %, for wiring, but may fall at most 5 % below it. Either bound catch
 of 2, such as a unit lost or counted twice, or a size read in the wrong unit.
 
 The kit's matching constant gives one unit a spread of 0.046 % at 1 sigma, well inside
-the cap_ratio limit of 0.5 %; the row is about unequal wiring, which the array avoids by giving
-every active unit the same strap and the same neighbours.
+the cap_ratio limit of 0.5 %; the row is about unequal wiring, which the array keeps small by giving
+every active unit the same strap and, but for the bottom plates' feed along the left side, the
+same neighbours.

@@ -23,8 +23,8 @@ The kit gives each finger a threshold spread of A / sqrt(W L) times a size facto
 | source | 1 sigma |
 |---|---|
 | hand calculation | 0.699 mV |
-| signoff, (mean + 3 sigma minus mean - 3 sigma) / 6 | 0.764 mV |
-| ratio | 1.093 |
+| signoff, (mean + 3 sigma minus mean - 3 sigma) / 6 | 0.615 mV |
+| ratio | 0.880 |
 
 The check passes while the ratio lies within 0.75 to 1.25, which catches
 a factor of 2 and a lost sqrt(2) of the pair. Forty samples leave about 11 % of
