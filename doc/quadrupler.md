@@ -195,7 +195,8 @@ weaknesses).
 
 The layout check, `python3 -m ottprim.checks.layout --block NAME`, finds every
 pair, mirror and resistor array of a block in its GDS and judges its ring and
-dummies; `make layout-check` runs it on the four block cells, 44 items in all.
+dummies; `make layout-check` runs it on the four library cells and the four
+block cells, 44 items in all.
 
 ## Results
 
@@ -273,6 +274,9 @@ ss cold with low passives, sits 21 mV above the schematic operating point's
 bias come from the 10 µA reference and not from VDD.
 
 ### Dynamic range
+
+The figures of this section and the next two are schematic figures, from the
+sizes before the layout; they have not been rerun on the extracted block.
 
 The `amplitude` bench (`benches/amplitude.sp`) sweeps A from 50 to 450 mV in
 steps of 25 mV at the five corners and prints, for each binding row, the range
