@@ -1,6 +1,5 @@
 # Quadrupler core layout
 
-from ..kit import units
 from ..magic import Layout
 from . import floorplan
 from .floorplan import Pin, contact, label, place, wire
@@ -69,7 +68,7 @@ def bridge(layout: Layout, first: floorplan.Placed, second: floorplan.Placed, wh
         layout.paint("m1", left[2] - 70, where - half, right[0] + 70, where + half)
 
 
-def port_strap(layout: Layout, text: str, x: int, y_from: int, y_to: int) -> Pin:
+def port_strap(layout: Layout, x: int, y_from: int, y_to: int) -> Pin:
     """Run a metal 3 strap to the cell's edge; its end is the port's pin."""
     wire(layout, "m3", x, y_from, x, y_to)
     end = (x - 40, y_to - PORT_LENGTH, x + 40, y_to) if y_to > y_from else (x - 40, y_to, x + 40, y_to + PORT_LENGTH)
@@ -117,12 +116,12 @@ def draw(size: CoreSize = CORE, name: str = "quadrupler_core") -> floorplan.Draw
         for cell, nets in ((top, GATES[half_name]["top"]), (doubler, GATES[half_name]["doubler"])):
             for port, net in zip(("ga", "gb"), nets):
                 pin = cell.pin(port)
-                pins[net] = [port_strap(layout, net, centre(pin)[0], pin.box[3] - 100, edge)]
+                pins[net] = [port_strap(layout, centre(pin)[0], pin.box[3] - 100, edge)]
 
     # Take the bias legs for the drive and the reference current up the channel
     for port, net in (("out3", "tail_i"), ("out4", "tail_q"), ("iref", "iref")):
         pin = mirror.pin(port)
-        pins[net] = [port_strap(layout, net, centre(pin)[0], pin.box[3] - 100, edge)]
+        pins[net] = [port_strap(layout, centre(pin)[0], pin.box[3] - 100, edge)]
 
     # Join each half's tail node: the top pair's source to the doubler's drains
     for top, doubler in ((top_a, doubler_a), (top_b, doubler_b)):
@@ -168,7 +167,7 @@ def draw(size: CoreSize = CORE, name: str = "quadrupler_core") -> floorplan.Draw
     contact(layout, x, y, "m3", "m4", pad=80)
     xs.append(x)
     bus(layout, y, xs)
-    pins["outp"] = [port_strap(layout, "outp", x, y, bottom)]
+    pins["outp"] = [port_strap(layout, x, y, bottom)]
 
     # Join the reference output to its mirror leg just above the mirror, far from the tails' straps
     y = 2 * BAND
@@ -178,7 +177,7 @@ def draw(size: CoreSize = CORE, name: str = "quadrupler_core") -> floorplan.Draw
     wire(layout, "m3", x, centre(pin)[1], x, y)
     contact(layout, x, y, "m3", "m4", pad=80)
     bus(layout, y, [x, drop(layout, mirror.pin("out5"), y)])
-    pins["outn"] = [port_strap(layout, "outn", x, y, bottom)]
+    pins["outn"] = [port_strap(layout, x, y, bottom)]
 
     # Feed both resistors from a supply bus below them
     y = BAND

@@ -47,10 +47,6 @@ def core_pins() -> dict:
     return {net: centre(pins[0])[0] for net, pins in core.pins.items() if pins[0].box[3] == top}
 
 
-def mirrored(x: int, side: int) -> int:
-    return x * side
-
-
 def draw(size: DriveSize = DRIVE, name: str = "drive") -> floorplan.Drawn:
     """The drive: the I path left of x = 0 and the Q path, its mirror image, to the right."""
     parts = drawn_parts(size)

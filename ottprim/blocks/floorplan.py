@@ -15,13 +15,9 @@ CONTACTS = {"m1": "via1", "m2": "via2", "m3": "via3", "m4": "via4"}
 CONTACT_SIZE = {"via1": 52, "via2": 60, "via3": 64, "via4": 236}
 PAD = {"m1": (52, 68), "m2": (84, 60), "m3": (104, 104), "m4": (104, 104), "m5": (320, 320)}
 
-# Least wire width and spacing of each metal
+# Least wire width of each metal, and the width of the block's own tracks
 WIDTH = {"m1": 28, "m2": 28, "m3": 60, "m4": 60, "m5": 320}
-SPACE = {"m1": 28, "m2": 28, "m3": 60, "m4": 60, "m5": 320}
-
-# Routing tracks: width and pitch of the block's own wires
 TRACK = {"m2": 60, "m3": 80, "m4": 80, "m5": 320}
-PITCH = {"m2": 140, "m3": 180, "m4": 180, "m5": 680}
 
 # Turns about the origin, as Magic's getcell applies them
 TURNS = {"N": (1, 1), "h": (-1, 1), "v": (1, -1), "180": (-1, -1)}
