@@ -169,3 +169,23 @@ def test_fault_patch_changes_one_instance(tmp_path, fault, changed):
     differ = [name for name in clean if clean[name] != planted[name]]
     print(f"{fault} changes {differ}")
     assert differ == [changed]
+
+
+def test_shorted_tail_changes_the_core_layout_and_not_the_schematic(tmp_path):
+    # Apply the patch to a copy of the package and compare netlists and drawn shapes
+    patch = FAULTS / "shorted_tail.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    shutil.copytree(ROOT / "ottprim", tmp_path / "ottprim")
+    shutil.copytree(ROOT / "templates", tmp_path / "templates")
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    script = ("from ottprim.blocks import quadrupler, core_layout; print(quadrupler.netlist('quadrupler_core')); "
+              "print('SHAPES', len(core_layout.draw().layout.lines))")
+    built = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    netlist, shapes = built.stdout.rsplit("SHAPES", 1)
+    from ottprim.blocks import core_layout
+    clean = len(core_layout.draw().layout.lines)
+    print(f"shorted_tail adds {int(shapes) - clean} lines to the core's Magic script", flush=True)
+    assert netlist.strip() == quadrupler.netlist("quadrupler_core").strip()
+    assert int(shapes) > clean
