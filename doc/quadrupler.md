@@ -162,8 +162,10 @@ The core sits at the bottom, the drive on it and the network above, each about
 the block's vertical axis. The core's halves are mirror images, with the load and
 the reference between them and the bias mirror below. The drive's I path lies
 left of the axis and its Q path, the mirror image, right of it, each buffer
-between its two coupling arrays. The network's outputs step to the buffers'
-inputs over routes of equal length.
+between its two coupling arrays. The network sits so that its I outputs step
+left to the I buffer's inputs as far as its Q outputs step right to the Q
+buffer's; with the network centred instead, the Q outputs' longer routes had
+moved the quadrature by 1.9°.
 
 The layout keeps each net and its twin under the same wiring, because the
 extracted block showed how little the cancellation forgives. 10 fF more on one
