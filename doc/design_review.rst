@@ -136,8 +136,9 @@ Findings
        on one core with the schematic's settling and step, and 21.9 s after
        the settling went to 400 and 150 ns and the largest time step to
        100 ps, which moved the 4f0 by under 0.6 % and the HRRs by under 0.7 dB.
-       Magic extracts 602 devices, 292 of them MOS fingers. ``doc/quadrupler.md``
-       records the time of ``.ci/run`` on 2 cores.
+       Magic extracts 602 devices, 292 of them MOS fingers. ``.ci/run`` on a
+       clean clone pinned to 2 cores took 2196 s, of which the quadrupler's
+       spec took 1770 s (``doc/quadrupler.md``, section Measurement).
    * - 7
      - The reading of the input amplitude is worth 19 dB. At 50 mV per leg,
        or 100 mV differential peak, the core gave 2.2 mV of 4f0.

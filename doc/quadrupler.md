@@ -557,7 +557,8 @@ of each other wherever the HRR was under 50 dBc.
 | one four-amplitude `hrr` run on one core, schematic at tt, the schematic's settling and step | 24.3 s |
 | devices that Magic extracts from `quadrupler` | 292 MOS fingers, 98 resistors and 212 MIM units, 602 in all, and 342 capacitors of wiring |
 | `signoff run signoff/quadrupler.toml`, with the faults | 12 min 25 s on 6 cores while CI ran on the other two; 617.6 s of spec and 126.0 s of faults |
-| `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 0,1`) | CI_TIME |
+| `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), commit 6151e8f | 2196 s (36.6 min); the quadrupler's spec took 1770 s, its faults 190 s and its DRC 192 s |
+| the same on 6 cores, commit 82c16d1 | 905 s |
 
 The dummy rings of the MIM arrays add 150 units, which cost little simulation
 time. The bias mirror alone has 180 fingers, because the library has no PMOS to
