@@ -1,15 +1,14 @@
 # Gain over direct generation
 
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .hrr import LEVEL_TOLERANCE, ns, ratio_db
-from .spectrum import SpectrumError, last_periods, phasor, read_columns, segments, time_step
+from .hrr import amplitude_windows, ratio_db
+from .spectrum import SpectrumError, phasor, read_columns
 
 COLUMNS = ("normal", "direct", "idd_normal", "idd_direct", "amp")
 
@@ -52,28 +51,8 @@ def segment_figures(table: dict, window, f0: float, periods: int, amplitude: flo
 def figures(table: dict, f0: float = 50e6, periods: int = 5, settle: float = 400e-9, resettle: float = 150e-9,
             log=None) -> list:
     """The figures of every amplitude segment, in amplitude order, windows placed as in the hrr bench."""
-    log = log or (lambda line: None)
-    time = table["time"]
-    try:
-        step = time_step(time)
-        found = segments(time, table["amp"], max(1, math.floor(1 / (f0 * step))), LEVEL_TOLERANCE)
-    except SpectrumError as error:
-        raise DirectError(str(error)) from None
-    log(f"direct: read {len(time)} samples, {len(found)} segments")
-
-    # Take each segment's window
-    results = []
-    for index, segment in enumerate(found):
-        amplitude = segment.level
-        if not amplitude > 0:
-            raise DirectError(f"the segment from {ns(segment.start)} holds an amplitude of {amplitude * 1e3:g} mV, not positive")
-        earliest = settle if index == 0 else segment.start + resettle
-        try:
-            window = last_periods(segment, time[0], step, f0, periods, earliest)
-        except SpectrumError as error:
-            raise DirectError(f"at {amplitude * 1e3:g} mV: {error}") from None
-        log(f"direct: {amplitude * 1e3:g} mV, window {ns(window.start)} to {ns(window.start + window.count * step)}")
-        results.append(segment_figures(table, window, f0, periods, amplitude))
+    results = [segment_figures(table, window, f0, periods, amplitude)
+               for amplitude, window in amplitude_windows(table, f0, periods, settle, resettle, DirectError, log, "direct")]
     return sorted(results, key=lambda result: result["amplitude_mv"])
 
 

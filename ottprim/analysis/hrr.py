@@ -100,41 +100,51 @@ def segment_figures(table: dict, window: Window, f0: float, periods: int, amplit
     )
 
 
-def figures(table: dict, f0: float = 50e6, periods: int = 10, settle: float = 600e-9, resettle: float = 300e-9,
-            log=None) -> list:
-    """The figures of every amplitude segment, in amplitude order.
+def amplitude_windows(table: dict, f0: float, periods: int, settle: float, resettle: float, error: type = None,
+                      log=None, name: str = "hrr") -> list:
+    """Each amplitude segment's level and window, in time order.
 
     Each window is the last `periods` whole periods of its segment; the first must start at
-    least `settle` after t = 0, each later one at least `resettle` after its step.
+    least `settle` after t = 0, each later one at least `resettle` after its step. Problems
+    raise the caller's error class.
     """
+    error = error or HrrError
     log = log or (lambda line: None)
     time = table["time"]
     try:
         step = time_step(time)
-    except SpectrumError as error:
-        raise HrrError(f"time: {error}") from None
+    except SpectrumError as problem:
+        raise error(f"time: {problem}") from None
 
     # Take runs of a period or more as segments, shorter ones as the edges of steps
     try:
         found = segments(time, table["amp"], max(1, math.floor(1 / (f0 * step))), LEVEL_TOLERANCE)
-    except SpectrumError as error:
-        raise HrrError(f"amp: {error}") from None
-    log(f"hrr: read {len(time)} samples, {len(found)} segments")
+    except SpectrumError as problem:
+        raise error(f"amp: {problem}") from None
+    log(f"{name}: read {len(time)} samples, {len(found)} segments")
 
     # Take each segment's window
-    results = []
+    windows = []
     for index, segment in enumerate(found):
         amplitude = segment.level
         if not amplitude > 0:
-            raise HrrError(f"the segment from {ns(segment.start)} holds an amplitude of {amplitude * 1e3:g} mV, not positive")
+            raise error(f"the segment from {ns(segment.start)} holds an amplitude of {amplitude * 1e3:g} mV, not positive")
         earliest = settle if index == 0 else segment.start + resettle
         try:
             window = last_periods(segment, time[0], step, f0, periods, earliest)
-        except SpectrumError as error:
-            raise HrrError(f"at {amplitude * 1e3:g} mV: {error}") from None
-        log(f"hrr: {amplitude * 1e3:g} mV from {ns(segment.start)}, window {ns(window.start)} "
+        except SpectrumError as problem:
+            raise error(f"at {amplitude * 1e3:g} mV: {problem}") from None
+        log(f"{name}: {amplitude * 1e3:g} mV from {ns(segment.start)}, window {ns(window.start)} "
             f"to {ns(window.start + window.count * step)}")
-        results.append(segment_figures(table, window, f0, periods, amplitude))
+        windows.append((amplitude, window))
+    return windows
+
+
+def figures(table: dict, f0: float = 50e6, periods: int = 10, settle: float = 600e-9, resettle: float = 300e-9,
+            log=None) -> list:
+    """The figures of every amplitude segment, in amplitude order, with windows as amplitude_windows takes them."""
+    results = [segment_figures(table, window, f0, periods, amplitude)
+               for amplitude, window in amplitude_windows(table, f0, periods, settle, resettle, HrrError, log)]
 
     # Sort by amplitude, ties in time order
     return sorted(results, key=lambda result: result["amplitude_mv"])
