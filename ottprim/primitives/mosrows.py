@@ -92,14 +92,14 @@ def swapped(unit: Unit, swap: dict) -> Unit:
     return Unit(swap.get(unit.gate, unit.gate), swap.get(unit.drain, unit.drain), swap.get(unit.source, unit.source))
 
 
-def strap_order(nets: list, swap: dict) -> list:
+def strap_order(nets: list, swap: dict, gates: set) -> list:
     """Straps of two swapped sides mirror each other about the middle: gates outermost, shared nets in the centre."""
     sides = [net for net in nets if swap.get(net, net) != net]
     first = []
     for net in sides:
         if net not in first and swap[net] not in first:
             first.append(net)
-    left = sorted(first, key=lambda net: 0 if net.startswith("g") else 1)
+    left = sorted(first, key=lambda net: 0 if net in gates else 1)
     centre = [net for net in nets if swap.get(net, net) == net]
     return left + centre + [swap[net] for net in reversed(left)]
 
@@ -164,7 +164,7 @@ def draw(layout: Layout, finger: Finger, rows: list, spare_height: int = 0, swap
     # Place the straps near the middle
     nets = ordered(net for tracks, buses in plans for net in [*tracks, *buses] if net != GROUND)
     if swap is not None:
-        nets = strap_order(nets, swap)
+        nets = strap_order(nets, swap, {net for _, buses in plans for net in buses})
     if straps is not None:
         if sorted(straps) != sorted(nets):
             raise ValueError(f"strap order {straps} does not hold the strapped nets {nets}")
