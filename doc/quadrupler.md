@@ -130,7 +130,9 @@ specification's five.
 The gate bias moves with the resistor corner, because a fixed 10 µA flows
 through the replica resistor. It is set 60 mV above the plan's 1.2 V, so that
 `d` sits at 0.419 V at ss, -40 °C with low passives, where it is lowest. The
-`hrr` bench runs at that crossing in a later issue.
+`hrr` bench on the extracted block gives 0.440 V there at its lowest (section
+Corner crossings). This table is a schematic table, from the sizes before the
+layout.
 
 ## Layout
 
