@@ -1,14 +1,11 @@
 # Gain over direct generation
 
-import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from .hrr import amplitude_windows, ratio_db
-from .spectrum import SpectrumError, phasor, read_columns
+from .hrr import amplitude_windows, ratio_db, windowed_main
+from .spectrum import phasor
 
 COLUMNS = ("normal", "direct", "idd_normal", "idd_direct", "amp")
 
@@ -56,52 +53,10 @@ def figures(table: dict, f0: float = 50e6, periods: int = 5, settle: float = 400
     return sorted(results, key=lambda result: result["amplitude_mv"])
 
 
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        self.exit(2, f"direct: {message}\n")
-
-
 def main(argv=None) -> int:
-    parser = Parser(prog="python3 -m ottprim.analysis.direct",
-                    description="Print the 4f0 of the normal core, of the core with its doubler signal path opened, "
-                                "and their ratio, once per input amplitude, from the direct bench's data.")
-    parser.add_argument("--data", help="the bench's data file, $SIGNOFF_DIR/direct.txt by default")
-    parser.add_argument("--f0", type=float, default=50e6, help="input frequency in Hz")
-    parser.add_argument("--periods", type=int, default=5, help="f0 periods in each window")
-    parser.add_argument("--settle", type=float, default=400e-9, help="seconds from t = 0 to the first window")
-    parser.add_argument("--resettle", type=float, default=150e-9, help="seconds from each later step to its window")
-    try:
-        args = parser.parse_args(argv)
-    except SystemExit as stop:
-        return stop.code
-
-    # Find the data
-    if not args.f0 > 0 or args.periods < 1 or not args.settle >= 0 or not args.resettle >= 0:
-        print("direct: --f0 and --periods must be positive, --settle and --resettle not negative", file=sys.stderr)
-        return 2
-    if args.data:
-        path = Path(args.data)
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / "direct.txt"
-    else:
-        print("direct: no --data and no SIGNOFF_DIR, so there is no data file to read", file=sys.stderr)
-        return 2
-
-    # Take every figure before printing any
-    def log(line):
-        print(line, file=sys.stderr, flush=True)
-
-    try:
-        results = figures(read_columns(path, COLUMNS, DirectError), args.f0, args.periods, args.settle,
-                          args.resettle, log)
-    except (DirectError, SpectrumError, OSError) as error:
-        print(f"direct: {error}", file=sys.stderr, flush=True)
-        return 1
-    for result in results:
-        for name in FIGURES:
-            print(f"{name} = {result[name]:.4f}")
-    sys.stdout.flush()
-    return 0
+    return windowed_main(argv, "direct", "Print the 4f0 of the normal core, of the core with its doubler signal path "
+                         "opened, and their ratio, once per input amplitude, from the direct bench's data.",
+                         COLUMNS, figures, FIGURES, DirectError, periods=5, settle=400e-9, resettle=150e-9)
 
 
 if __name__ == "__main__":

@@ -151,18 +151,23 @@ def figures(table: dict, f0: float = 50e6, periods: int = 10, settle: float = 60
 
 
 class Parser(argparse.ArgumentParser):
+    def __init__(self, name: str, **kwargs):
+        super().__init__(**kwargs)
+        self.name = name
+
     def error(self, message):
-        self.exit(2, f"hrr: {message}\n")
+        self.exit(2, f"{self.name}: {message}\n")
 
 
-def main(argv=None) -> int:
-    parser = Parser(prog="python3 -m ottprim.analysis.hrr",
-                    description="Print the quadrupler's HRR figures, once per input amplitude, from the hrr bench's data.")
-    parser.add_argument("--data", help="the bench's data file, $SIGNOFF_DIR/hrr.txt by default")
+def windowed_main(argv, name: str, description: str, columns: tuple, figures_of, names: tuple, error: type,
+                  periods: int, settle: float, resettle: float) -> int:
+    """Read a stepped-amplitude bench's data, take its figures per amplitude and print them, as name = value."""
+    parser = Parser(name, prog=f"python3 -m ottprim.analysis.{name}", description=description)
+    parser.add_argument("--data", help=f"the bench's data file, $SIGNOFF_DIR/{name}.txt by default")
     parser.add_argument("--f0", type=float, default=50e6, help="input frequency in Hz")
-    parser.add_argument("--periods", type=int, default=10, help="f0 periods in each window")
-    parser.add_argument("--settle", type=float, default=600e-9, help="seconds from t = 0 to the first window")
-    parser.add_argument("--resettle", type=float, default=300e-9, help="seconds from each later step to its window")
+    parser.add_argument("--periods", type=int, default=periods, help="f0 periods in each window")
+    parser.add_argument("--settle", type=float, default=settle, help="seconds from t = 0 to the first window")
+    parser.add_argument("--resettle", type=float, default=resettle, help="seconds from each later step to its window")
     try:
         args = parser.parse_args(argv)
     except SystemExit as stop:
@@ -170,14 +175,14 @@ def main(argv=None) -> int:
 
     # Check the arguments
     if not args.f0 > 0 or args.periods < 1 or not args.settle >= 0 or not args.resettle >= 0:
-        print("hrr: --f0 and --periods must be positive, --settle and --resettle not negative", file=sys.stderr)
+        print(f"{name}: --f0 and --periods must be positive, --settle and --resettle not negative", file=sys.stderr)
         return 2
     if args.data:
         path = Path(args.data)
     elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / "hrr.txt"
+        path = Path(os.environ["SIGNOFF_DIR"]) / f"{name}.txt"
     else:
-        print("hrr: no --data and no SIGNOFF_DIR, so there is no data file to read", file=sys.stderr)
+        print(f"{name}: no --data and no SIGNOFF_DIR, so there is no data file to read", file=sys.stderr)
         return 2
 
     # Take every figure before printing any
@@ -185,17 +190,22 @@ def main(argv=None) -> int:
         print(line, file=sys.stderr, flush=True)
 
     try:
-        results = figures(read(path), args.f0, args.periods, args.settle, args.resettle, log)
-    except (HrrError, SpectrumError, OSError) as error:
-        print(f"hrr: {error}", file=sys.stderr, flush=True)
+        results = figures_of(read_columns(path, columns, error), args.f0, args.periods, args.settle, args.resettle, log)
+    except (error, SpectrumError, OSError) as problem:
+        print(f"{name}: {problem}", file=sys.stderr, flush=True)
         return 1
 
     # Print the figures
     for result in results:
-        for name in FIGURES:
-            print(f"{name} = {result[name]:.4f}")
+        for figure in names:
+            print(f"{figure} = {result[figure]:.4f}")
     sys.stdout.flush()
     return 0
+
+
+def main(argv=None) -> int:
+    return windowed_main(argv, "hrr", "Print the quadrupler's HRR figures, once per input amplitude, from the hrr bench's data.",
+                         COLUMNS, figures, FIGURES, HrrError, periods=10, settle=600e-9, resettle=300e-9)
 
 
 if __name__ == "__main__":
