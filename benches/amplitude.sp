@@ -1,18 +1,20 @@
 * amplitude: the quadrupler's figures at 17 input amplitudes in one transient, for its dynamic range
 * Each leg of inp/inn is a sine of A peak about 1.2 V at 50 MHz, with A stepping from 50 to
-* 450 mV in steps of 25 mV. Drive, ramps, settling and windows are those of benches/hrr.sp: the
-* first amplitude ramps up from zero over two periods and settles for 600 ns; each later step
-* ramps over two periods and settles for 200 ns. The last 5 whole periods before each step are
-* the window. A 10 uA ideal source from VDD feeds ibias. benches/amplitude_post.py reads
-* amplitude.txt and prints the figures per amplitude and where each binding row holds.
+* 450 mV in steps of 25 mV. Drive and ramps are those of benches/hrr.sp. The first amplitude
+* ramps up from zero over two periods and settles for 700 ns; each later step ramps over two
+* periods and settles for 400 ns. Each segment then holds two windows of 5 whole periods, the
+* later one ending at the next step and the earlier one 5 periods before it, and the post script
+* reports the later one after the settling check of ottprim/analysis/settling.py. A 10 uA ideal
+* source from VDD feeds ibias. benches/amplitude_post.py reads amplitude.txt and prints the
+* figures per amplitude and where each binding row holds.
 
 .param f0=50e6 vcm=1.2 iref=10u ramp=40n
 .param a1=0.050 a2=0.075 a3=0.100 a4=0.125 a5=0.150 a6=0.175
 .param a7=0.200 a8=0.225 a9=0.250 a10=0.275 a11=0.300 a12=0.325
 .param a13=0.350 a14=0.375 a15=0.400 a16=0.425 a17=0.450
-.param t1=700n t2=1000n t3=1300n t4=1600n t5=1900n t6=2200n t7=2500n t8=2800n
-.param t9=3100n t10=3400n t11=3700n t12=4000n t13=4300n t14=4600n t15=4900n t16=5200n
-.param tstop=5500n
+.param t1=960n t2=1620n t3=2280n t4=2940n t5=3600n t6=4260n t7=4920n t8=5580n
+.param t9=6240n t10=6900n t11=7560n t12=8220n t13=8880n t14=9540n t15=10200n t16=10860n
+.param tstop=11520n
 .csparam a1={a1} a2={a2} a3={a3} a4={a4} a5={a5} a6={a6}
 .csparam a7={a7} a8={a8} a9={a9} a10={a10} a11={a11} a12={a12}
 .csparam a13={a13} a14={a14} a15={a15} a16={a16} a17={a17}

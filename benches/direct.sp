@@ -6,12 +6,15 @@
 * CI. In the second copy the doubler gates sit on the gate bias node ibias and the drive's
 * doubler outputs are left open, so each doubler only sinks the DC current of its mirror
 * leg, as the laser cut of the reference thesis (chapter 4) left it. Each copy has its own
-* supply and reference current. The amplitude steps and windows are those of the hrr bench.
-* benches/direct_post.py prints both 4f0 and their ratio per amplitude.
+* supply and reference current. The amplitude steps, windows, settling check and largest time
+* step are those of the hrr bench; the settling times are shorter, since the bench runs only at
+* the five corners without mismatch. benches/direct_post.py prints both 4f0 and their ratio per
+* amplitude.
 
 .param f0=50e6 vcm=1.2 iref=10u ramp=40n gain=0.85
 .param a1=0.1 a2=0.2 a3=0.3 a4=0.4
-.param t1=500n t2=750n t3=1000n tstop=1250n
+.param w1=420n w2=180n w3=180n w4=180n pair=200n
+.param t1={w1 + pair} t2={t1 + w2 + pair} t3={t2 + w3 + pair} tstop={t3 + w4 + pair}
 .csparam a1={a1} a2={a2} a3={a3} a4={a4} t1={t1} t2={t2} t3={t3} tstop={tstop}
 
 * Normal copy
@@ -36,7 +39,7 @@ Bsource_qn qn 0 V = {vcm} - {gain}*v(envelope)*cos(2*pi*f0*time)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 25p $&tstop 0 100p
+tran 25p $&tstop 0 150p
 linearize v(outp_n) v(outn_n) v(outp_d) v(outn_d) i(vdd_normal) i(vdd_direct)
 
 * Name the columns and mark each segment with its target amplitude

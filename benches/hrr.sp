@@ -1,15 +1,19 @@
 * hrr: harmonics of the quadrupler's output at four input amplitudes in one transient
 * Each leg of inp/inn is a sine of A peak about 1.2 V at 50 MHz, with A stepping through
-* 100, 200, 300 and 400 mV. The first amplitude ramps up from zero over two periods and
-* settles for 400 ns; each later step ramps over two periods and settles for 150 ns. The
-* last 5 whole periods before each step are the window. A 10 uA ideal source from VDD
-* feeds ibias. benches/hrr_post.py reads hrr.txt and prints the figures per amplitude.
-* The settling and the 100 ps largest step keep the extracted block's 85 runs within CI's
-* time; doc/quadrupler.md compares them with 600 ns, 200 ns and 50 ps.
+* 100, 200, 300 and 400 mV. The first amplitude ramps up from zero over two periods and each
+* later step ramps over two periods. Each segment holds its settling time w1 to w4, then two
+* windows of 5 whole periods 5 periods apart, the later one ending at the next step; the post
+* script reports the later window after the settling check of ottprim/analysis/settling.py.
+* The settling times are the longest that the check asked for over the extracted block's five
+* corners and 40 mismatch samples at tt, plus 40 ns; doc/quadrupler.md gives the runs. A
+* 10 uA ideal source from VDD feeds ibias. benches/hrr_post.py reads hrr.txt and prints the
+* figures per amplitude. The largest time step of 150 ps keeps a run within CI's time and moves
+* the settled 4f0 by under 2 % against 50 ps.
 
 .param f0=50e6 vcm=1.2 iref=10u ramp=40n
 .param a1=0.1 a2=0.2 a3=0.3 a4=0.4
-.param t1=500n t2=750n t3=1000n tstop=1250n
+.param w1=420n w2=320n w3=260n w4=240n pair=200n
+.param t1={w1 + pair} t2={t1 + w2 + pair} t3={t2 + w3 + pair} tstop={t3 + w4 + pair}
 .csparam a1={a1} a2={a2} a3={a3} a4={a4} t1={t1} t2={t2} t3={t3} tstop={tstop}
 
 Xdut inp inn outp outn ibias vdd 0 quadrupler
@@ -27,7 +31,7 @@ Vinn source_n inn dc 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 25p $&tstop 0 100p
+tran 25p $&tstop 0 150p
 linearize v(outp) v(outn) v(xdut.tap) v(xdut.tan) v(xdut.tbp) v(xdut.tbn) v(xdut.dap) v(xdut.dan) v(xdut.dbp) v(xdut.dbn) v(xdut.xcore.d_a) v(xdut.xcore.d_b) i(vdd) i(vinp)
 
 * Name the columns and mark each segment with its target amplitude

@@ -10,6 +10,7 @@ from .kit import magicrc
 
 DEVICES = {
     "nfet_01v8": "sky130::sky130_fd_pr__nfet_01v8",
+    "pfet_01v8_lvt": "sky130::sky130_fd_pr__pfet_01v8_lvt",
     "res_high_po_0p35": "sky130::sky130_fd_pr__res_high_po_0p35",
     "res_xhigh_po_0p35": "sky130::sky130_fd_pr__res_xhigh_po_0p35",
     "res_high_po_0p69": "sky130::sky130_fd_pr__res_high_po_0p69",

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ottprim.analysis import amplitude, hrr
+from ottprim.analysis import amplitude, hrr, settling
 from ottprim.analysis.amplitude import (JUDGED_MV, NOWHERE_MV, PREFIX, WINDOWS, AmplitudeError, check_sweep, main,
                                         ranges, rows)
 from test_hrr import STEP, Part, columns, write
@@ -20,7 +20,7 @@ DECK = ROOT / "benches" / "amplitude.sp"
 
 # The bench's sweep: 50 to 450 mV in steps of 25 mV
 SWEEP_MV = [50 + 25 * step for step in range(17)]
-FIRST_LENGTH, LATER_LENGTH = 700e-9, 300e-9
+FIRST_LENGTH, LATER_LENGTH = 960e-9, 660e-9
 
 # Figures of a point that holds every row with room to spare
 GOOD = dict(out_4f0_mv=30.0, hrr_f0_db=40.0, hrr_2f0_db=28.0, hrr_3f0_db=37.5, idd_ua=320.0)
@@ -101,12 +101,12 @@ def test_deck_schedule_matches_the_post():
     steps = [seconds(params[f"t{index}"]) for index in range(1, 17)]
     assert levels == pytest.approx(SWEEP_MV)
     assert "a18" not in params and "t17" not in params
-    assert steps == pytest.approx([700e-9 + 300e-9 * index for index in range(16)])
-    assert seconds(params["tstop"]) == pytest.approx(steps[-1] + 300e-9)
+    assert steps == pytest.approx([FIRST_LENGTH + LATER_LENGTH * index for index in range(16)])
+    assert seconds(params["tstop"]) == pytest.approx(steps[-1] + LATER_LENGTH)
     assert seconds(params["ramp"]) == pytest.approx(2 / WINDOWS["f0"])
 
-    # Check each window's settling against the post's
-    window = WINDOWS["periods"] / WINDOWS["f0"]
+    # Each segment holds its settling, the gap to its later window and that window
+    window = (WINDOWS["periods"] + math.ceil(settling.TIME_CONSTANT * WINDOWS["f0"])) / WINDOWS["f0"]
     assert steps[0] - window >= WINDOWS["settle"] - 1e-15
     for start, end in zip(steps, steps[1:] + [seconds(params["tstop"])]):
         assert end - window - start >= WINDOWS["resettle"] - 1e-15
@@ -240,7 +240,7 @@ def test_command_prints_prefixed_figures_and_every_range(tmp_path, capsys):
     path = write(tmp_path / "amplitude.txt", table({400: {"hrr_3f0_db": 29.99}}))
     code, out, err = run(capsys, "--data", path)
     assert code == 0, err
-    assert "amplitude: read 27501 samples, 17 segments" in err
+    assert "amplitude: read 57601 samples, 17 segments" in err
     assert "hrr_3f0 (at least 30 dBc) holds from 50 to 375 mV, and fails at 400 mV within 100 to 400 mV" in err
     printed = parse(out)
     for name in hrr.FIGURES:

@@ -149,7 +149,7 @@ def test_quadrupler_holds_all_three_parts():
     names = [instance.name for instance in check.block_instances("quadrupler")]
     parts = [check.block_instances(part) for part in ("qaf", "drive", "quadrupler_core")]
     assert names == [instance.name for part in parts for instance in part]
-    assert len(names) == len(set(names)) == 16 + 7 + 8
+    assert len(names) == len(set(names)) == 16 + 10 + 8
     assert [instance.name for instance in parts[2]] == [instance.name for instance in quadrupler.part_instances("core", quadrupler.CORE)]
     with pytest.raises(CheckError, match="unknown block"):
         check.block_instances("core")

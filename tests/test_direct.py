@@ -7,15 +7,17 @@ import pytest
 
 from ottprim.analysis import direct
 from ottprim.analysis.direct import DC_LIMIT_PCT, FIGURES, DirectError, figures, main
+from ottprim.analysis.settling import SettlingError
 
 F0 = 50e6
 OMEGA = 2 * math.pi * F0
 STEP = 200e-12
-SETTLE, RESETTLE = 400e-9, 150e-9
+SETTLE, RESETTLE = 300e-9, 150e-9
+SPACING = 150e-9
 LEVELS = (0.1, 0.2, 0.3, 0.4)
 
 
-def table(normal=0.040, direct_peak=0.020, idd_normal=430e-6, idd_direct=430e-6, lengths=(500e-9, 250e-9, 250e-9, 250e-9)):
+def table(normal=0.040, direct_peak=0.020, idd_normal=430e-6, idd_direct=430e-6, lengths=(600e-9, 450e-9, 450e-9, 450e-9)):
     """Four amplitude segments; both outputs carry f0 and 2f0 spurs besides their 4f0."""
     time = np.arange(round(sum(lengths) / STEP)) * STEP
     edges = np.cumsum(lengths)
@@ -37,7 +39,7 @@ def write(path, data):
 
 def test_gain_matches_the_ratio_of_the_two_tones():
     # A hand calculation: 40 mV over 20 mV is 20 log10(2) = 6.0206 dB at every amplitude
-    found = figures(table(), F0, 5, SETTLE, RESETTLE, print)
+    found = figures(table(), F0, 5, SETTLE, RESETTLE, SPACING, print)
     assert [result["amplitude_mv"] for result in found] == pytest.approx([100, 200, 300, 400])
     for result in found:
         assert result["out_4f0_mv"] == pytest.approx(40.0, rel=1e-6)
@@ -81,16 +83,16 @@ def test_current_out_of_the_block_fails():
 
 
 def test_short_settling_fails():
-    with pytest.raises(DirectError, match="short window"):
-        figures(table(lengths=(300e-9, 250e-9, 250e-9, 250e-9)), F0, 5, SETTLE, RESETTLE)
+    with pytest.raises(SettlingError, match="fewer than two windows"):
+        figures(table(lengths=(450e-9, 450e-9, 450e-9, 450e-9)), F0, 5, SETTLE, RESETTLE)
 
 
 def test_main_prints_every_figure_per_amplitude(tmp_path, capsys):
     path = write(tmp_path / "direct.txt", table())
-    assert main(["--data", str(path)]) == 0
+    assert main(["--data", str(path), "--settle", str(SETTLE), "--resettle", str(RESETTLE)]) == 0
     lines = capsys.readouterr().out.splitlines()
     print("\n".join(lines[:len(FIGURES)]))
-    assert len(lines) == 4 * len(FIGURES)
+    assert len(lines) == 4 * (len(FIGURES) + 2 + len(direct.SETTLED))
     assert lines[3] == "gain_4f0_db = 6.0206"
 
 

@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ottprim.analysis import hrr
+from ottprim.analysis import hrr, settling
+from ottprim.analysis.settling import SettlingError
 from ottprim.analysis.hrr import CEILING_DB, FIGURES, HrrError, figures, main, ratio_db, wrap_degrees
 from ottprim.analysis.spectrum import SpectrumError, read_table
 
@@ -20,8 +21,8 @@ OMEGA = 2 * math.pi * F0
 
 # 100 samples a period keeps the tests fast; one test runs the bench's 20 ps
 STEP = 200e-12
-PERIODS = 10
-SETTLE, RESETTLE = 600e-9, 300e-9
+PERIODS = 5
+SETTLE, RESETTLE = 300e-9, 150e-9
 
 # Common mode on both outputs and both gates of a pair, which the differences must cancel
 COMMON = {1: 0.05, 2: 0.2, 4: 0.1}
@@ -273,25 +274,27 @@ def test_ramp_has_no_segment():
         figures(table, F0, PERIODS, SETTLE, RESETTLE)
 
 
-def test_short_first_window_fails_naming_amplitude_and_times():
-    with pytest.raises(HrrError, match=r"100 mV: short window.*500\.0 ns.*after 600\.0 ns"):
-        bench(Part(amplitude=0.1, length=700e-9), Part(amplitude=0.2))
+def test_short_first_segment_fails_naming_amplitude_and_times():
+    with pytest.raises(SettlingError, match=r"100 mV: fewer than two windows.*start at 250\.0 ns, before 300\.0 ns"):
+        bench(Part(amplitude=0.1, length=450e-9), Part(amplitude=0.2))
 
 
-def test_short_later_window_fails_naming_amplitude_and_times():
-    with pytest.raises(HrrError, match=r"300 mV: short window.*1050\.2 ns.*after 1100\.0 ns"):
-        bench(first(amplitude=0.1), Part(amplitude=0.3, length=450e-9))
+def test_short_later_segment_fails_naming_amplitude_and_times():
+    with pytest.raises(SettlingError, match=r"300 mV: fewer than two windows.*start at 940\.2 ns, before 950\.0 ns"):
+        bench(first(amplitude=0.1), Part(amplitude=0.3, length=340e-9))
 
 
-def test_window_that_just_settles_passes():
-    results = bench(first(amplitude=0.1), Part(amplitude=0.2, length=RESETTLE + PERIODS / F0))
+def test_segment_that_just_holds_both_windows_passes():
+    gap = math.ceil(settling.TIME_CONSTANT * F0) / F0
+    results = bench(first(amplitude=0.1), Part(amplitude=0.2, length=RESETTLE + gap + PERIODS / F0))
     assert len(results) == 2
+    assert results[1]["window_ns"] - results[1]["early_window_ns"] == pytest.approx(gap * 1e9)
 
 
 def test_not_whole_periods_fails():
-    with pytest.raises(HrrError, match="not whole periods"):
+    with pytest.raises(SettlingError, match="not whole periods"):
         figures(columns([first()]), 49e6, PERIODS, SETTLE, RESETTLE)
-    with pytest.raises(HrrError, match="not whole periods"):
+    with pytest.raises(SettlingError, match="not whole periods"):
         bench(first(), step=300e-12)
 
 
@@ -336,11 +339,12 @@ def test_read_table_refuses_bad_text(text, message):
 def test_command_prints_every_figure_of_every_amplitude(tmp_path, capsys):
     parts = [first(amplitude=0.1)] + [Part(amplitude=level) for level in (0.2, 0.3, 0.4)]
     path = write(tmp_path / "hrr.txt", columns(parts))
-    code, out, err = run(capsys, "--data", path, "--periods", PERIODS, "--resettle", RESETTLE)
+    code, out, err = run(capsys, "--data", path, "--periods", PERIODS, "--settle", SETTLE, "--resettle", RESETTLE)
     assert code == 0, err
     assert "hrr: read 11501 samples, 4 segments" in err
     groups = parse(out)
-    assert [list(group) for group in groups] == [list(FIGURES)] * 4
+    reported = list(FIGURES) + ["window_ns", "early_window_ns"] + [settling.EARLY + name for name in hrr.SETTLED]
+    assert [list(group) for group in groups] == [reported] * 4
     assert [group["amplitude_mv"] for group in groups] == [100, 200, 300, 400]
     assert groups[0]["hrr_2f0_db"] == pytest.approx(20 * math.log10(30 / 1.2), abs=1e-4)
 
@@ -349,7 +353,7 @@ def test_command_reads_columns_by_name_in_any_order(tmp_path, capsys):
     table = columns([first()])
     names = ["time"] + sorted(hrr.COLUMNS, reverse=True) + ["v(extra)"]
     table["v(extra)"] = np.zeros_like(table["time"])
-    code, out, err = run(capsys, "--data", write(tmp_path / "hrr.txt", table, names))
+    code, out, err = run(capsys, "--data", write(tmp_path / "hrr.txt", table, names), "--settle", SETTLE)
     assert code == 0, err
     [group] = parse(out)
     assert group["out_4f0_mv"] == pytest.approx(30.0, abs=1e-4)
@@ -359,14 +363,14 @@ def test_command_reads_columns_by_name_in_any_order(tmp_path, capsys):
 def test_command_takes_the_file_from_signoff_dir(tmp_path, capsys, monkeypatch):
     write(tmp_path / "hrr.txt", columns([first()]))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    code, out, err = run(capsys)
+    code, out, err = run(capsys, "--settle", SETTLE)
     assert code == 0, err
     assert len(parse(out)) == 1
 
 
 def test_one_step_where_four_are_expected_is_one_segment(tmp_path, capsys):
     path = write(tmp_path / "hrr.txt", columns([Part(amplitude=0.3, length=2.3e-6)]))
-    code, out, err = run(capsys, "--data", path, "--periods", PERIODS, "--resettle", RESETTLE)
+    code, out, err = run(capsys, "--data", path, "--periods", PERIODS, "--settle", SETTLE, "--resettle", RESETTLE)
     assert code == 0, err
     [group] = parse(out)
     assert group["amplitude_mv"] == 300
@@ -402,8 +406,8 @@ def test_command_refuses_missing_file_and_no_signoff_dir(tmp_path, capsys, monke
 
 
 def test_command_refuses_short_window_and_bad_arguments(tmp_path, capsys):
-    path = write(tmp_path / "hrr.txt", columns([first(amplitude=0.1), Part(amplitude=0.2, length=400e-9)]))
-    assert "200 mV: short window" in refused(capsys, "--data", path, "--resettle", RESETTLE)
+    path = write(tmp_path / "hrr.txt", columns([first(amplitude=0.1), Part(amplitude=0.2, length=340e-9)]))
+    assert "200 mV: fewer than two windows" in refused(capsys, "--data", path, "--settle", SETTLE, "--resettle", RESETTLE)
     assert "--periods" in refused(capsys, "--data", path, "--periods", 0)
     assert "hrr: " in refused(capsys, "--data", path, "--periods", "ten")
 
@@ -412,7 +416,7 @@ def test_command_refuses_short_window_and_bad_arguments(tmp_path, capsys):
 def test_bench_step_and_window(tmp_path, capsys, step):
     parts = [first(amplitude=0.1)] + [Part(amplitude=level) for level in (0.2, 0.3, 0.4)]
     path = write(tmp_path / "hrr.txt", columns(parts, step))
-    code, out, err = run(capsys, "--data", path, "--periods", PERIODS, "--resettle", RESETTLE)
+    code, out, err = run(capsys, "--data", path, "--periods", PERIODS, "--settle", SETTLE, "--resettle", RESETTLE)
     assert code == 0, err
     groups = parse(out)
     assert [group["amplitude_mv"] for group in groups] == [100, 200, 300, 400]
@@ -428,7 +432,7 @@ def test_post_script_imports_this_checkout(tmp_path):
     environment = dict(os.environ, PYTHONPATH=str(decoy.parent), SIGNOFF_DIR=str(tmp_path))
     for folder in (ROOT, tmp_path):
         done = subprocess.run([sys.executable, str(ROOT / "benches" / "hrr_post.py"), "--periods", str(PERIODS),
-                               "--resettle", str(RESETTLE)], cwd=folder, env=environment, capture_output=True,
+                               "--settle", str(SETTLE), "--resettle", str(RESETTLE)], cwd=folder, env=environment, capture_output=True,
                               text=True, timeout=60)
         assert done.returncode == 0, done.stderr
         assert len(parse(done.stdout)) == 1

@@ -11,7 +11,7 @@ from ottprim import magic
 from ottprim.checks.layout import POLY_RES, Device, check, group_rows, main
 from ottprim.checks.rings import DIFF, LICON, MCON, POLY, TAP, CheckError, region
 from ottprim.primitives import rings
-from ottprim.primitives.nfet_pair import PairSize, nfet_pair_cell
+from ottprim.primitives.nfet_pair import PairSize, PfetPairSize, nfet_pair_cell
 
 # Own resistor rows in 5 nm units: 0.35 um by 2 um res_high_po units on a 2 um pitch
 RES_PITCH, RES_ROW_PITCH = 400, 1600
@@ -50,11 +50,13 @@ def built(tmp_path_factory):
     if shutil.which("magic") is None:
         pytest.fail("magic is not on PATH; the layout check tests need it")
     folder = tmp_path_factory.mktemp("build")
-    print("drawing nfet_pair and res_rows with Magic", flush=True)
+    print("drawing nfet_pair, pfet_pair and res_rows with Magic", flush=True)
     pair = magic.run(nfet_pair_cell(PairSize(2.0, 0.3, 2)), folder)
+    pfet = magic.run(nfet_pair_cell(PfetPairSize(2.0, 0.5, 2), "pfet_pair"), folder)
     resistors = magic.run(resistor_rows(), folder)
     assert resistors.drc_count == 0, resistors.drc_reasons
-    return {"pair": pair.gds, "res_array": resistors.gds}
+    assert pfet.drc_count == 0, pfet.drc_reasons
+    return {"pair": pair.gds, "pfet_pair": pfet.gds, "res_array": resistors.gds}
 
 
 def outermost(layout, top, outline, end, reach=0):
@@ -135,6 +137,19 @@ def test_clean_pair_passes(built):
     assert [len(row) for row in report.rows] == [8, 8]
     assert report.found[0] == "p-tap ring closed, contacted and strapped, enclosing 16 MOS gates"
     assert report.found[-1] == "dummies at both ends of each row"
+
+
+def test_clean_pfet_pair_passes_in_its_n_tap_ring(built):
+    report = check(built["pfet_pair"], "pfet_pair", "pfet_pair")
+    assert report.problems == []
+    assert report.found[0] == "n-tap ring closed, contacted and strapped, enclosing 16 MOS gates"
+    assert report.found[-1] == "dummies at both ends of each row"
+
+
+def test_each_pair_fails_in_the_other_kind_of_ring(built):
+    # A p-channel pair has no p-tap ring and an n-channel pair no n-tap ring
+    assert check(built["pfet_pair"], "pfet_pair", "pair").problems[0] == "no closed p-tap ring"
+    assert check(built["pair"], "nfet_pair", "pfet_pair").problems[0] == "no closed n-tap ring"
 
 
 def test_clean_pair_is_also_a_mirror(built):
@@ -246,7 +261,7 @@ def test_missing_cell_is_an_error(built):
 
 
 def test_unknown_kind_is_an_error(built):
-    with pytest.raises(CheckError, match="unknown kind 'quad'; known: mirror, pair, pnp_array, res_array"):
+    with pytest.raises(CheckError, match="unknown kind 'quad'; known: mirror, pair, pfet_pair, pnp_array, res_array"):
         check(built["pair"], "nfet_pair", "quad")
 
 
@@ -283,8 +298,8 @@ def test_main_fails_on_every_kind_of_bad_entry(built, tmp_path, capsys):
     assert main(entries + ["--gds", str(tmp_path)]) == 1
     output = capsys.readouterr().out.splitlines()
     assert output[0].startswith("pass nfet_pair (pair): ")
-    assert output[1] == "FAIL nfet_pair: unknown kind 'quad'; known: mirror, pair, pnp_array, res_array"
-    assert output[2] == "FAIL nfet_pair: no kind given; write nfet_pair=KIND, KIND one of mirror, pair, pnp_array, res_array"
+    assert output[1] == "FAIL nfet_pair: unknown kind 'quad'; known: mirror, pair, pfet_pair, pnp_array, res_array"
+    assert output[2] == "FAIL nfet_pair: no kind given; write nfet_pair=KIND, KIND one of mirror, pair, pfet_pair, pnp_array, res_array"
     assert output[3].startswith("FAIL absent: no layout at ")
     assert output[4].startswith("FAIL garbled: ") and "not a readable GDS" in output[4]
     assert output[5].startswith("FAIL other: ") and output[5].endswith("holds no cell named other")

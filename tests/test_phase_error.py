@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ottprim.analysis import phase_error
+from ottprim.analysis import phase_error, settling
+from ottprim.analysis.settling import SettlingError
 from ottprim.analysis.phase_error import (DATA, FIGURES, SENSITIVITIES, TOLERANCE, PhaseError, Point, compare,
                                           figures, main, predict, predicted_sensitivities, sensitivities,
                                           sensitivity)
@@ -218,7 +219,8 @@ def test_command_line_prints_every_point_and_the_sensitivities(tmp_path, capsys)
     assert code == 0, err
     points, sensitive = parse(out)
     assert len(points) == 32 and len(sensitive) == 2
-    assert all(list(point) == list(FIGURES) for point in points)
+    reported = list(FIGURES) + [settling.EARLY + name for name in phase_error.SETTLED]
+    assert all(list(point) == reported for point in points)
     assert sensitive[0]["sens_2f0_mv_per_deg"] == pytest.approx(69.0 * math.sin(math.radians(2.0)), rel=1e-4)
     assert "32 segments" in err
 
@@ -291,7 +293,7 @@ def test_target_that_moves_inside_a_segment_fails():
 
 def test_segment_too_short_to_settle_fails():
     table = columns(sweep()[:3])
-    with pytest.raises(PhaseError, match="short window"):
+    with pytest.raises(SettlingError, match="segment 1: fewer than two windows"):
         figures(table, retune=150e-9)
 
 
@@ -315,10 +317,11 @@ def test_each_amplitude_step_changes_the_amplitude_alone():
         assert {-1.0, -0.25, 0.0, 0.25, 1.0} <= {point.imbalance_db for point in chosen if point.error_deg == 0}
 
 
-def test_schedule_settles_as_the_hrr_bench():
+def test_schedule_holds_two_windows_a_time_constant_apart():
+    # Each segment holds its settling, five periods to the later window and that window's five
     points = [Point(0.1), Point(0.1, 1.0), Point(0.4, 1.0)]
     found = [time for span in phase_error.schedule(points) for time in span]
-    assert found == pytest.approx([0, 700e-9, 700e-9, 900e-9, 900e-9, 1200e-9])
+    assert found == pytest.approx([0, 800e-9, 800e-9, 1100e-9, 1100e-9, 1500e-9])
 
 
 @pytest.mark.parametrize("driven, held", [("i", ("qp", "qn")), ("q", ("ip", "in"))])

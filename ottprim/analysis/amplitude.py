@@ -29,8 +29,8 @@ ROWS = ("out_4f0", "hrr_f0", "hrr_2f0", "hrr_3f0", "core_current")
 PLOTTED = ("out_4f0", "hrr_f0", "hrr_2f0", "hrr_3f0")
 JUDGED_MV = (100.0, 400.0)
 
-# Windows of benches/amplitude.sp, the same as those of the hrr bench's sign-off entry
-WINDOWS = dict(f0=50e6, periods=5, settle=600e-9, resettle=200e-9)
+# Windows of benches/amplitude.sp: each segment's first window starts at least this long after its step
+WINDOWS = dict(f0=50e6, periods=5, settle=700e-9, resettle=400e-9)
 
 # Sign-off judges every printed value of a row's figure name, so the sweep's figures get names of their own
 PREFIX = "sweep_"

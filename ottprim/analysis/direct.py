@@ -4,6 +4,7 @@ import sys
 
 import numpy as np
 
+from . import settling
 from .hrr import amplitude_windows, ratio_db, windowed_main
 from .spectrum import phasor
 
@@ -11,6 +12,9 @@ COLUMNS = ("normal", "direct", "idd_normal", "idd_direct", "amp")
 
 FIGURES = ("amplitude_mv", "out_4f0_mv", "direct_4f0_mv", "gain_4f0_db", "idd_normal_ua", "idd_direct_ua",
            "dc_mismatch_pct")
+
+# Figures that the settling check compares, printed for the earlier window too
+SETTLED = ("out_4f0_mv", "direct_4f0_mv")
 
 # The two chains must draw the same DC current, so that the comparison is a fair one
 DC_LIMIT_PCT = 2.0
@@ -45,18 +49,27 @@ def segment_figures(table: dict, window, f0: float, periods: int, amplitude: flo
                 idd_direct_ua=currents["direct"] * 1e6, dc_mismatch_pct=mismatch)
 
 
-def figures(table: dict, f0: float = 50e6, periods: int = 5, settle: float = 400e-9, resettle: float = 150e-9,
-            log=None) -> list:
-    """The figures of every amplitude segment, in amplitude order, windows placed as in the hrr bench."""
-    results = [segment_figures(table, window, f0, periods, amplitude)
-               for amplitude, window in amplitude_windows(table, f0, periods, settle, resettle, DirectError, log, "direct")]
+def figures(table: dict, f0: float = 50e6, periods: int = 5, settle: float = 800e-9, resettle: float = 400e-9,
+            spacing: float = settling.TIME_CONSTANT, log=None, rows: dict | None = None) -> list:
+    """The later window's figures of every amplitude segment, in amplitude order, windows placed as in the hrr bench.
+
+    Each chain's 4f0 must hold within the settling check's step between the two windows; the
+    bench prints no HRR, so `rows` is not used.
+    """
+    results = []
+    for amplitude, pair in amplitude_windows(table, f0, periods, settle, resettle, spacing, DirectError, log, "direct"):
+        early = segment_figures(table, pair.early, f0, periods, amplitude)
+        late = segment_figures(table, pair.late, f0, periods, amplitude)
+        settling.judge(early, late, f"{amplitude * 1e3:g} mV", outputs=SETTLED, rows={})
+        results.append(dict(late, early=early, early_window_ns=pair.early.start * 1e9, window_ns=pair.late.start * 1e9))
     return sorted(results, key=lambda result: result["amplitude_mv"])
 
 
 def main(argv=None) -> int:
     return windowed_main(argv, "direct", "Print the 4f0 of the normal core, of the core with its doubler signal path "
                          "opened, and their ratio, once per input amplitude, from the direct bench's data.",
-                         COLUMNS, figures, FIGURES, DirectError, periods=5, settle=400e-9, resettle=150e-9)
+                         COLUMNS, figures, FIGURES, DirectError, periods=5, settle=800e-9, resettle=400e-9,
+                         settled=SETTLED)
 
 
 if __name__ == "__main__":

@@ -9,13 +9,18 @@ from pathlib import Path
 
 import numpy as np
 
-from .spectrum import SpectrumError, Window, last_periods, phasor, read_columns, segments, time_step
+from . import settling
+from .settling import SettlingError
+from .spectrum import SpectrumError, Window, phasor, read_columns, segments, time_step
 
 COLUMNS = ("outp", "outn", "tap", "tan", "tbp", "tbn", "dap", "dan", "dbp", "dbn", "da", "db", "idd", "iin", "amp")
 
 FIGURES = ("amplitude_mv", "out_4f0_mv", "hrr_f0_db", "hrr_2f0_db", "hrr_3f0_db", "idd_ua", "offset_mv",
            "quad_phase_deg", "quad_balance_db", "d_a_mean_v", "d_a_min_v", "d_b_mean_v", "d_b_min_v", "d_min_v",
            "iin_f0_ua", "zin_ohm")
+
+# Figures that the settling check compares, printed for the earlier window too
+SETTLED = ("out_4f0_mv", "hrr_f0_db", "hrr_2f0_db", "hrr_3f0_db")
 
 # Sign-off parses numbers, so a spur of exactly zero reads as this many dB rather than inf
 CEILING_DB = 200.0
@@ -100,13 +105,14 @@ def segment_figures(table: dict, window: Window, f0: float, periods: int, amplit
     )
 
 
-def amplitude_windows(table: dict, f0: float, periods: int, settle: float, resettle: float, error: type = None,
-                      log=None, name: str = "hrr") -> list:
-    """Each amplitude segment's level and window, in time order.
+def amplitude_windows(table: dict, f0: float, periods: int, settle: float, resettle: float, spacing: float,
+                      error: type = None, log=None, name: str = "hrr") -> list:
+    """Each amplitude segment's level and pair of windows, in time order.
 
-    Each window is the last `periods` whole periods of its segment; the first must start at
-    least `settle` after t = 0, each later one at least `resettle` after its step. Problems
-    raise the caller's error class.
+    The later window is the last `periods` whole periods of its segment, the earlier one the
+    same length at least `spacing` before it. The earlier window of the first segment must
+    start at least `settle` after t = 0, that of each later one at least `resettle` after its
+    step. Problems raise the caller's error class, and the placing of windows SettlingError.
     """
     error = error or HrrError
     log = log or (lambda line: None)
@@ -115,6 +121,8 @@ def amplitude_windows(table: dict, f0: float, periods: int, settle: float, reset
         step = time_step(time)
     except SpectrumError as problem:
         raise error(f"time: {problem}") from None
+    settling.check_spacing(spacing)
+    settling.check_run_length(settle, time[-1])
 
     # Take runs of a period or more as segments, shorter ones as the edges of steps
     try:
@@ -123,7 +131,7 @@ def amplitude_windows(table: dict, f0: float, periods: int, settle: float, reset
         raise error(f"amp: {problem}") from None
     log(f"{name}: read {len(time)} samples, {len(found)} segments")
 
-    # Take each segment's window
+    # Take each segment's windows
     windows = []
     for index, segment in enumerate(found):
         amplitude = segment.level
@@ -131,23 +139,38 @@ def amplitude_windows(table: dict, f0: float, periods: int, settle: float, reset
             raise error(f"the segment from {ns(segment.start)} holds an amplitude of {amplitude * 1e3:g} mV, not positive")
         earliest = settle if index == 0 else segment.start + resettle
         try:
-            window = last_periods(segment, time[0], step, f0, periods, earliest)
-        except SpectrumError as problem:
-            raise error(f"at {amplitude * 1e3:g} mV: {problem}") from None
-        log(f"{name}: {amplitude * 1e3:g} mV from {ns(segment.start)}, window {ns(window.start)} "
-            f"to {ns(window.start + window.count * step)}")
-        windows.append((amplitude, window))
+            pair = settling.window_pair(segment, time[0], step, f0, periods, earliest, spacing)
+        except SettlingError as problem:
+            raise SettlingError(f"at {amplitude * 1e3:g} mV: {problem}") from None
+        log(f"{name}: {amplitude * 1e3:g} mV from {ns(segment.start)}, windows from {ns(pair.early.start)} "
+            f"and {ns(pair.late.start)}, each {ns(pair.late.count * step)}")
+        windows.append((amplitude, pair))
     return windows
 
 
-def figures(table: dict, f0: float = 50e6, periods: int = 10, settle: float = 600e-9, resettle: float = 300e-9,
-            log=None) -> list:
-    """The figures of every amplitude segment, in amplitude order, with windows as amplitude_windows takes them."""
-    results = [segment_figures(table, window, f0, periods, amplitude)
-               for amplitude, window in amplitude_windows(table, f0, periods, settle, resettle, HrrError, log)]
+def figures(table: dict, f0: float = 50e6, periods: int = 5, settle: float = 800e-9, resettle: float = 400e-9,
+            spacing: float = settling.TIME_CONSTANT, log=None, rows: dict = settling.ROWS_DB) -> list:
+    """The later window's figures of every amplitude segment, in amplitude order, each checked settled.
+
+    Each HRR within reach of its row in `rows` is held to the check. Each result holds the
+    earlier window's figures under `early` and the two windows' starts.
+    """
+    results = []
+    for amplitude, pair in amplitude_windows(table, f0, periods, settle, resettle, spacing, HrrError, log):
+        early = segment_figures(table, pair.early, f0, periods, amplitude)
+        late = segment_figures(table, pair.late, f0, periods, amplitude)
+        settling.judge(early, late, f"{amplitude * 1e3:g} mV", outputs=("out_4f0_mv",), rows=rows)
+        results.append(dict(late, early=early, early_window_ns=pair.early.start * 1e9, window_ns=pair.late.start * 1e9))
 
     # Sort by amplitude, ties in time order
     return sorted(results, key=lambda result: result["amplitude_mv"])
+
+
+def report_lines(result: dict, names: tuple, settled: tuple) -> list:
+    """One amplitude's report: the later window's figures, then the windows' starts and the earlier window's figures."""
+    lines = [f"{figure} = {result[figure]:.4f}" for figure in names]
+    lines += [f"window_ns = {result['window_ns']:.1f}", f"early_window_ns = {result['early_window_ns']:.1f}"]
+    return lines + settling.early_lines(result["early"], settled)
 
 
 class Parser(argparse.ArgumentParser):
@@ -160,22 +183,24 @@ class Parser(argparse.ArgumentParser):
 
 
 def windowed_main(argv, name: str, description: str, columns: tuple, figures_of, names: tuple, error: type,
-                  periods: int, settle: float, resettle: float) -> int:
+                  periods: int, settle: float, resettle: float, settled: tuple) -> int:
     """Read a stepped-amplitude bench's data, take its figures per amplitude and print them, as name = value."""
     parser = Parser(name, prog=f"python3 -m ottprim.analysis.{name}", description=description)
     parser.add_argument("--data", help=f"the bench's data file, $SIGNOFF_DIR/{name}.txt by default")
     parser.add_argument("--f0", type=float, default=50e6, help="input frequency in Hz")
     parser.add_argument("--periods", type=int, default=periods, help="f0 periods in each window")
     parser.add_argument("--settle", type=float, default=settle, help="seconds from t = 0 to the first window")
-    parser.add_argument("--resettle", type=float, default=resettle, help="seconds from each later step to its window")
+    parser.add_argument("--resettle", type=float, default=resettle, help="seconds from each later step to its first window")
+    parser.add_argument("--spacing", type=float, default=settling.TIME_CONSTANT,
+                        help="least seconds between the starts of each step's two windows")
     try:
         args = parser.parse_args(argv)
     except SystemExit as stop:
         return stop.code
 
     # Check the arguments
-    if not args.f0 > 0 or args.periods < 1 or not args.settle >= 0 or not args.resettle >= 0:
-        print(f"{name}: --f0 and --periods must be positive, --settle and --resettle not negative", file=sys.stderr)
+    if not args.f0 > 0 or args.periods < 1 or not args.settle >= 0 or not args.resettle >= 0 or not args.spacing > 0:
+        print(f"{name}: --f0, --periods and --spacing must be positive, --settle and --resettle not negative", file=sys.stderr)
         return 2
     if args.data:
         path = Path(args.data)
@@ -190,22 +215,25 @@ def windowed_main(argv, name: str, description: str, columns: tuple, figures_of,
         print(line, file=sys.stderr, flush=True)
 
     try:
-        results = figures_of(read_columns(path, columns, error), args.f0, args.periods, args.settle, args.resettle, log)
-    except (error, SpectrumError, OSError) as problem:
+        rows = settling.rows_of_run(os.environ.get("SIGNOFF_SEED"))
+        log(f"{name}: HRRs held to rows of {', '.join(f'{row:g}' for row in rows.values())} dB at f0, 2f0 and 3f0")
+        results = figures_of(read_columns(path, columns, error), args.f0, args.periods, args.settle, args.resettle,
+                             args.spacing, log, rows)
+    except (error, SettlingError, SpectrumError, OSError) as problem:
         print(f"{name}: {problem}", file=sys.stderr, flush=True)
         return 1
 
     # Print the figures
     for result in results:
-        for figure in names:
-            print(f"{figure} = {result[figure]:.4f}")
+        for line in report_lines(result, names, settled):
+            print(line)
     sys.stdout.flush()
     return 0
 
 
 def main(argv=None) -> int:
     return windowed_main(argv, "hrr", "Print the quadrupler's HRR figures, once per input amplitude, from the hrr bench's data.",
-                         COLUMNS, figures, FIGURES, HrrError, periods=10, settle=600e-9, resettle=300e-9)
+                         COLUMNS, figures, FIGURES, HrrError, periods=5, settle=800e-9, resettle=400e-9, settled=SETTLED)
 
 
 if __name__ == "__main__":

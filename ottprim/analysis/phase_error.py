@@ -13,11 +13,12 @@ from pathlib import Path
 import numpy as np
 
 from .. import spice
-from . import fourier
+from . import fourier, settling
 from ..blocks import study
 from .hrr import ratio_db, wrap_degrees
 from .second_run import RunError, agree, run_text
-from .spectrum import SpectrumError, last_periods, phasor, read_columns, read_table, segments, time_step
+from .settling import SettlingError
+from .spectrum import SpectrumError, phasor, read_columns, read_table, segments, time_step
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = "benches/phase_error.sp.j2"
@@ -31,12 +32,18 @@ GAIN = 0.85
 RAMP = 40e-9
 PERIODS = 5
 
-# Settling before each window, from t = 0, after an amplitude step and after a phase or balance step.
-# A phase or balance step moves no bias point, so its window starts sooner: at ss_hot_rclow, 100 ns
-# gave every 2f0 phasor within 0.04 mV and both sensitivities within 1 % of a run with 400 ns.
+# Settling before each segment's first window, from t = 0, after an amplitude step and after a
+# phase or balance step. A phase or balance step moves no bias point, so its first window starts
+# sooner: at ss_hot_rclow, 100 ns gave every 2f0 phasor within 0.04 mV and both sensitivities
+# within 1 % of a run with 400 ns. The second window follows at least SPACING later.
 SETTLE = 600e-9
 RESETTLE = 200e-9
 RETUNE = 100e-9
+SPACING = settling.TIME_CONSTANT
+
+# Figures that the settling check compares, with the HRR's row
+SETTLED = ("out_4f0_mv", "hrr_2f0_db")
+SETTLED_ROWS = {"hrr_2f0_db": settling.ROWS_DB["hrr_2f0_db"]}
 
 # Points of the sweep
 AMPLITUDES = (0.1, 0.4)
@@ -96,9 +103,10 @@ def sequence(amplitudes=AMPLITUDES, errors=ERRORS_DEG, imbalances=IMBALANCES_DB)
     return points
 
 
-def schedule(points: list, settle=SETTLE, resettle=RESETTLE, retune=RETUNE, periods=PERIODS, f0=F0) -> list:
-    """Start and end of each point's segment in seconds."""
-    window = periods / f0
+def schedule(points: list, settle=SETTLE, resettle=RESETTLE, retune=RETUNE, periods=PERIODS, f0=F0,
+             spacing=SPACING) -> list:
+    """Start and end of each point's segment in seconds, each long enough for two windows."""
+    window = (periods + math.ceil(spacing * f0 - settling.PERIOD_SLACK)) / f0
     times, start = [], 0.0
     for index, point in enumerate(points):
         if index == 0:
@@ -179,12 +187,14 @@ def ns(seconds: float) -> str:
     return f"{seconds * 1e9:.1f} ns"
 
 
-def measure(table: dict, f0=F0, periods=PERIODS, settle=SETTLE, resettle=RESETTLE, retune=RETUNE, log=None) -> list:
-    """Each segment's targets and the phasors of its window, in time order.
+def measure(table: dict, f0=F0, periods=PERIODS, settle=SETTLE, resettle=RESETTLE, retune=RETUNE, log=None,
+            spacing=SPACING) -> list:
+    """Each segment's targets and the phasors of its later window, in time order, the earlier window's under `early`.
 
-    Segments are runs of the point column, which must count 0, 1, 2 ... in time order. Each
-    window is the last `periods` whole periods of its segment, and starts at least `settle`
-    after t = 0, `resettle` after an amplitude step or `retune` after any other step.
+    Segments are runs of the point column, which must count 0, 1, 2 ... in time order. The
+    later window is the last `periods` whole periods of its segment, the earlier one at least
+    `spacing` before it, and that starts at least `settle` after t = 0, `resettle` after an
+    amplitude step or `retune` after any other step.
     """
     log = log or (lambda line: None)
     time_column = table["time"]
@@ -226,7 +236,7 @@ def measure(table: dict, f0=F0, periods=PERIODS, settle=SETTLE, resettle=RESETTL
         if not targets["amp"] > 0:
             raise PhaseError(f"segment {index} holds an amplitude of {targets['amp'] * 1e3:g} mV, not positive")
 
-        # Take the window after its settling
+        # Take the two windows after its settling
         if index == 0:
             earliest = settle
         elif abs(targets["amp"] - results[-1]["amplitude"]) > LEVEL_TOLERANCE:
@@ -234,25 +244,29 @@ def measure(table: dict, f0=F0, periods=PERIODS, settle=SETTLE, resettle=RESETTL
         else:
             earliest = segment.start + retune
         try:
-            window = last_periods(segment, time_column[0], step, f0, periods, earliest)
-        except SpectrumError as error:
-            raise PhaseError(f"segment {index}: {error}") from None
+            pair = settling.window_pair(segment, time_column[0], step, f0, periods, earliest, spacing)
+        except SettlingError as error:
+            raise SettlingError(f"segment {index}: {error}") from None
         log(f"phase_error: point {index}, {targets['amp'] * 1e3:g} mV, {targets['error_deg']:+g} deg, "
-            f"{targets['imbalance_db']:+g} dB from {ns(segment.start)}, window {ns(window.start)} "
-            f"to {ns(window.start + window.count * step)}")
+            f"{targets['imbalance_db']:+g} dB from {ns(segment.start)}, windows from {ns(pair.early.start)} "
+            f"and {ns(pair.late.start)}")
 
-        # Take the phasors
-        def take(name):
-            return window.take(table[name])
+        # Take the phasors of each window
+        found = {}
+        for which, window in (("early", pair.early), ("late", pair.late)):
+            def take(name):
+                return window.take(table[name])
 
-        out = take("outp") - take("outn")
-        gate = {pair: tone(take(pair + "p") - take(pair + "n"), window.start, 1) for pair in ("ta", "tb", "da", "db")}
-        results.append(dict(
-            point=index, amplitude=targets["amp"], error_deg=targets["error_deg"],
-            imbalance_db=targets["imbalance_db"],
-            out_2f0=tone(out, window.start, 2), out_4f0=tone(out, window.start, 4),
-            gate_i=(gate["da"] + gate["tb"]) / 2, gate_q=(gate["ta"] + gate["db"]) / 2,
-        ))
+            out = take("outp") - take("outn")
+            gate = {pair_name: tone(take(pair_name + "p") - take(pair_name + "n"), window.start, 1)
+                    for pair_name in ("ta", "tb", "da", "db")}
+            found[which] = dict(
+                point=index, amplitude=targets["amp"], error_deg=targets["error_deg"],
+                imbalance_db=targets["imbalance_db"],
+                out_2f0=tone(out, window.start, 2), out_4f0=tone(out, window.start, 4),
+                gate_i=(gate["da"] + gate["tb"]) / 2, gate_q=(gate["ta"] + gate["db"]) / 2,
+            )
+        results.append(dict(found["late"], early=found["early"]))
     return results
 
 
@@ -274,9 +288,15 @@ def point_figures(measured: dict) -> dict:
     )
 
 
-def figures(table: dict, f0=F0, periods=PERIODS, settle=SETTLE, resettle=RESETTLE, retune=RETUNE, log=None) -> list:
-    """The figures of every point, in time order."""
-    return [point_figures(found) for found in measure(table, f0, periods, settle, resettle, retune, log)]
+def figures(table: dict, f0=F0, periods=PERIODS, settle=SETTLE, resettle=RESETTLE, retune=RETUNE, log=None,
+            spacing=SPACING) -> list:
+    """The later window's figures of every point, in time order, each checked settled."""
+    rows = []
+    for found in measure(table, f0, periods, settle, resettle, retune, log, spacing):
+        late, early = point_figures(found), point_figures(found["early"])
+        settling.judge(early, late, f"point {found['point']}", outputs=("out_4f0_mv",), rows=SETTLED_ROWS)
+        rows.append(dict(late, early=early))
+    return rows
 
 
 def find(rows: list, axis: str, value: float) -> dict:
@@ -317,6 +337,8 @@ def report(rows: list, sensitive: list) -> str:
     for row in rows:
         for name in FIGURES:
             lines.append(f"{name} = {row[name]}" if name == "point" else f"{name} = {row[name]:.4f}")
+        if "early" in row:
+            lines += settling.early_lines(row["early"], SETTLED)
     for group in sensitive:
         lines += [f"{name} = {group[name]:.4f}" for name in SENSITIVITIES]
     return "\n".join(lines)
@@ -537,7 +559,7 @@ def verdict(check, what: str, passed: str) -> int:
     """Run one comparison, print each problem and a last line of pass or FAIL; 0 when it passes."""
     try:
         problems = check()
-    except (PhaseError, RunError, SpectrumError, OSError) as error:
+    except (PhaseError, RunError, SettlingError, SpectrumError, OSError) as error:
         print(f"FAIL phase_error {what}: {error}", flush=True)
         return 1
     for problem in problems:
@@ -555,6 +577,7 @@ def main(argv=None) -> int:
     parser.add_argument("--settle", type=float, default=SETTLE, help="seconds from t = 0 to the first window")
     parser.add_argument("--resettle", type=float, default=RESETTLE, help="seconds from an amplitude step to its window")
     parser.add_argument("--retune", type=float, default=RETUNE, help="seconds from a phase or balance step to its window")
+    parser.add_argument("--spacing", type=float, default=SPACING, help="least seconds between each point's two windows")
     parser.add_argument("--deck", help="write the bench's deck to this path and stop")
     parser.add_argument("--plot", help="write the plot of HRR at 2f0 to this PNG")
     parser.add_argument("--runs", help="a run's bench folder, holding one folder per corner with its data file")
@@ -608,7 +631,7 @@ def main(argv=None) -> int:
         try:
             runs = load_runs(Path(args.runs))
             plot(Path(args.plot), runs, args.runs, args.label)
-        except (PhaseError, SpectrumError, OSError) as error:
+        except (PhaseError, SettlingError, SpectrumError, OSError) as error:
             print(f"phase_error: {error}", file=sys.stderr, flush=True)
             return 1
         print(f"phase_error: wrote {args.plot} from {', '.join(runs)}", flush=True)
@@ -628,9 +651,9 @@ def main(argv=None) -> int:
 
     # Take every figure before printing any
     try:
-        rows = figures(read(path), F0, args.periods, args.settle, args.resettle, args.retune, log)
+        rows = figures(read(path), F0, args.periods, args.settle, args.resettle, args.retune, log, args.spacing)
         sensitive = sensitivities(rows)
-    except (PhaseError, SpectrumError, OSError) as error:
+    except (PhaseError, SettlingError, SpectrumError, OSError) as error:
         print(f"phase_error: {error}", file=sys.stderr, flush=True)
         return 1
     print(report(rows, sensitive), flush=True)

@@ -8,11 +8,17 @@ from pathlib import Path
 
 import numpy as np
 
-from .spectrum import SpectrumError, read_columns, time_step
+from . import settling
+from .settling import SettlingError
+from .spectrum import SpectrumError, phasor, read_columns, time_step
 
 COLUMNS = ("vin", "vout")
 
-FIGURES = ("phase_in_mrad", "phase_out_mrad", "pn_degradation_db", "offset_low_mhz", "offset_high_mhz")
+FIGURES = ("phase_in_mrad", "phase_out_mrad", "pn_degradation_db", "offset_low_mhz", "offset_high_mhz", "out_4f0_mv",
+           "early_out_4f0_mv")
+
+# Periods of f0 in each of the two windows whose 4f0 the settling check compares
+PERIODS = 5
 
 # A period must hold a whole number of samples within this fraction of one
 PERIOD_TOLERANCE = 1e-4
@@ -74,6 +80,19 @@ def measure(table: dict, f0: float = 50e6, settle: float = 400e-9, low: float = 
     first = int(math.ceil((settle - time[0]) / step / per_period)) * per_period
     if first >= len(time):
         raise PnoiseError(f"the data ends at {time[-1] * 1e9:.1f} ns, before the settling time of {settle * 1e9:.1f} ns")
+
+    # Check the output settled: its 4f0 over the analysis window's first and last periods
+    count = PERIODS * per_period
+    last = first + ((len(time) - first) // per_period - PERIODS) * per_period
+    spacing = (last - first) * step
+    if last < first or spacing < settling.TIME_CONSTANT:
+        raise SettlingError(f"fewer than two windows: the data from {time[first] * 1e9:.1f} ns to {time[-1] * 1e9:.1f} ns "
+                            f"holds no two windows of {PERIODS} periods {settling.TIME_CONSTANT * 1e9:.0f} ns apart")
+    output = {}
+    for which, start in (("early", first), ("late", last)):
+        output[which] = dict(out_4f0_mv=1e3 * abs(phasor(table["vout"][start:start + count], 4 * PERIODS, 4 * f0, time[start])))
+    settling.judge(output["early"], output["late"], "the start of the phase-noise window", rows={})
+
     phases = {}
     for name, order in (("vin", 1), ("vout", 4)):
         phases[name] = demodulated_phase(time[first:], table[name][first:], f0, order, per_period)
@@ -84,7 +103,8 @@ def measure(table: dict, f0: float = 50e6, settle: float = 400e-9, low: float = 
         raise PnoiseError("the input holds no phase noise in the band, so the ratio is unbounded")
     return dict(phase_in_mrad=1e3 * math.sqrt(power["vin"]), phase_out_mrad=1e3 * math.sqrt(power["vout"]),
                 pn_degradation_db=10 * math.log10(power["vout"] / power["vin"]) if power["vout"] > 0 else -200.0,
-                offset_low_mhz=low / 1e6, offset_high_mhz=high / 1e6)
+                offset_low_mhz=low / 1e6, offset_high_mhz=high / 1e6, out_4f0_mv=output["late"]["out_4f0_mv"],
+                early_out_4f0_mv=output["early"]["out_4f0_mv"])
 
 
 class Parser(argparse.ArgumentParser):
@@ -116,7 +136,7 @@ def main(argv=None) -> int:
     # Measure, then print
     try:
         found = measure(read_columns(path, COLUMNS, PnoiseError), args.f0, args.settle, args.low, args.high)
-    except (PnoiseError, SpectrumError, OSError) as error:
+    except (PnoiseError, SettlingError, SpectrumError, OSError) as error:
         print(f"pnoise: {error}", file=sys.stderr, flush=True)
         return 1
     print(f"pnoise: band {args.low / 1e6:g} to {args.high / 1e6:g} MHz", file=sys.stderr, flush=True)

@@ -16,7 +16,7 @@ BIAS_ORDER = ("dan", "dap", "tan", "tap")      # left group from the axis outwar
 # Rows of the metal 2 feeds under the bias resistors and of the metal 4 gate tracks above them,
 # from the bottom; each pair of twin gates sits between ground shields, so that no gate runs
 # beside another phase
-FEED_ROWS = ("ibias", "shield_0", "tap", "tan", "shield_1", "tbp", "tbn", "shield_2", "dap", "dan",
+FEED_ROWS = ("gbias", "ibias", "shield_0", "tap", "tan", "shield_1", "tbp", "tbn", "shield_2", "dap", "dan",
              "shield_3", "dbp", "dbn", "shield_4", "iref")
 TRACK_ROWS = ("shield_0", "tap", "tan", "shield_1", "tbp", "tbn", "shield_2", "dap", "dan", "shield_3",
               "dbp", "dbn", "shield_4", "tail_i", "tail_q")
@@ -33,6 +33,9 @@ GATE_PITCH = 480              # metal 4 gate tracks between the resistors and th
 GATE_TRACK = 300
 RISER = 800                   # riser beside the array's inner edge
 BAR_REACH = 600               # metal 5 bars beyond the arrays
+FOLLOWER_GAP = 400            # between the replica and the follower's parts
+WELL_GAP = 800                # the p-channel load's n-well reaches 220 nm past its outline
+SUPPLY_REACH = 400            # the follower's supply riser right of the arrays
 
 
 def drawn_parts(size: DriveSize) -> dict:
@@ -45,6 +48,62 @@ def core_pins() -> dict:
     core = core_layout.draw()
     top = core.outline[3]
     return {net: centre(pins[0])[0] for net, pins in core.pins.items() if pins[0].box[3] == top}
+
+
+def wire_follower(layout: Layout, placed: dict, feeds: dict, supply: int, right_edge: int) -> dict:
+    """Wire the gate bias follower; returns the x of its contacts on the gbias and ibias tracks and of its supply riser."""
+    tail, amplifier, load = placed["follower_tail"], placed["follower_input"], placed["follower_load"]
+    reach = {"gbias": [], "ibias": []}
+
+    # Take the inputs and the output down to their tracks
+    for cell, port, net in ((amplifier, "ga", "ibias"), (amplifier, "gb", "gbias"), (amplifier, "db", "gbias"),
+                            (load, "db", "gbias")):
+        x = drop_to(layout, cell.pin(port), feeds[net])
+        reach[net].append(x)
+
+    # Join the load's gates and diode to the input pair's drain above the cells
+    above = max(amplifier.outline[3], load.outline[3]) + 300
+    xs = [rise_to(layout, load.pin(port), above) for port in ("ga", "gb", "da")]
+    xs.append(rise_to(layout, amplifier.pin("da"), above))
+    wire(layout, "m2", min(xs), above, max(xs), above)
+
+    # Join the input pair's sources to the tail resistor, whose pads face up
+    level = above + 300
+    x_source = rise_to(layout, amplifier.pin("s"), level)
+    x_tail, y_pad = centre(tail.pin("a"))
+    contact(layout, x_tail, y_pad, "m1", "m3")
+    wire(layout, "m3", x_tail, y_pad, x_tail, level)
+    contact(layout, x_tail, level, "m2", "m3", pad=80)
+    wire(layout, "m2", x_tail, level, x_source, level)
+
+    # Tie the tail resistor's far end to its ring
+    x_ground, y_ground = centre(tail.pin("b"))
+    layout.paint("m1", x_ground - 100, y_ground, x_ground + 100, tail.outline[3] - 40)
+
+    # Feed the load's sources and its n-well ring from the supply, down a riser right of the arrays
+    riser = right_edge + SUPPLY_REACH
+    level = above + 600
+    x_source = rise_to(layout, load.pin("s"), level)
+    ring = load.pin("vdd")
+    x_ring = centre(ring)[0]
+    contact(layout, x_ring, level, "m1", "m2")
+    layout.paint("m1", ring.box[0], ring.box[3] - 100, ring.box[2], level + 30)
+    wire(layout, "m2", x_ring, level, riser, level)
+    contact(layout, riser, level, "m2", "m3")
+    wire(layout, "m3", riser, level, riser, supply)
+    contact(layout, riser, supply, "m3", "m4", pad=80)
+    reach["riser"] = riser
+    return reach
+
+
+def drop_to(layout: Layout, pin: Pin, y: int) -> int:
+    """Take a strap down or up to a metal 2 track at height y."""
+    x = strap_to(layout, pin, y)
+    contact(layout, x, y, "m2", "m3", pad=80)
+    return x
+
+
+rise_to = drop_to
 
 
 def draw(size: DriveSize = DRIVE, name: str = "drive") -> floorplan.Drawn:
@@ -104,6 +163,14 @@ def draw(size: DriveSize = DRIVE, name: str = "drive") -> floorplan.Drawn:
     placed["bias_bypass"] = place(layout, bypass, "xbias_bypass", -outermost - 600 - bypass.width, band_low)
     placed["replica"] = place(layout, parts["replica"], "xreplica", outermost + 600, band_low)
 
+    # Place the gate bias follower right of the replica: its tail, its input pair and its p-channel load
+    x = placed["replica"].outline[2] + FOLLOWER_GAP
+    placed["follower_tail"] = place(layout, parts["follower_tail"], "xfollower_tail", x, band_low, "v")
+    x = placed["follower_tail"].outline[2] + FOLLOWER_GAP
+    placed["follower_input"] = place(layout, parts["follower_input"], "xfollower_input", x, band_low)
+    x = placed["follower_input"].outline[2] + WELL_GAP
+    placed["follower_load"] = place(layout, parts["follower_load"], "xfollower_load", x, band_low)
+
     # Bring the core's gates, tails and reference up from the bottom edge
     order = ("tap", "tan", "tbp", "tbn", "dap", "dan", "dbp", "dbn")
     for index, gate in enumerate(order):
@@ -128,8 +195,8 @@ def draw(size: DriveSize = DRIVE, name: str = "drive") -> floorplan.Drawn:
         ends = [*reach[gate], *reach[TWIN[gate]]]
         wire(layout, "m2", min(ends), feeds[gate], max(ends), feeds[gate])
 
-    # Join the resistors' far ends, the replica and the bypass on the ibias track
-    y = feeds["ibias"]
+    # Join the resistors' far ends and the bypass on the gbias track, and the replica on the ibias track
+    y = feeds["gbias"]
     ends = []
     for gate in order:
         x, y_pad = centre(placed[f"bias_{gate}"].pin("b"))
@@ -139,9 +206,8 @@ def draw(size: DriveSize = DRIVE, name: str = "drive") -> floorplan.Drawn:
         ends.append(x)
     x, y_pad = centre(placed["replica"].pin("a"))
     contact(layout, x, y_pad, "m1", "m3")
-    wire(layout, "m3", x, y_pad, x, y)
-    contact(layout, x, y, "m2", "m3", pad=80)
-    ends.append(x)
+    wire(layout, "m3", x, y_pad, x, feeds["ibias"])
+    contact(layout, x, feeds["ibias"], "m2", "m3", pad=80)
 
     # Gather the bypass's tops above it and bring them down beside it
     cap = placed["bias_bypass"]
@@ -157,8 +223,11 @@ def draw(size: DriveSize = DRIVE, name: str = "drive") -> floorplan.Drawn:
     wire(layout, "m3", down, bar, down, y)
     contact(layout, down, y, "m2", "m3", pad=80)
     left_edge = -CENTRE_GAP - 2 * array.width - COLUMN
-    wire(layout, "m2", left_edge, y, max(ends), y)
-    pins["ibias"] = [Pin("m2", (left_edge, y - 30, left_edge + 400, y + 30))]
+    right_edge = -left_edge
+    follower = wire_follower(layout, placed, feeds, supply, right_edge)
+    wire(layout, "m2", down, y, max(ends + follower["gbias"]), y)
+    wire(layout, "m2", left_edge, feeds["ibias"], max(follower["ibias"]), feeds["ibias"])
+    pins["ibias"] = [Pin("m2", (left_edge, feeds["ibias"] - 30, left_edge + 400, feeds["ibias"] + 30))]
 
     # Tie the bypass's bottom plates to its ring
     ring, plates = cap.pin("vss"), cap.pin("b")
@@ -274,9 +343,8 @@ def draw(size: DriveSize = DRIVE, name: str = "drive") -> floorplan.Drawn:
         x_source = drop(layout, pair_cell.pin("s"), y_track)
         wire(layout, "m4", min(x_core, x_source), y_track, max(x_core, x_source), y_track)
 
-    # Run the supply bus across the top
-    right_edge = -left_edge
-    wire(layout, "m4", left_edge, supply, right_edge, supply, 200)
+    # Run the supply bus across the top, on to the follower's riser
+    wire(layout, "m4", left_edge, supply, follower["riser"], supply, 200)
     pins["vdd"] = [Pin("m4", (left_edge, supply - 100, left_edge + 400, supply + 100))]
 
     # Join every ring into one ground
@@ -288,7 +356,9 @@ def draw(size: DriveSize = DRIVE, name: str = "drive") -> floorplan.Drawn:
             bridge(layout, pair_cell, load_cell, centre(Pin("m1", pair_cell.outline))[0] + (400 if load_cell.outline[0] > pair_cell.outline[0] else -400), True)
             bridge(layout, load_cell, cells[f"{path}_{leg}"], load_cell.outline[1] + 3000, False)
     bridge(layout, cells["i_p"], cells["q_p"], arrays_low + array.height // 2, False)
-    resistors = sorted((cell for key, cell in cells.items() if key.startswith("bias_") or key == "replica"), key=lambda cell: cell.outline[0])
+    grounded = ("replica", "follower_tail", "follower_input")
+    resistors = sorted((cell for key, cell in cells.items() if key.startswith("bias_") or key in grounded),
+                       key=lambda cell: cell.outline[0])
     for first, second in zip(resistors, resistors[1:]):
         if first.outline[2] < 0 < second.outline[0]:
             continue
@@ -304,6 +374,6 @@ def draw(size: DriveSize = DRIVE, name: str = "drive") -> floorplan.Drawn:
         if port not in pins:
             raise LayoutError(f"{name}: port {port} is not drawn")
         label(layout, port, pins[port][0])
-    outline = (left_edge, 0, right_edge, edge)
+    outline = (left_edge, 0, follower["riser"] + SUPPLY_REACH, edge)
     landings = {"bottom": floorplan.ring_side(cells["bias_bypass"], "bottom"), "top": floorplan.ring_side(cells["i_p"], "top")}
     return floorplan.Drawn(layout, {port: pins[port] for port in PORTS}, outline, landings)

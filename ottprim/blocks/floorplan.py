@@ -174,10 +174,13 @@ def strap_pins(placed: mosrows.Placed, names: dict) -> dict:
 def pair(instance: Instance) -> Drawn:
     size = instance.size
     layout = Layout(instance.name)
-    placed = mosrows.draw(layout, mosrows.Finger(size.w, size.l), nfet_pair.rows(size), swap=nfet_pair.SWAP)
+    device = nfet_pair.device(size)
+    placed = mosrows.draw(layout, mosrows.Finger(size.w, size.l), nfet_pair.rows(size), swap=nfet_pair.SWAP,
+                          device=device)
     names = {net: net for net in ("ga", "gb", "da", "db", "s")}
-    mosrows.label_straps(layout, placed, names)
-    return Drawn(layout, {**strap_pins(placed, names), "vss": [ring_pin(placed.outline)]}, placed.outline)
+    body = mosrows.BODIES[device]
+    mosrows.label_straps(layout, placed, names, body)
+    return Drawn(layout, {**strap_pins(placed, names), body: [ring_pin(placed.outline)]}, placed.outline)
 
 
 def bias_mirror(instance: Instance) -> Drawn:
@@ -214,7 +217,7 @@ def capacitors(instance: Instance) -> Drawn:
     return Drawn(layout, {**pins, "vss": [ring]}, placed["outline"])
 
 
-DRAWERS = {"nfet_pair": pair, "mirror": bias_mirror, "res_array": resistors, "cap_array": capacitors}
+DRAWERS = {"nfet_pair": pair, "pfet_pair": pair, "mirror": bias_mirror, "res_array": resistors, "cap_array": capacitors}
 
 
 def primitive(instance: Instance) -> Drawn:

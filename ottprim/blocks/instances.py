@@ -22,12 +22,14 @@ class Instance:
         return ports(self.size)
 
 
-KINDS = {nfet_pair.PairSize: "nfet_pair", mirror.MirrorSize: "mirror",
+KINDS = {nfet_pair.PairSize: "nfet_pair", nfet_pair.PfetPairSize: "pfet_pair", mirror.MirrorSize: "mirror",
          res_array.ResArraySize: "res_array", cap_array.CapArraySize: "cap_array"}
 
 
 def ports(size) -> list[str]:
     """Port order of a primitive's subcircuit."""
+    if isinstance(size, nfet_pair.PfetPairSize):
+        return ["ga", "gb", "da", "db", "s", "vdd"]
     if isinstance(size, nfet_pair.PairSize):
         return ["ga", "gb", "da", "db", "s", "vss"]
     if isinstance(size, mirror.MirrorSize):
@@ -44,6 +46,8 @@ def ports(size) -> list[str]:
 def render(instance: Instance) -> str:
     """The subcircuit of one instance, from its primitive's template."""
     size, name = instance.size, instance.name
+    if isinstance(size, nfet_pair.PfetPairSize):
+        return spice.render("pfet_pair.spice.j2", name=name, w=size.w, l=size.l, units=size.units)
     if isinstance(size, nfet_pair.PairSize):
         return spice.render("nfet_pair.spice.j2", name=name, w=size.w, l=size.l, units=size.units)
     if isinstance(size, mirror.MirrorSize):

@@ -9,7 +9,7 @@ from pathlib import Path
 from .. import spice
 from ..primitives.cap_array import CapArraySize
 from ..primitives.mirror import MirrorSize
-from ..primitives.nfet_pair import PairSize
+from ..primitives.nfet_pair import PairSize, PfetPairSize
 from ..primitives.res_array import ResArraySize
 from . import qaf
 from .instances import Instance, render
@@ -33,7 +33,7 @@ class CoreSize:
 
 @dataclass(frozen=True)
 class DriveSize:
-    """The two buffers, their loads, the coupling capacitors, the gate bias resistors and the replica."""
+    """The two buffers, their loads, the coupling capacitors, the gate bias resistors, the replica and its buffer."""
 
     pair_i: PairSize
     pair_q: PairSize
@@ -42,6 +42,9 @@ class DriveSize:
     bias_resistor: ResArraySize
     bias_bypass: CapArraySize
     replica: ResArraySize
+    follower_input: PairSize
+    follower_load: PfetPairSize
+    follower_tail: ResArraySize
 
 
 # Top pairs of 240 um and doublers of 120 um per device at L = 0.3 um
@@ -61,10 +64,13 @@ DRIVE = DriveSize(
     pair_i=PairSize(w=5.0, l=0.6, units=2),
     pair_q=PairSize(w=5.0, l=0.6, units=2),
     load=ResArraySize(w=2.85, l=50.0, units=2, connection="series"),
-    coupling=CapArraySize(w=27.2, l=27.2, units=4, rows=2),
+    coupling=CapArraySize(w=19.2, l=19.2, units=4, rows=2),
     bias_resistor=ResArraySize(w=1.41, l=46.18, units=2, connection="series"),
     bias_bypass=CapArraySize(w=20.0, l=20.0, units=2, rows=1),
     replica=ResArraySize(w=0.35, l=20.0, units=2, connection="series"),
+    follower_input=PairSize(w=4.0, l=1.0, units=2),
+    follower_load=PfetPairSize(w=4.0, l=1.0, units=2),
+    follower_tail=ResArraySize(w=0.35, l=20.0, units=2, connection="series"),
 )
 
 

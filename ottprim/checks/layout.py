@@ -17,7 +17,10 @@ MET3 = (70, 20)
 LABELS = {LI: (67, 5), MET1: MET1_LABEL, MET2: (69, 5), MET3: (70, 5)}
 
 # Devices counted per kind
-KINDS = {"pair": "MOS", "mirror": "MOS", "res_array": "RES", "pnp_array": "PNP"}
+KINDS = {"pair": "MOS", "pfet_pair": "MOS", "mirror": "MOS", "res_array": "RES", "pnp_array": "PNP"}
+
+# Kind of tap ring around each kind of cell; a p-channel pair sits in an n-well with an n-tap ring
+RING_KINDS = {"pfet_pair": "n"}
 NOUNS = {"MOS": ("MOS gate", "MOS gates"), "RES": ("resistor", "resistors"), "PNP": ("pnp emitter", "pnp emitters")}
 TERMINALS = {"MOS": {"G": "gate", "S": "source", "D": "drain"}, "RES": {"A": "end A", "B": "end B"}, "PNP": {"E": "emitter"}}
 
@@ -29,7 +32,7 @@ BLOCKS = ("quadrupler_core", "qaf", "drive", "quadrupler")
 
 # Check kind of each primitive a block places
 # A MIM capacitor array has no tap ring or dummy rows to judge here.
-BLOCK_KINDS = {"nfet_pair": "pair", "mirror": "mirror", "res_array": "res_array"}
+BLOCK_KINDS = {"nfet_pair": "pair", "pfet_pair": "pfet_pair", "mirror": "mirror", "res_array": "res_array"}
 NOT_JUDGED = {"cap_array"}
 
 
@@ -192,19 +195,20 @@ def check(path: Path, cell: str, kind: str) -> LayoutReport:
 
 def check_cell(layout, top, kind: str) -> LayoutReport:
     """Judge one cell of a loaded layout in its own coordinates, as `check` does."""
-    l2n, tap, extracted = extract(layout, top)
+    l2n, taps, extracted = extract(layout, top)
     report = LayoutReport(top.name, kind, [device for device in extracted if device.kind == KINDS[kind]])
     noun = NOUNS[KINDS[kind]][1]
     if not report.devices:
         report.problems.append(f"no {noun} in the cell")
         return report
 
-    # Pick the fullest p-tap ring
-    candidates = [ring for ring in find_rings(layout, top) if ring.kind == "p"]
+    # Pick the fullest ring of the cell's kind
+    tap = RING_KINDS.get(kind, "p")
+    candidates = [ring for ring in find_rings(layout, top) if ring.kind == tap]
     if candidates:
         report.ring = max(candidates, key=lambda ring: len(enclosed(report.devices, ring)))
     else:
-        report.problems.append("no closed p-tap ring")
+        report.problems.append(f"no closed {tap}-tap ring")
 
     # Check contacts, strap and reach
     net = None
@@ -212,15 +216,15 @@ def check_cell(layout, top, kind: str) -> LayoutReport:
         ring = report.ring
         count = len(enclosed(report.devices, ring))
         if ring.sides_contacted < 4:
-            report.problems.append(f"p-tap ring contacted on {ring.sides_contacted} of 4 sides")
+            report.problems.append(f"{tap}-tap ring contacted on {ring.sides_contacted} of 4 sides")
         if not ring.strapped:
-            report.problems.append("p-tap ring has no closed metal 1 strap")
+            report.problems.append(f"{tap}-tap ring has no closed metal 1 strap")
         if count < len(report.devices):
-            report.problems.append(f"p-tap ring encloses {count} of {len(report.devices)} {noun}")
-        net = ring_net(l2n, tap, ring)
+            report.problems.append(f"{tap}-tap ring encloses {count} of {len(report.devices)} {noun}")
+        net = ring_net(l2n, taps, ring)
         if net is None:
-            report.problems.append("p-tap ring's net not found")
-        report.found.append(f"p-tap ring closed, contacted and strapped, enclosing {count} {noun}")
+            report.problems.append(f"{tap}-tap ring's net not found")
+        report.found.append(f"{tap}-tap ring closed, contacted and strapped, enclosing {count} {noun}")
 
     # Group and count the rows
     report.rows = group_rows(report.devices)

@@ -1,4 +1,4 @@
-# Rows of matched nfet units
+# Rows of matched MOS units
 
 from dataclasses import dataclass
 
@@ -10,6 +10,9 @@ from . import rings
 CONTACT_TO_GATE = 29          # half of the 0.29 um between gates not taken by the contact
 STRIP_HALF = 23               # half width of the metal 1 strip on a contact column
 PAD_LOW, PAD_HIGH = 32, 78    # gate contact pad beyond the diffusion edge
+
+# The generator sets a p-channel gate contact 45 nm further from the diffusion
+GATE_PADS = {"nfet_01v8": (PAD_LOW, PAD_HIGH), "pfet_01v8_lvt": (PAD_LOW + 9, PAD_HIGH + 9)}
 PAD_HALF = 29
 DIFF_MARGIN = 29              # diffusion beyond the outer contact column centre
 
@@ -23,6 +26,9 @@ STRAP = 80                    # metal 3 strap width
 STRAP_PITCH = 150
 RING_CLEARANCE = 120          # device or wire to the ring's inner edge
 GROUND = "vss"
+
+# Devices that the rows can hold, each with the net of its body and ring
+BODIES = {"nfet_01v8": "vss", "pfet_01v8_lvt": "vdd"}
 
 
 @dataclass(frozen=True)
@@ -105,7 +111,7 @@ def strap_order(nets: list, swap: dict, gates: set) -> list:
 
 
 def draw(layout: Layout, finger: Finger, rows: list, spare_height: int = 0, swap: dict | None = None,
-         channels: list | None = None, straps: list | None = None) -> Placed:
+         channels: list | None = None, straps: list | None = None, device: str = "nfet_01v8") -> Placed:
     """Draw rows of units with a dummy at each end, strap every net but ground, and ring it all.
 
     A spare band of the given height is kept free above the rows, inside the ring, and the
@@ -113,8 +119,13 @@ def draw(layout: Layout, finger: Finger, rows: list, spare_height: int = 0, swap
     the line between them, the upper row carrying the swapped nets, so that each net and its
     twin see the same wiring; the straps then mirror each other about the middle. Channels
     give each row's track order from the bottom and straps the strap order from the left, in
-    place of the order in which the nets first appear.
+    place of the order in which the nets first appear. A p-channel device sits in an n-well
+    whose n-tap ring takes the ring's place, tied to vdd; the well reaches past the outline.
     """
+    if device not in BODIES:
+        raise ValueError(f"mosrows draws {', '.join(BODIES)}, not {device}")
+    body = BODIES[device]
+    pad_low, pad_high = GATE_PADS[device]
     width, length = units(finger.w), units(finger.l)
     half = width // 2
     pitch = length + 2 * CONTACT_TO_GATE
@@ -137,32 +148,32 @@ def draw(layout: Layout, finger: Finger, rows: list, spare_height: int = 0, swap
         gates = ordered(unit.gate for unit in row)
         step = width // (len(channel) + 1)
         tracks = {net: -half + (index + 1) * step for index, net in enumerate(channel)}
-        buses = {net: half + PAD_HIGH + (index + 1) * BUS_GAP + index * TRACK + TRACK // 2 for index, net in enumerate(gates)}
+        buses = {net: half + pad_high + (index + 1) * BUS_GAP + index * TRACK + TRACK // 2 for index, net in enumerate(gates)}
         plans.append((tracks, buses))
     if swap is not None:
         tracks, buses = plans[0]
         plans[1] = ({swap.get(net, net): -dy for net, dy in tracks.items()}, {swap.get(net, net): -dy for net, dy in buses.items()})
-    heights = [width + PAD_HIGH + len(buses) * (BUS_GAP + TRACK) + 2 * BUS_GAP + PAD_HIGH for _, buses in plans]
+    heights = [width + pad_high + len(buses) * (BUS_GAP + TRACK) + 2 * BUS_GAP + pad_high for _, buses in plans]
 
     # Place the rows bottom up
     x_first = clearance + diff_half
-    centres, y = [], clearance + TRACK + PAD_HIGH
+    centres, y = [], clearance + TRACK + pad_high
     for row_height in heights:
         centres.append(y + half)
         y += row_height
     row_right = clearance + columns * unit_pitch - UNIT_GAP
-    top = centres[-1] + half + PAD_HIGH + len(plans[-1][1]) * (BUS_GAP + TRACK) + TRACK // 2
+    top = centres[-1] + half + pad_high + len(plans[-1][1]) * (BUS_GAP + TRACK) + TRACK // 2
     x_ring = row_right + RING_CLEARANCE + rings.TAP_WIDTH
     y_ring = top + spare_height + RING_CLEARANCE + rings.TAP_WIDTH
 
     # Mirror the upper row about the line above the lower row's buses
     if swap is not None:
-        line = centres[0] + half + PAD_HIGH + len(plans[0][1]) * (BUS_GAP + TRACK) + BUS_GAP
+        line = centres[0] + half + pad_high + len(plans[0][1]) * (BUS_GAP + TRACK) + BUS_GAP
         centres[1] = 2 * line - centres[0]
         y_ring = 2 * line
 
     # Place the straps near the middle
-    nets = ordered(net for tracks, buses in plans for net in [*tracks, *buses] if net != GROUND)
+    nets = ordered(net for tracks, buses in plans for net in [*tracks, *buses] if net != body)
     if swap is not None:
         nets = strap_order(nets, swap, {net for _, buses in plans for net in buses})
     if straps is not None:
@@ -177,11 +188,11 @@ def draw(layout: Layout, finger: Finger, rows: list, spare_height: int = 0, swap
     for index, ((tracks, buses), row, cy) in enumerate(zip(plans, rows, centres)):
         for column, unit in enumerate([None, *row, None]):
             cx = x_first + column * unit_pitch
-            layout.device(f"u{index}_{column}", "nfet_01v8", cx, cy, w=finger.w, l=finger.l, nf=2, m=1,
+            layout.device(f"u{index}_{column}", device, cx, cy, w=finger.w, l=finger.l, nf=2, m=1,
                           guard=0, topc=1, botc=1, full_metal=1, viasrc=100, viadrn=100, viagate=100)
             if unit is None:
                 # Tie the dummy's gate, drain and sources to the ring
-                layout.paint("m1", cx - pitch - STRIP_HALF, cy - half - PAD_HIGH, cx + pitch + STRIP_HALF, cy + half + PAD_HIGH)
+                layout.paint("m1", cx - pitch - STRIP_HALF, cy - half - pad_high, cx + pitch + STRIP_HALF, cy + half + pad_high)
                 if column == 0:
                     layout.paint("m1", rings.M1_INSET, cy - 40, cx, cy + 40)
                 else:
@@ -189,10 +200,10 @@ def draw(layout: Layout, finger: Finger, rows: list, spare_height: int = 0, swap
                 continue
 
             # Join the gate pads at each end and rise to the gate bus
-            for low, high in ((half + PAD_LOW, half + PAD_HIGH), (-half - PAD_HIGH, -half - PAD_LOW)):
+            for low, high in ((half + pad_low, half + pad_high), (-half - pad_high, -half - pad_low)):
                 layout.paint("m1", cx - pitch // 2 - PAD_HALF, cy + low, cx + pitch // 2 + PAD_HALF, cy + high)
             reach = buses[unit.gate]
-            start = half + PAD_LOW if reach > 0 else -half - PAD_LOW
+            start = half + pad_low if reach > 0 else -half - pad_low
             layout.paint("m1", cx - VIA // 2, cy + min(start, reach), cx + VIA // 2, cy + max(start, reach))
             via(layout, "via1", cx, cy + reach)
 
@@ -203,9 +214,9 @@ def draw(layout: Layout, finger: Finger, rows: list, spare_height: int = 0, swap
 
         # Run the metal 2 tracks, taking ground out to the ring
         for net, dy in {**tracks, **buses}.items():
-            low, high = (rings.M1_INSET, x_ring - rings.M1_INSET) if net == GROUND else (x_start, x_end)
+            low, high = (rings.M1_INSET, x_ring - rings.M1_INSET) if net == body else (x_start, x_end)
             layout.paint("m2", low, cy + dy - TRACK // 2, high, cy + dy + TRACK // 2)
-            if net == GROUND:
+            if net == body:
                 via(layout, "via1", rings.M1_INSET + rings.M1_WIDTH // 2, cy + dy)
                 via(layout, "via1", x_ring - rings.M1_INSET - rings.M1_WIDTH // 2, cy + dy)
 
@@ -218,15 +229,20 @@ def draw(layout: Layout, finger: Finger, rows: list, spare_height: int = 0, swap
             if net in tracks or net in buses:
                 via(layout, "via2", x, cy + {**tracks, **buses}[net])
 
-    # Close the guard ring around everything
-    rings.tap_ring(layout, 0, 0, x_ring, y_ring)
+    # Close the guard ring around everything, in an n-well for p-channel rows
+    if body == GROUND:
+        rings.tap_ring(layout, 0, 0, x_ring, y_ring)
+    else:
+        margin = rings.WELL_MARGIN
+        layout.paint("nwell", -margin, -margin, x_ring + margin, y_ring + margin)
+        rings.tap_ring(layout, 0, 0, x_ring, y_ring, tap="nsd", contact="nsc")
     spare = (clearance, top, row_right, top + spare_height)
     return Placed(strap_x, strap_low, strap_high, spare, (0, 0, x_ring, y_ring))
 
 
-def label_straps(layout: Layout, placed: Placed, names: dict):
-    """Label the straps of the nets that are ports, and ground on the ring."""
+def label_straps(layout: Layout, placed: Placed, names: dict, body: str = GROUND):
+    """Label the straps of the nets that are ports, and the body on the ring."""
     for net, port in names.items():
         x = placed.straps[net]
         layout.label(port, "m3", x - STRAP // 2, placed.strap_low, x + STRAP // 2, placed.strap_high)
-    layout.label(GROUND, "m1", rings.M1_INSET, rings.M1_INSET, rings.M1_INSET + rings.M1_WIDTH, placed.outline[3] // 2)
+    layout.label(body, "m1", rings.M1_INSET, rings.M1_INSET, rings.M1_INSET + rings.M1_WIDTH, placed.outline[3] // 2)

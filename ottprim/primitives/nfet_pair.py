@@ -1,4 +1,4 @@
-# Common-centroid nfet pair
+# Common-centroid MOS pair
 
 from dataclasses import dataclass
 
@@ -27,6 +27,16 @@ class PairSize:
         return 2 * self.w * self.l * self.units
 
 
+@dataclass(frozen=True)
+class PfetPairSize(PairSize):
+    """A pair of low-threshold p-channel devices in an n-well, drawn in the nfet pair's pattern."""
+
+
+def device(size: PairSize) -> str:
+    """The kit device that a pair of this size is drawn with."""
+    return "pfet_01v8_lvt" if isinstance(size, PfetPairSize) else "nfet_01v8"
+
+
 def pattern(count: int) -> list[list[str]]:
     """Two rows of A and B in an ABBA order, the second row the complement of the first."""
     first = ["A" if index % 4 in (0, 3) else "B" for index in range(count)]
@@ -45,8 +55,9 @@ def rows(size: PairSize) -> list:
 
 
 def nfet_pair_cell(size: PairSize, name: str = "nfet_pair", kit: str = "sky130") -> Layout:
-    """The nfet_pair cell with every port labelled on metal."""
+    """The nfet_pair cell with every port labelled on metal; a PfetPairSize draws the p-channel pair in its n-well."""
     layout = Layout(name, kit)
-    placed = mosrows.draw(layout, mosrows.Finger(size.w, size.l), rows(size), swap=SWAP)
-    mosrows.label_straps(layout, placed, {net: net for net in ("ga", "gb", "da", "db", "s")})
+    kind = device(size)
+    placed = mosrows.draw(layout, mosrows.Finger(size.w, size.l), rows(size), swap=SWAP, device=kind)
+    mosrows.label_straps(layout, placed, {net: net for net in ("ga", "gb", "da", "db", "s")}, mosrows.BODIES[kind])
     return layout
