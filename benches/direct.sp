@@ -39,7 +39,7 @@ Bsource_qn qn 0 V = {vcm} - {gain}*v(envelope)*cos(2*pi*f0*time)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 25p $&tstop 0 150p
+tran 25p $&tstop 0 100p
 linearize v(outp_n) v(outn_n) v(outp_d) v(outn_d) i(vdd_normal) i(vdd_direct)
 
 * Name the columns and mark each segment with its target amplitude

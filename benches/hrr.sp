@@ -5,14 +5,15 @@
 * windows of 5 whole periods 5 periods apart, the later one ending at the next step; the post
 * script reports the later window after the settling check of ottprim/analysis/settling.py.
 * The settling times are the longest that the check asked for over the extracted block's five
-* corners and 40 mismatch samples at tt, plus 40 ns; doc/quadrupler.md gives the runs. A
-* 10 uA ideal source from VDD feeds ibias. benches/hrr_post.py reads hrr.txt and prints the
-* figures per amplitude. The largest time step of 150 ps keeps a run within CI's time and moves
-* the settled 4f0 by under 2 % against 50 ps.
+* corners and 40 mismatch samples at tt and at ss_hot_rclow, plus 60 ns or more;
+* doc/quadrupler.md gives the runs. A 10 uA ideal source from VDD feeds ibias.
+* benches/hrr_post.py reads hrr.txt and prints the figures per amplitude. The largest time
+* step stays at 100 ps: at 150 ps the linearized data moved an HRR of 35 dBc at f0 by up to
+* 3 dB against 50 ps, which the settling check saw as an unsettled run.
 
 .param f0=50e6 vcm=1.2 iref=10u ramp=40n
 .param a1=0.1 a2=0.2 a3=0.3 a4=0.4
-.param w1=420n w2=320n w3=260n w4=240n pair=200n
+.param w1=440n w2=340n w3=280n w4=260n pair=200n
 .param t1={w1 + pair} t2={t1 + w2 + pair} t3={t2 + w3 + pair} tstop={t3 + w4 + pair}
 .csparam a1={a1} a2={a2} a3={a3} a4={a4} t1={t1} t2={t2} t3={t3} tstop={tstop}
 
@@ -31,7 +32,7 @@ Vinn source_n inn dc 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 25p $&tstop 0 150p
+tran 25p $&tstop 0 100p
 linearize v(outp) v(outn) v(xdut.tap) v(xdut.tan) v(xdut.tbp) v(xdut.tbn) v(xdut.dap) v(xdut.dan) v(xdut.dbp) v(xdut.dbn) v(xdut.xcore.d_a) v(xdut.xcore.d_b) i(vdd) i(vinp)
 
 * Name the columns and mark each segment with its target amplitude

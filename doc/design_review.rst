@@ -440,3 +440,83 @@ quadrupler plan, section Review of the drive.
        gives 0.91° and 0.044 dB at the core's gates at four amplitudes.
        After extraction the phase sat 0.2° to 1.1° high, and the Q2 resistor
        grew by 1.3 % to centre it, at -0.56° to +0.43° on the extracted block.
+
+Review of the extraction plan
+-----------------------------
+
+After the first layout was extracted, the plan gained sections on extraction,
+settling, a compact layout and the views. One reviewer got only the
+requirements, the locked limits and the changed plan. The findings are those of
+the Design review of the quadrupler plan, section Review of the extraction plan.
+The fix of E3 follows the plan's own text, a low-impedance copy of the replica,
+so it changed no architecture and had no review of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Number
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The first 2-core CI took 36.6 minutes with 100 ``hrr`` runs of 21.9 s;
+       at 50 core-seconds a settled run, CI takes about 60 minutes, and a
+       settled run of about 3.15 µs costs 53 to 55 s. ``direct`` and
+       ``pnoise`` had no line in the budget.
+     - high
+     - At most 40 core-seconds a settled ``hrr`` run, ``direct`` and
+       ``pnoise`` in the budget, and a whole 2-core CI timed on the extracted
+       block.
+     - Partly. Settled with the first layout's 3 pF coupling, a run lasted
+       3.06 µs and took 75 s on one core at a largest step of 150 ps. The
+       coupling capacitors were halved, which took the gates' time constant
+       from 136 to 146 ns to 75 to 79 ns at tt, and the settled run is now
+       2.04 µs long. Its time on one core and the whole 2-core CI are in
+       ``doc/quadrupler.md``, section Measurement.
+   * - E2
+     - The wiring budgets did not deliver the 40 mV budget: 80 fF a gate and
+       150 fF a buffer output give about 35 mV at ss_hot_rclow.
+     - high
+     - At most 50 fF of wiring a gate and 70 fF a buffer output, and the
+       40 mV shown on the extracted layout before the sizing is frozen.
+     - Not yet. The compact drive that follows this work is to meet it. The
+       halved coupling capacitors took the 4f0 at ss_hot_rclow and 100 mV
+       from 21.4 to 22.8 mV, settled, against the 40 mV budget.
+   * - E3
+     - The settling check bounded the change between windows, not the error
+       left: windows 100 ns apart at a 150 ns time constant accept about
+       1 dB of error. The slow mode on ``ibias`` moves a figure by at most
+       0.3 % a window, which no window check sees.
+     - medium
+     - Report the later window, place the windows at least one time constant
+       apart, and remove the slow mode by a low-impedance copy of the replica
+       that drives the gate bias resistors.
+     - ``ottprim/analysis/settling.py`` in every windowed post script and the
+       tests ``pytest -k decay``; the windows are 100 ns apart against a
+       measured 75 to 79 ns. A unity-gain amplifier copies ``ibias`` onto
+       the gate bias resistors; the ``startup`` bench reads a drift of
+       0.0005 % in the 4f0 from 1 µs to 5 µs at tt, where the first layout
+       drifted by 4.7 %, and a start-up of 180 ns at tt and ss_hot_rclow.
+   * - E4
+     - A behavioural model fitted at one corner could not meet 1 dB at the
+       others, and the xschem testbench's 1 % needed the ``hrr`` bench's own
+       stimulus and windows.
+     - medium
+     - One coefficient set per corner, judged at its own corner at amplitudes
+       left out of the fit; the testbench uses the ``hrr`` bench's stimulus,
+       step and windows.
+     - Not yet; the views are built by later work and stay in
+       ``signoff/pending``.
+   * - E5
+     - The buffer's input capacitance changes by about 13 fF from 100 to
+       400 mV, worth 0.25° and 0.12 dB, against a 0.4° and 0.05 dB budget
+       that the RC spread mostly uses.
+     - medium
+     - Size the buffer's input pair from the quadrature budget, put further
+       matching area into the loads, and optimise the network with the
+       transistor buffers at 100 and 400 mV.
+     - Not yet. The mismatch-margin work that follows is to size the pairs
+       and the network; ``quad_phase`` and ``quad_balance`` at four
+       amplitudes and ``hrr_2f0`` show the present figures.

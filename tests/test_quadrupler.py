@@ -106,7 +106,8 @@ def test_device_count_by_hand():
     counts = quadrupler.device_count()
     total = sum(counts.values(), Counter())
     print(f"extracted devices: {dict(total)}")
-    assert total["mos"] == 2 * 24 + 2 * 16 + 180 + 2 * 16
+    # Top pairs, doublers, the mirror, the buffers and the gate bias follower's two pairs
+    assert total["mos"] == 2 * 24 + 2 * 16 + 180 + 2 * 16 + 2 * 16
 
 
 def test_corners_come_from_the_limits_file():

@@ -19,7 +19,8 @@ STEPS = (700e-9, 1000e-9, 1300e-9)
 STOP = 1600e-9
 
 # Branch currents in uA at tt, roughly as the bench reads them
-BRANCHES = {"ibias_branch": 10.1, "sink_a": 121.0, "sink_b": 121.2, "buffer_i": 80.6, "buffer_q": 80.7, "reference": 20.2}
+BRANCHES = {"ibias_branch": 10.1, "sink_a": 121.0, "sink_b": 121.2, "buffer_i": 80.6, "buffer_q": 80.7, "reference": 20.2,
+            "follower": 13.0}
 
 
 def row(difference: float) -> dict:
@@ -139,7 +140,9 @@ def test_deck_saves_every_cascode_of_the_mirror():
     text = deck()
     legs = quadrupler.CORE.bias.outputs
     saved = [line.split(None, 1)[1] for line in text.splitlines() if line.startswith("save @m.")]
-    assert len(saved) == sum(legs) + 1
+    # The mirror's input and every cascode, then the follower's four load devices
+    assert len(saved) == sum(legs) + 1 + 4
+    assert "save @m.xdut.xdrive.xfollower_load.xb1.msky130_fd_pr__pfet_01v8_lvt[id]" in text
     assert "save @m.xdut.xcore.xbias.xm3.msky130_fd_pr__nfet_01v8[id]" in text
     assert f"@m.xdut.xcore.xbias.xm4_5_{legs[4] - 1}.msky130_fd_pr__nfet_01v8[id]" in saved
     assert f"@m.xdut.xcore.xbias.xm4_5_{legs[4]}.msky130_fd_pr__nfet_01v8[id]" not in saved
@@ -184,4 +187,4 @@ def test_device_names_reach_the_kit_devices_in_ngspice(tmp_path):
     print(f"closure {printed['closure_na']} nA, input {printed['input_ua']} uA", flush=True)
     assert abs(float(printed["closure_na"])) < 1.0
     assert float(printed["input_ua"]) == pytest.approx(10.0, rel=1e-3)
-    assert set(found) == {"ibias_branch", *LEGS}
+    assert set(found) == {"ibias_branch", *LEGS, "follower"}

@@ -27,10 +27,15 @@ F0 = 50e6
 MIRROR_PATH = "xdut.xcore.xbias"
 KIT_DEVICE = "msky130_fd_pr__nfet_01v8"
 
+# The gate bias follower draws its current from VDD through its p-channel load
+FOLLOWER_PATH = "xdut.xdrive.xfollower_load"
+FOLLOWER_DEVICE = "msky130_fd_pr__pfet_01v8_lvt"
+
 # The mirror's legs in port order, out1 to out5, as templates/quadrupler_core.spice.j2 wires them
 LEGS = ("sink_a", "sink_b", "buffer_i", "buffer_q", "reference")
-COLUMNS = ("total", "ibias_branch", *LEGS)
-HEADINGS = {"total": "total", "ibias_branch": "ibias branch", "sink_a": "sink A", "sink_b": "sink B",
+BRANCHES = (*LEGS, "follower")
+COLUMNS = ("total", "ibias_branch", *BRANCHES)
+HEADINGS = {"total": "total", "ibias_branch": "ibias branch", "follower": "gate bias follower", "sink_a": "sink A", "sink_b": "sink B",
             "buffer_i": "buffer I", "buffer_q": "buffer Q", "reference": "reference leg"}
 
 # The sum check must catch a lost or doubled 10 uA unit. What it lets through is the
@@ -45,7 +50,7 @@ PLAN = (
     ("buffer tail I", ("buffer_i",), 70.0),
     ("buffer tail Q", ("buffer_q",), 70.0),
     ("reference leg and gate-bias replica", ("reference", "ibias_branch"), 30.0),
-    ("bias branches", (), 20.0),
+    ("bias branches", ("follower",), 20.0),
 )
 PLAN_TOTAL_UA = 480.0
 
@@ -72,13 +77,18 @@ def vectors(size=quadrupler.CORE.bias) -> dict:
     found = {"ibias_branch": [vector("XM3")]}
     for leg, (name, units) in enumerate(zip(LEGS, size.outputs), start=1):
         found[name] = [vector(f"XM4_{leg}_{index}") for index in range(units)]
+
+    # Take the follower's load devices
+    units = quadrupler.DRIVE.follower_load.units
+    found["follower"] = [f"@m.{FOLLOWER_PATH}.x{side}{index}.{FOLLOWER_DEVICE}[id]" for side in "ab" for index in range(units)]
     return found
 
 
 def deck(size=quadrupler.CORE.bias) -> str:
     """The bench's deck for the bias mirror of the given size."""
     found = vectors(size)
-    legs = [{"name": name, "vectors": found[name]} for name in LEGS]
+    # A p-channel drain current runs out of the drain, so the follower's reads negative
+    legs = [{"name": name, "vectors": found[name], "sign": "-" if name == "follower" else "+"} for name in BRANCHES]
     return spice.render(TEMPLATE, input=found["ibias_branch"][0], legs=legs, columns=COLUMNS, data=DATA)
 
 
@@ -133,7 +143,7 @@ def means(table: dict) -> list:
 
 def residual(row: dict) -> float:
     """Total supply current less the ibias branch and the five legs, in uA."""
-    return row["total"] - row["ibias_branch"] - sum(row[name] for name in LEGS)
+    return row["total"] - row["ibias_branch"] - sum(row[name] for name in BRANCHES)
 
 
 def check_sum(row: dict, where: str, tolerance: float = TOLERANCE_UA) -> None:

@@ -45,9 +45,9 @@ tran 25p $&tstop 0 50p
 let total = -i(vdd)
 let ibias_branch = {{ input }}
 {%- for leg in legs %}
-let {{ leg.name }} = {{ leg.vectors[0] }}
+let {{ leg.name }} = {{ "-" if leg.sign == "-" else "" }}{{ leg.vectors[0] }}
 {%- for vector in leg.vectors[1:] %}
-let {{ leg.name }} = {{ leg.name }} + {{ vector }}
+let {{ leg.name }} = {{ leg.name }} {{ leg.sign }} {{ vector }}
 {%- endfor %}
 {%- endfor %}
 

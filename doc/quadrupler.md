@@ -16,7 +16,7 @@ own instances. Their sizes live in `ottprim/blocks/quadrupler.py` and
 | cell | contents |
 |---|---|
 | `qaf` | RC quadrature all-pass network, two first-order lattice sections per path, from `inp`/`inn` to the four phases I+, Q+, I- and Q- |
-| `drive` | one differential buffer per path, eight coupling capacitors, one per core gate, the eight gate bias resistors and the replica resistor that sets the gate bias |
+| `drive` | one differential buffer per path, eight coupling capacitors, one per core gate, the eight gate bias resistors, the replica resistor that sets the gate bias and the follower that copies it onto the resistors |
 | `quadrupler_core` | two push-push half circuits on one load resistor, the reference leg for `outn`, the bias mirror and the two bypasses of the `d` nodes |
 
 ### Core
@@ -54,20 +54,25 @@ Each buffer is an `nfet_pair` of 2 units of two 5 µm by 0.6 µm fingers, 20 µm
 per device, with a `res_array` load of two 2.85 µm by 50 µm units in series,
 about 11.7 kΩ, on each side. Its tail is a leg of the core's bias mirror. Each
 buffer output drives one top-pair gate and one doubler gate through its own
-pair of MIM units (two 27.2 µm squares, about 3 pF per gate, in one `cap_array`
-of four units). A `res_array` of two 1.41 µm by 46.18 µm units, about 22 kΩ,
+pair of MIM units (two 19.2 µm squares, about 1.47 pF per gate, in one
+`cap_array` of four units). A `res_array` of two 1.41 µm by 46.18 µm units, about 22 kΩ,
 holds each gate at the gate bias. The buffer keeps the plan's 20 µm per device,
 so that its input capacitance stays small: 73 fF per phase at 100 mV in and
 50 fF at 400 mV in. Its length of 0.6 µm and the wide bias resistors are there
 for matching, which the section Mismatch below derives.
 
-The gate bias is the `ibias` node itself. The 10 µA reference flows from the pin
-through the replica resistor, two 0.35 µm by 20 µm units of about 42 kΩ, into
-the bias mirror's input. The gate bias is therefore the mirror's input voltage
-plus 0.42 V. It follows the threshold of the mirror's devices and not VDD, which
-finding D4 of the design review asks. A `cap_array` of two 20 µm units bypasses
-it. The external source at `ibias` must work with 0.37 V across it at
-ss_hot_rchigh, where the supply is lowest and the gate bias high.
+The 10 µA reference flows from the `ibias` pin through the replica resistor, two
+0.35 µm by 20 µm units of about 42 kΩ, into the bias mirror's input. The pin
+therefore sits at the mirror's input voltage plus 0.42 V, which follows the
+threshold of the mirror's devices and not VDD, as finding D4 of the design review
+asks. A unity-gain amplifier copies it onto the node `gbias`, which holds the
+eight gate bias resistors and a `cap_array` of two 20 µm units as bypass. The
+amplifier's input pair is an `nfet_pair` of two units of two 4 µm by 1 µm
+fingers, its load a `pfet_pair` of low-threshold p-channel devices of the same
+size, and its tail a `res_array` like the replica, about 13 µA. The gates' DC
+current therefore returns through the amplifier and not through the mirror's
+input (section Settling). The external source at `ibias` must work with 0.37 V
+across it at ss_hot_rchigh, where the supply is lowest and the gate bias high.
 
 ### Quadrature network
 
@@ -528,6 +533,110 @@ primitives allow them, 60 µA buffer tails and 10 kΩ loads, which give only
 loads of 11.7 kΩ give 80.8 mV, at 438.7 µA. Buffer pairs of 0.6 µm length, for
 matching, bring it back to 66.6 mV.
 
+## Settling
+
+Each core gate is AC-coupled, so its mean level settles through its bias
+resistor after every change of the drive. Under mismatch the two gates of a pair
+settle unequally, and the decaying difference shows at the output as f0 and 3f0.
+Every windowed bench therefore proves its own settling.
+
+### The check
+
+`ottprim/analysis/settling.py` places two windows of whole f0 periods in every
+step of a bench: the later one ends at the next step, and the earlier one starts
+at least one coupling time constant, 100 ns, before it. The post script reports
+the later window and also prints the earlier window's figures under the prefix
+`early_`. It fails the run where the 4f0 moved by more than 1 % between the two,
+or where an HRR within 15 dB of its row moved by more than 0.5 dB. A nominal run
+is held to the binding rows (30, 20 and 30 dBc at f0, 2f0 and 3f0); a mismatch
+sample, which sign-off marks with `SIGNOFF_SEED`, to the 40-sample rows (25, 20
+and 30 dBc). With the windows a time constant apart, an exponential decay leaves
+no more error in the later window than the change that the check allows. The
+`hrr`, `direct`, `phase_error` and `amplitude` post scripts check every step, and
+`pnoise` compares the 4f0 over the first and the last five periods of its
+analysis window. `pytest -k decay` runs the check's tests.
+
+### Time constant
+
+The output's f0 and 3f0 decay with a single time constant after each step, which
+a fit of the phasors against time gives from the extracted block's mismatch
+samples. With the first layout's 3 pF coupling capacitors it was 136 to 146 ns
+at tt and 111 to 115 ns at ss_hot_rclow (tt samples 10 and 26, ss_hot_rclow
+sample 26). With settled windows those figures made a four-amplitude `hrr` run
+about 3 µs long, 75 s on one core at a largest step of 150 ps, and a 2-core CI
+would have run for over an hour. The coupling capacitors were therefore halved
+to 1.47 pF each (two 19.2 µm units per gate). Their bottom plates load the buffer
+outputs less, which makes up for the larger division at the gates: the settled
+4f0 at ss_hot_rclow and 100 mV rose from 21.4 to 22.8 mV, and the time constant
+fell to 75 to 79 ns at tt (samples 19, 26 and 37). Halving the bias resistors instead cut the settled
+4f0 there to 15.5 mV.
+
+### The slow mode on `ibias`
+
+The first layout also had a mode about 20 times slower. Its gate bias resistors
+met at the `ibias` pin, which only the 42 kΩ replica resistor in series with the
+bias mirror's input held. While driven, the gates' mean level sat
+0.5 to 0.8 mV above `ibias`, so a DC current of about 0.3 µA left the eight gates
+through their 22 kΩ resistors and flowed through the replica into the mirror's
+input. The coupling capacitors carry no DC, so it can only come from the gates'
+own devices. The mirror copied the extra 3 % into every leg, and the gates'
+about 30 pF in all charged through the replica and the mirror's input. In a 5 µs run of the extracted block at tt and
+100 mV, `ibias` rose from 1.266 V to 1.286 V, and from 1 µs to 4.8 µs the 4f0
+rose by 4.7 % and the supply current by 1.9 %, still moving at the end.
+
+A unity-gain amplifier now copies `ibias` onto its own node `gbias`, which holds
+the eight gate bias resistors and the bypass. Its input pair is an `nfet_pair`
+of 16 µm by 1 µm devices, its load a `pfet_pair` of low-threshold devices of the
+same size in an n-well, which keeps the input pair out of triode at 1.71 V, and
+its tail a 42 kΩ `res_array`, about 13 µA. `gbias` sits within 1.1 mV of `ibias`
+on the schematic at tt, ss_hot_rclow and ff_cold_rchigh, and the gates' current
+returns through the amplifier's output instead of the mirror's input. The
+`startup` bench (`benches/startup.sp`, 5 µs at 100 mV) shows the mode gone.
+
+| corner | start-up, 4f0 within 1 % of settled | settled 4f0 | drift of 4f0 from 1 µs to 5 µs | drift of supply current | supply current |
+|---|---|---|---|---|---|
+| tt | 180 ns | 40.18 mV | +0.0005 % | +0.0005 % | 443.3 µA |
+| ss_hot_rclow | 180 ns | 22.76 mV | +0.0007 % | +0.0005 % | 443.1 µA |
+
+The figures come from `signoff sim signoff/quadrupler.toml startup --corner tt
+--samples 0` and the same at ss_hot_rclow, on the extracted block of this
+layout. The start-up time is the end of the first window of five periods after
+which every window stays within 1 % of the mean of the last microsecond.
+
+### Settling times
+
+The settling of each step was chosen from the check itself. An exploratory
+deck held each amplitude far longer than needed (1000 ns for the first, 700 ns
+for each later one), and for every window position the check was applied to
+that window and the one 100 ns later. The table gives the earliest start of the
+earlier window after which the check passed to the end of the step, the worst
+over the extracted block's five nominal corners, the 40 mismatch samples at tt
+and the 40 at ss_hot_rclow, all at a largest step of 100 ps.
+
+| step | nominal corners, worst | tt, 40 samples, worst | ss_hot_rclow, 40 samples, worst | chosen in `benches/hrr.sp` |
+|---|---|---|---|---|
+| 0 to 100 mV | 380 ns (ff_cold_rchigh) | 380 ns (sample 3) | 280 ns (samples 3 and 36) | 440 ns |
+| 100 to 200 mV | 140 ns (ss_hot_rclow) | 280 ns (samples 6, 7 and 37) | 300 ns (sample 3) | 340 ns |
+| 200 to 300 mV | 80 ns | 220 ns (samples 12 and 37) | 180 ns (sample 12) | 280 ns |
+| 300 to 400 mV | 80 ns | 200 ns (sample 3) | 160 ns (sample 3) | 260 ns |
+
+Each step holds its settling time, then the two windows of 5 periods 5 periods
+apart, so a four-amplitude run lasts 2120 ns against the first layout's 1250 ns.
+The `direct` bench runs only at the five corners without mismatch and settles
+for 420 ns and then 180 ns. `pnoise` keeps its 400 ns, and `phase_error` its
+600, 200 and 100 ns, each with the second window after it. Every sign-off run
+applies the check to every step again, so a sample that had not settled would
+fail its run.
+
+The largest time step stays at 100 ps. A sign-off run with 150 ps failed the
+check in 7 of the 40 samples at tt: on tt sample 11 at 200 mV the HRR at f0 read
+38.1 dBc at 150 ps, against 35.4 dBc at 100 ps and 35.2 dBc at 50 ps with the same
+windows, because the linearized data of a coarser step carry errors of the same
+size as a spur 35 dB down, and those differ from window to window. On the first
+layout, settled, the 4f0 at 100 ps read 0.2 % to 1.0 % above a run at 50 ps at
+tt and ss_hot_rclow, and every HRR lay within 0.8 dB of it, the largest at 2f0 at
+ss_hot_rclow and 400 mV, 35.3 against 34.5 dBc.
+
 ## Measurement
 
 The `hrr` bench (`benches/hrr.sp`) drives each leg of `inp`/`inn` at A peak
@@ -568,26 +677,15 @@ fan the reference out at a higher current.
 
 ## Known weaknesses
 
-The block's bias settles slowly. In a run of the first sizing that held 400 mV
-for 5.5 µs at tt, the top-pair gates' DC level rose by about 18 mV, and out_4f0
-and the supply current crept upward with it, with a time constant of about 3 µs,
-toward about 195.5 mV and 445.7 µA where the `hrr` bench reads 189.7 mV and
-437.5 µA. That is far longer than the bench's 600 ns of settling. The HRR at
-2f0 of the `amplitude` bench, whose windows come later, differs from the `hrr`
-bench's by under 0.6 dB, and no row is near its limit for this, but out_4f0 and
-idd read about 3 % and 2 % low.
+The gates settle with a time constant of 75 to 79 ns at tt, so every settled
+`hrr` run holds 2.04 µs of simulation, and each windowed bench rests on its
+settling check (section Settling). The settling times were chosen on this
+layout; a layout that changes the gates' wiring needs them chosen again.
 
-The slow mode lives on the `ibias` node, which carries the gate bias to all eight
-gates through their bias resistors and coupling capacitors and which only the
-replica resistor and the mirror's input drive. In a run at tt that held 400 mV
-for 5 µs, 4f0, the supply current and the top-pair gates' mean level rose from
-187.4 mV, 435.7 µA and 1.2717 V at 1 µs to 192.5 mV, 443.1 µA and 1.2833 V at
-5 µs. With the `ibias` node held instead by an ideal source at its 1.264 V
-operating point, all three stood still from 1 µs on, at 182.6 mV, 421.5 µA and
-1.2649 V. What moves the node under drive has not been traced. The `ibias`
-branch also reads 10.06 to 10.20 µA in the supply-current windows instead of
-10 µA; with reltol at 1e-5 a scratch run read 10.02 to 10.03 µA, so part of that
-excess may be numerical. No fix is drawn yet.
+The `ibias` branch reads 10.06 to 10.20 µA in the supply-current windows of the
+schematic instead of 10 µA; with reltol at 1e-5 a scratch run read 10.02 to
+10.03 µA, so part of that excess may be numerical. That figure is from the first
+layout's schematic and was not rerun with the follower.
 
 The sink limit of the matching rows is looser than the review asked, for the
 reason given in the derivation, and the hand rotation of the `phase_error`
