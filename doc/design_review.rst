@@ -473,8 +473,11 @@ so it changed no architecture and had no review of its own.
        3.06 µs and took 75 s on one core at a largest step of 150 ps. The
        coupling capacitors were halved, which took the gates' time constant
        from 136 to 146 ns to 75 to 79 ns at tt, and the settled run is now
-       2.04 µs long. Its time on one core and the whole 2-core CI are in
-       ``doc/quadrupler.md``, section Measurement.
+       2.12 µs long at 100 ps, about 71 s on one core. That is still over the
+       40 core-seconds, and a 2-core CI would run for about 70 minutes; the
+       2-core CI was not timed to its end (``doc/quadrupler.md``, section
+       Measurement). The compact drive that follows is to shorten the gates'
+       time constant further.
    * - E2
      - The wiring budgets did not deliver the 40 mV budget: 80 fF a gate and
        150 fF a buffer output give about 35 mV at ss_hot_rclow.

@@ -1,11 +1,15 @@
 # Settling check of the windowed benches
 
 import math
+import re
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from ottprim.analysis import direct, hrr, pnoise, settling
+from ottprim.blocks import study
 from ottprim.analysis.settling import HRR_STEP_DB, OUTPUT_STEP, SettlingError, changes, judge
 
 F0 = 50e6
@@ -184,3 +188,11 @@ def test_decay_check_takes_the_sample_rows_from_signoff_seed(tmp_path, capsys, m
     monkeypatch.setenv("SIGNOFF_SEED", "3")
     assert hrr.main(["--data", str(path), "--settle", str(SETTLE)]) == 1
     assert "rows of 25, 20, 30 dB" in capsys.readouterr().err
+
+
+def test_decay_windows_of_the_study_are_those_of_the_signoff_bench():
+    # The sizing study reads the hrr bench's data with the windows that sign-off's post script uses
+    config = tomllib.loads((Path(__file__).resolve().parents[1] / "signoff" / "quadrupler.toml").read_text())
+    [bench] = [bench for bench in config["bench"] if bench["name"] == "hrr"]
+    found = {name: float(value) for name, value in re.findall(r"--(\w+) (\S+)", bench["post"])}
+    assert found == {"periods": study.POST["periods"], "settle": study.POST["settle"], "resettle": study.POST["resettle"]}

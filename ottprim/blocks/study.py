@@ -16,7 +16,8 @@ from . import quadrupler
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "hrr.sp"
 LIMITS = ROOT / "signoff" / "quadrupler.limits.toml"
-POST = dict(periods=5, settle=600e-9, resettle=200e-9)
+# The hrr bench's windows, as signoff/quadrupler.toml passes them to its post script
+POST = dict(periods=5, settle=440e-9, resettle=260e-9)
 
 
 def corners(path: Path = LIMITS) -> dict:

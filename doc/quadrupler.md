@@ -42,8 +42,8 @@ with its mean current set by the mirror, and in triode, so that it mixes the
 | bias mirror | `mirror` | 1 input unit and 42 output units of two 8 µm by 2 µm fingers, legs of 12, 12, 8, 8 and 2 units |
 | `d` bypass, each half | `cap_array` | 4 units of 25 µm by 25 µm, about 5.1 pF |
 
-The library has no PMOS, so one mirror fans the 10 µA of `ibias` out to every
-sink. Its input unit carries `ibias`, and each output unit carries 10 µA. The
+One n-channel mirror fans the 10 µA of `ibias` out to every sink; the only
+p-channel devices of the block are the gate bias follower's load. Its input unit carries `ibias`, and each output unit carries 10 µA. The
 legs sink 120 µA from each `d` node, 80 µA from each buffer tail and 20 µA
 through the reference leg. The reference leg carries 1/12 of the 240 µA core
 current through 12 times `R_L`, so `outn` sits at the DC level of `outp`.
@@ -154,16 +154,17 @@ layouts` draws them into `build/gds/`, and Magic's rule check must find no error
 | cell | size | area | extraction | devices |
 |---|---|---|---|---|
 | `qaf` | 348.4 µm by 276.6 µm | 96,360 µm² | R and C | 38 |
-| `drive` | 573.1 µm by 260.7 µm | 149,390 µm² | C | 52 |
+| `drive` | 447.1 µm by 229.4 µm | 102,540 µm² | C | DRIVE_LVS |
 | `quadrupler_core` | 286.6 µm by 159.1 µm | 45,603 µm² | C | 126 |
-| `quadrupler` | 582.8 µm by 705.6 µm | 411,227 µm² | C | 216 |
+| `quadrupler` | 456.8 µm by 674.3 µm | 307,993 µm² | C | TOP_LVS |
 
 The device counts are LVS's, after parallel devices are merged. Magic extracts
-292 MOS fingers, 98 resistors and 212 MIM units from `quadrupler`, 602 devices in
-all, as `python3 -m ottprim.blocks.quadrupler --count` predicts, plus 342
-coupling and ground capacitors. The `area` stretch row reads 411,227 µm² against
-its 20,000 µm², and is missed by 20 times. The MIM arrays take most of it: each
-coupling array of four 27.2 µm units sits in a ring of twelve dummies.
+324 MOS fingers, 102 resistors and 212 MIM units from `quadrupler`, 638 devices in
+all, as `python3 -m ottprim.blocks.quadrupler --count` predicts; the gate bias
+follower added 32 fingers and 4 resistors. The `area` stretch row reads
+307,993 µm² against its 20,000 µm², and is missed by 15 times. The MIM arrays take
+most of it: each coupling array of four 19.2 µm units sits in a ring of twelve
+dummies.
 
 The core sits at the bottom, the drive on it and the network above, each about
 the block's vertical axis. The core's halves are mirror images, with the load and
@@ -205,33 +206,37 @@ weaknesses).
 The layout check, `python3 -m ottprim.checks.layout --block NAME`, finds every
 pair, mirror and resistor array of a block in its GDS and judges its ring and
 dummies; `make layout-check` runs it on the four library cells and the four
-block cells, 44 items in all.
+block cells, 50 items in all. A `pfet_pair` is judged in its n-tap ring, whose
+dummies sit on `vdd`.
 
 ## Results
 
-The extracted figures come from `signoff run signoff/quadrupler.toml`, which
-simulates Magic's extraction of `quadrupler` at the five corners of the
-specification and the four input amplitudes of the `hrr` bench. The schematic
-figures come from `signoff sim signoff/quadrupler.toml hrr --schematic --samples
-0` with the same sizes. Each is the worst over its points.
+The extracted figures come from `signoff run signoff/quadrupler.toml` at commit
+b26104f, which simulates Magic's extraction of `quadrupler` at the five corners of
+the specification and the four input amplitudes of the `hrr` bench, on windows
+that the settling check accepted. The schematic figures come from `signoff sim
+signoff/quadrupler.toml hrr --schematic --samples 0` with the first layout's
+sizes and its unsettled windows; they were not rerun. Each is the worst over its
+points.
 
 | row | limit | extracted | where | schematic |
 |---|---|---|---|---|
-| out_4f0 | at least 20 mV | 21.7 mV | ss_hot_rclow, 100 mV | 66.4 mV |
-| hrr_f0 | at least 30 dBc | 32.3 dBc | ss_hot_rchigh | 62.4 dBc |
-| hrr_2f0 | at least 20 dBc | 28.7 dBc | tt, 400 mV | 22.4 dBc |
-| hrr_3f0 | at least 30 dBc | 35.5 dBc | ss_hot_rchigh | 67.8 dBc |
-| core_current | at most 500 µA | 440.1 µA | ff_cold_rclow | 436.9 µA |
-| d_margin (project row) | at least 0.40 V | 0.460 V | ff_cold_rclow | 0.470 V |
-| quad_phase (stretch) | within ±0.4° | -0.56° to +0.43°, missed at 3 of 20 points | ss_hot_rchigh, 400 mV, and tt, 400 mV | -1.20° to +0.29° |
-| quad_balance (stretch) | within ±0.05 dB | +0.04 to +0.072 dB, missed at 15 of 20 points | ss_hot_rclow | -0.020 to +0.041 dB |
-| out_offset (stretch) | at most 5 mV | 2.06 mV | ff_cold_rchigh | 1.09 mV |
-| area (stretch) | at most 20,000 µm² | 411,227 µm², missed | bounding box | |
+| out_4f0 | at least 20 mV | 22.8 mV | ss_hot_rclow, 100 mV | 66.4 mV |
+| hrr_f0 | at least 30 dBc | 32.5 dBc | ss_hot_rchigh | 62.4 dBc |
+| hrr_2f0 | at least 20 dBc | 28.3 dBc | tt | 22.4 dBc |
+| hrr_3f0 | at least 30 dBc | 36.1 dBc | ss_hot_rchigh | 67.8 dBc |
+| core_current | at most 500 µA | 448.5 µA | ss_hot_rchigh | 436.9 µA |
+| d_margin (project row) | at least 0.40 V | 0.462 V | ff_cold_rclow | 0.470 V |
+| quad_phase (stretch) | within ±0.4° | -0.61° to +0.50°, missed at 5 of 20 points | ss_hot_rchigh | -1.20° to +0.29° |
+| quad_balance (stretch) | within ±0.05 dB | +0.040 to +0.074 dB, missed at 16 of 19 points | ss_hot_rclow | -0.020 to +0.041 dB |
+| out_offset (stretch) | at most 5 mV | 1.62 mV | ff_cold_rchigh | 1.09 mV |
+| area (stretch) | at most 20,000 µm² | 307,993 µm², missed | bounding box | |
 
 Every binding row holds on the extracted block. The mismatch rows follow in the
 section Mismatch; four of them are missed after extraction.
 
-Each change of more than 1 dB has one of three causes.
+On the first layout, each change of more than 1 dB against the schematic had one
+of three causes.
 
 - The 4f0 falls by 9.7 dB at ss_hot_rclow and 100 mV, and by 8.9 dB at tt (106
   to 38 mV). The schematic twin left out the capacitance that the layout adds.
@@ -248,9 +253,10 @@ Each change of more than 1 dB has one of three causes.
   centred on the extracted block: on the schematic, without the wiring, its phase
   sits up to 1.2° low, which costs 2f0 at ss_hot_rclow.
 
-The plan's own budgets for 4f0 (50 mV at ss_hot_rclow and 100 mV) and for the HRR
-at 2f0 (26 dBc) are missed after extraction at 21.7 mV, and held at 28.7 dBc. The
-current budget, 480 µA, holds at 440.1 µA.
+The plan's budget for 4f0 on the extracted block, 40 mV at ss_hot_rclow and
+100 mV, is missed at 22.8 mV. The current budget, 480 µA, holds at 448.5 µA; the
+gate bias follower added about 13 µA. The sign-off printed 19 values of
+quad_balance for 20 points, which was not looked into.
 
 ### Corner crossings
 
@@ -260,7 +266,9 @@ The configuration holds the cold slow and hot fast corners at 1.71 V with both
 passive corners (second review, case R2), the skewed processes with both
 passive corners at 27 °C and 1.8 V, and tt at 1.62 V and 1.98 V as
 characterisation points. Each figure is the worst over the four amplitudes,
-from the run in `build/signoff/crossings.sim.hrr/spec`.
+from the run in `build/signoff/crossings.sim.hrr/spec`. The table is the first
+layout's, on its unsettled windows; the crossings were not rerun after the
+follower, the halved coupling and the settling check.
 
 | corner | out_4f0 | hrr_f0 | hrr_2f0 | hrr_3f0 | core current | lowest `d` |
 |---|---|---|---|---|---|---|
@@ -362,15 +370,15 @@ run where they differ by more than 2 %. The stretch row `direct_gain` reads the
 
 | corner | 100 mV | 200 mV | 300 mV | 400 mV |
 |---|---|---|---|---|
-| tt | 5.43 dB | 5.72 dB | 5.73 dB | 5.94 dB |
-| ss_hot_rclow | 4.60 dB | 5.01 dB | 5.23 dB | 5.60 dB |
-| ss_hot_rchigh | 4.84 dB | 5.68 dB | 5.53 dB | 5.59 dB |
-| ff_cold_rclow | 6.18 dB | 6.30 dB | 6.56 dB | 6.91 dB |
-| ff_cold_rchigh | 6.42 dB | 6.37 dB | 6.24 dB | 6.34 dB |
+| tt | 5.30 dB | 5.50 dB | 5.57 dB | 5.79 dB |
+| ss_hot_rclow | 4.76 dB | 5.05 dB | 5.31 dB | 5.68 dB |
+| ss_hot_rchigh | 4.50 dB | 5.17 dB | 5.10 dB | 5.20 dB |
+| ff_cold_rclow | 6.20 dB | 6.29 dB | 6.56 dB | 6.89 dB |
+| ff_cold_rchigh | 6.01 dB | 5.88 dB | 5.79 dB | 5.90 dB |
 
-The row holds at 4.6 dB or more against its 3 dB. Over amplitude the gain rises,
-by 0.5 to 1.0 dB from 100 to 400 mV at four corners, and stays within 0.2 dB at
-ff_cold_rchigh. The thesis's measured gain over direct generation (chapter 4,
+The row holds at 4.5 dB or more against its 3 dB, settled as the `hrr` bench is.
+Over amplitude the gain rises, by 0.5 to 0.9 dB from 100 to 400 mV at four
+corners, and stays within 0.3 dB at ff_cold_rchigh. The thesis's measured gain over direct generation (chapter 4,
 table 4.1) falls as the input power rises, from about 7.5 dB at 1 dBm to about
 4.7 dB at 12 dBm, so the trend here has the opposite sign. The likely reason is
 the bias, though it has not been checked by a run. The thesis's core drew about
@@ -385,13 +393,14 @@ limit as the amplitude rises, may add to it.
 
 The `pnoise` bench (`benches/pnoise.sp`) drives `quadrupler` at 300 mV with a
 phase that is white noise from trnoise, 10 mrad rms with a new value every 10 ns.
-After 400 ns of settling, `benches/pnoise_post.py` takes the phase of the input at
+After 400 ns of settling, which the post checks by the 4f0 over the first and the
+last five periods of its window, `benches/pnoise_post.py` takes the phase of the input at
 f0 and of the output at 4f0, one value per period of f0 from the period's mean of
 the signal times a complex exponential, which removes every other harmonic. It
 takes out each phase's mean and slope and compares their power from 1 to 10 MHz
-offset. At tt the input holds 3.78 mrad and the output 14.97 mrad in that band, and
-the stretch row `pn_degradation` reads 11.96 dB against 20 log10(4) = 12.04 dB,
-within its 11.04 to 13.04 dB. trnoise differs from run to run, which sign-off
+offset. On the first layout at tt the input held 3.78 mrad and the output 14.97 mrad in
+that band, 11.96 dB; on this layout the stretch row `pn_degradation` reads
+12.16 dB against 20 log10(4) = 12.04 dB, within its 11.04 to 13.04 dB. trnoise differs from run to run, which sign-off
 notes, so the figure moves a little between runs.
 
 The measurement was compared with a hand calculation. A sine with sinusoidal
@@ -410,23 +419,20 @@ extraction.
 
 | row | limit | extracted, worst of 40 | schematic, worst of 40 | plan's budget |
 |---|---|---|---|---|
-| mc_hrr_f0 at tt (specification) | at least 25 dBc | 20.7 dBc, missed | 31.5 dBc | 27 dBc |
-| mc_hrr_f0_ss at ss_hot_rclow | at least 25 dBc | 18.3 dBc, missed | 29.2 dBc | 27 dBc |
-| mc_hrr_2f0_tt | at least 20 dBc | 25.3 dBc | 25.2 dBc | 25 dBc |
-| mc_hrr_2f0_ss | at least 20 dBc | 24.1 dBc | 26.0 dBc | 25 dBc |
-| mc_hrr_3f0_tt | at least 30 dBc | 27.5 dBc, missed | 34.1 dBc | 32 dBc |
-| mc_hrr_3f0_ss | at least 30 dBc | 25.5 dBc, missed | 32.8 dBc | 32 dBc |
+| mc_hrr_f0 at tt (specification) | at least 25 dBc | 22.3 dBc, missed (sample 24) | 31.5 dBc | 27 dBc |
+| mc_hrr_f0_ss at ss_hot_rclow | at least 25 dBc | 19.2 dBc, missed (sample 24) | 29.2 dBc | 27 dBc |
+| mc_hrr_2f0_tt | at least 20 dBc | 24.8 dBc (sample 9) | 25.2 dBc | 25 dBc |
+| mc_hrr_2f0_ss | at least 20 dBc | 22.3 dBc (sample 35) | 26.0 dBc | 25 dBc |
+| mc_hrr_3f0_tt | at least 30 dBc | 29.1 dBc, missed (sample 4) | 34.1 dBc | 32 dBc |
+| mc_hrr_3f0_ss | at least 30 dBc | 28.0 dBc, missed (sample 4) | 32.8 dBc | 32 dBc |
 
-Four rows are missed after extraction, by 2.5 to 6.7 dB, with 3 to 19 of 160
-points outside. They stay in `signoff/pending` with these figures. The worst
-sample at tt, sample 26 at 100 mV, carries 3.5 mV of f0 against 38.2 mV of 4f0;
-the 4f0 there is 9 dB lower than on the schematic (section Results), while the
-spurs that mismatch leaves do not shrink with it. The rows at 2f0 hold, since the
-network's centring on the extraction took the nominal 2f0 down.
-Getting the 4f0 back is the way to close them. In a scratch run of the extracted
-block with 20 µA more in each buffer tail (an ideal sink added at each tail, 40 µA
-in all), the 4f0 at ss_hot_rclow and 100 mV rose from 21.7 to 34.2 mV and the
-nominal HRR at f0 by 1.5 dB there. No sizing change has been made yet.
+The extracted column is settled: every one of the 80 samples passed the settling
+check. Four rows are missed, by 0.9 to 5.8 dB, with 1 to 13 of 160 points
+outside. They stay in `signoff/pending` with these figures. The worst points lie
+at 100 mV, where the 4f0 is least. On the first layout, read on unsettled
+windows, the same rows gave 20.7, 18.3, 27.5 and 25.5 dBc; settled windows, the
+follower and the halved coupling together gained 1 to 2.5 dB. The rows at 2f0
+hold. The mismatch-margin sizing that follows this work is to close the rest.
 
 ### Sensitivities
 
@@ -481,13 +487,14 @@ per % here against 0.29 mV per % in the review's probe with ideal drive.
 |---|---|---|---|---|
 | sink_match | `sinks`, core with both `d` nodes held at 0.45 V | 1.18 % (mean ± 3 sigma) | 1.18 % | ±5.8 % |
 | tail_match | `sinks` | 1.53 % | 1.58 % | ±2.9 % |
-| buffer_gain_match | `buffers`, both buffers fed alike, AC at f0 | 0.081 dB | 0.091 dB | ±0.18 dB |
-| buffer_phase_match | `buffers` | 0.069° | 0.097° | ±0.28° |
-| lattice_phase_match | `lattice`, network into the real buffers, AC at f0 | sigma 0.099° | sigma 0.082° | 0.11° |
-| lattice_balance_match | `lattice` | sigma 0.0030 dB | sigma 0.0023 dB | 0.05 dB |
+| buffer_gain_match | `buffers`, both buffers fed alike, AC at f0 | 0.088 dB | 0.091 dB | ±0.18 dB |
+| buffer_phase_match | `buffers` | 0.071° | 0.097° | ±0.28° |
+| lattice_phase_match | `lattice`, network into the real buffers, AC at f0 | sigma 0.097° | sigma 0.082° | 0.11° |
+| lattice_balance_match | `lattice` | sigma 0.0029 dB | sigma 0.0023 dB | 0.05 dB |
 
-Every matching row holds after extraction. The lattice's phase spread grew from
-0.082° to 0.099° with the extracted wiring, within its 0.11°.
+Every matching row holds after extraction, in the run at commit b26104f. The
+lattice's phase spread grew from 0.082° to 0.097° with the extracted wiring,
+within its 0.11°.
 
 Two rows missed their shares before the resizing. The lattice phase spread was
 0.175° with resistors of 1.41 µm width, whose heads dominate their mismatch; at
@@ -510,11 +517,12 @@ of 0.95. The check fails outside 0.6 to 1.4.
 
 Each fault is a patch in `tests/faults/` that sign-off applies to a copy, builds
 with `make blocks`, which draws the layouts too, and judges on the extracted
-block. All three are caught in the last run.
+block. In the run at commit b26104f two of the three are caught; see Known
+weaknesses for `half_width_top_pair`.
 
 | fault | change | caught by |
 |---|---|---|
-| `half_width_top_pair` | half B's top pair at 2 units per device instead of 4, in the schematic and the layout | `hrr_2f0`, 2.6 to 13.7 dBc, all 20 points under 20 dBc |
+| `half_width_top_pair` | half B's top pair at 2 units per device instead of 4, in the schematic and the layout | not caught: `hrr_2f0` reads 2.9 to 13.3 dBc at four corners, and the run at ss_hot_rchigh fails the settling check |
 | `qaf_resistor_0p6` | the p-leg resistor of section I2 at 0.6 times its value, in the schematic and the layout | `hrr_2f0`, -1.3 to 10.1 dBc, all 20 points under 20 dBc |
 | `shorted_tail` | a metal 1 strap from the `d_a` riser beside bypass A to its guard ring, in the core's layout generator | LVS of `quadrupler_core`, port `vss` gains devices of `d_a` |
 
@@ -641,17 +649,16 @@ ss_hot_rclow and 400 mV, 35.3 against 34.5 dBc.
 
 The `hrr` bench (`benches/hrr.sp`) drives each leg of `inp`/`inn` at A peak
 about 1.2 V and steps A through 100, 200, 300 and 400 mV in one transient. Each
-step ramps over two periods. The first window starts 400 ns after start-up and
-each later one 150 ns after its step. A window is 5 whole periods at a fixed
-step of 25 ps, with a largest time step of 100 ps. `benches/hrr_post.py` takes
-the FFT of each window with no window function and prints the figures once per
-amplitude.
+step ramps over two periods and settles for the time that section Settling
+chose, 440, 340, 280 and 260 ns. Two windows of 5 whole periods follow, 5 periods
+apart, on a fixed grid of 25 ps with a largest time step of 100 ps.
+`benches/hrr_post.py` takes the FFT of each window with no window function,
+applies the settling check and prints the later window's figures once per
+amplitude, then the earlier window's.
 
-The settling and the largest step were 600 ns, 200 ns and 50 ps on the schematic.
-They were cut so that the extracted block's 85 runs fit CI's time. On the
-extracted block at tt the cut took one run from 49.9 s to 21.9 s on one core and
-moved the 4f0 by 0.6 % at 100 mV and 1.1 % at 400 mV, and each HRR by under
-0.7 dB; the largest time step alone moved the 4f0 by up to 1.7 %.
+Before the settling check the windows started 400 ns after start-up and 150 ns
+after each step, cut from the schematic's 600 ns and 200 ns to fit CI's time;
+that cut read the mismatch samples before their gates had settled.
 
 The figures were checked once against a second method. ngspice's own Fourier
 analysis of the last period, printed by the same run, agreed with the FFT at 4f0
@@ -664,23 +671,38 @@ of each other wherever the HRR was under 50 dBc.
 
 | item | figure |
 |---|---|
-| one four-amplitude `hrr` run on one core, extracted block at tt | 21.9 s with the settling and step above; 49.9 s with the schematic's |
-| one four-amplitude `hrr` run on one core, schematic at tt, the schematic's settling and step | 24.3 s |
-| devices that Magic extracts from `quadrupler` | 292 MOS fingers, 98 resistors and 212 MIM units, 602 in all, and 342 capacitors of wiring |
-| `signoff run signoff/quadrupler.toml`, with the faults | 12 min 25 s on 6 cores while CI ran on the other two; 617.6 s of spec and 126.0 s of faults |
-| `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), commit 6151e8f | 2196 s (36.6 min); the quadrupler's spec took 1770 s, its faults 190 s and its DRC 192 s |
-| the same on 6 cores, commit 82c16d1 | 905 s |
+| one settled four-amplitude `hrr` run on one core, extracted block at tt, 2.12 µs at 100 ps | about 71 s on an idle machine, from 41.8 s for 1.25 µs there; 124.6 s measured with six other runs on the machine |
+| the same before the follower and the settling check, 1.25 µs at 100 ps | 31.7 s on an idle machine, 41.8 s with the follower, whose 32 fingers add 26 % to the device evaluation |
+| devices that Magic extracts from `quadrupler` | 324 MOS fingers, 102 resistors and 212 MIM units, 638 in all |
+| `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), commit b26104f | not finished: stopped after 21 minutes, in the quadrupler's spec, while a sign-off run held the other six cores; each `hrr` run took 146 s there |
+| the first layout's `.ci/run`, pinned to 2 cores, commit 6151e8f | 2196 s (36.6 min) |
+
+The settled runs do not fit CI's time. About 95 `hrr` runs of about 71 core-seconds
+each need about 56 minutes of two cores on their own, against the plan's
+40 core-seconds a run and 60 minutes for the whole CI. A largest step of 150 ps
+would cut a run by a third, but it moves the small spurs (section Settling).
+The remaining lever is the gates' time constant, which the compact drive is to
+shorten with less wiring on the gates.
 
 The dummy rings of the MIM arrays add 150 units, which cost little simulation
-time. The bias mirror alone has 180 fingers, because the library has no PMOS to
-fan the reference out at a higher current.
+time. The bias mirror alone has 180 fingers, because every leg is built of units
+of the 10 µA reference.
 
 ## Known weaknesses
 
 The gates settle with a time constant of 75 to 79 ns at tt, so every settled
-`hrr` run holds 2.04 µs of simulation, and each windowed bench rests on its
+`hrr` run holds 2.12 µs of simulation, and each windowed bench rests on its
 settling check (section Settling). The settling times were chosen on this
 layout; a layout that changes the gates' wiring needs them chosen again.
+
+The planted fault `half_width_top_pair` is no longer caught. At ss_hot_rchigh
+and 200 mV its HRR at f0, 42.8 dBc, moves by 0.68 dB between the two windows, so
+the settling check fails that run, and sign-off counts the fault's row as an
+error rather than a failure; the faults check fails (run at commit b26104f). The
+other four corners give 2.9 to 13.3 dBc at 2f0, far under the row. A run of the
+same deck outside sign-off, without sign-off's simulator settings, moved the same
+figure by 0.07 dB, so the check works close to the simulation's own resolution
+for a spur 40 to 45 dB down. Not fixed yet.
 
 The `ibias` branch reads 10.06 to 10.20 µA in the supply-current windows of the
 schematic instead of 10 µA; with reltol at 1e-5 a scratch run read 10.02 to
