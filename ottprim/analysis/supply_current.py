@@ -14,7 +14,7 @@ import numpy as np
 
 from .. import spice
 from ..blocks import quadrupler
-from ..blocks.study import LIMITS, POST, corners, setting, write_netlist
+from ..blocks.study import LIMITS, corners, setting, write_netlist
 from .second_run import RunError, run_text
 from .spectrum import SpectrumError, last_periods, read_table, segments, time_step
 
@@ -53,6 +53,9 @@ PLAN = (
     ("bias branches", ("follower",), 20.0),
 )
 PLAN_TOTAL_UA = 480.0
+
+# Windows of templates/benches/supply_current.sp.j2, whose steps are those of the first layout's hrr bench
+POST = dict(periods=5, settle=600e-9, resettle=200e-9)
 
 # Amplitudes within a microvolt are one step, as in the hrr bench
 LEVEL_TOLERANCE = 1e-6
