@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from . import settling
-from .hrr import amplitude_windows, ratio_db, windowed_main
+from .hrr import ratio_db, settled_figures, windowed_main
 from .spectrum import phasor
 
 COLUMNS = ("normal", "direct", "idd_normal", "idd_direct", "amp")
@@ -56,13 +56,8 @@ def figures(table: dict, f0: float = 50e6, periods: int = 5, settle: float = 800
     Each chain's 4f0 must hold within the settling check's step between the two windows; the
     bench prints no HRR, so `rows` is not used.
     """
-    results = []
-    for amplitude, pair in amplitude_windows(table, f0, periods, settle, resettle, spacing, DirectError, log, "direct"):
-        early = segment_figures(table, pair.early, f0, periods, amplitude)
-        late = segment_figures(table, pair.late, f0, periods, amplitude)
-        settling.judge(early, late, f"{amplitude * 1e3:g} mV", outputs=SETTLED, rows={})
-        results.append(dict(late, early=early, early_window_ns=pair.early.start * 1e9, window_ns=pair.late.start * 1e9))
-    return sorted(results, key=lambda result: result["amplitude_mv"])
+    return settled_figures(table, segment_figures, f0, periods, settle, resettle, spacing, DirectError, log, "direct",
+                           SETTLED, {})
 
 
 def main(argv=None) -> int:

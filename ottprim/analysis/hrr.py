@@ -155,11 +155,18 @@ def figures(table: dict, f0: float = 50e6, periods: int = 5, settle: float = 800
     Each HRR within reach of its row in `rows` is held to the check. Each result holds the
     earlier window's figures under `early` and the two windows' starts.
     """
+    return settled_figures(table, segment_figures, f0, periods, settle, resettle, spacing, HrrError, log, "hrr",
+                           ("out_4f0_mv",), rows)
+
+
+def settled_figures(table: dict, figures_of, f0: float, periods: int, settle: float, resettle: float, spacing: float,
+                    error: type, log, name: str, outputs: tuple, rows: dict) -> list:
+    """Each amplitude's later-window figures from `figures_of`, checked against its earlier window, in amplitude order."""
     results = []
-    for amplitude, pair in amplitude_windows(table, f0, periods, settle, resettle, spacing, HrrError, log):
-        early = segment_figures(table, pair.early, f0, periods, amplitude)
-        late = segment_figures(table, pair.late, f0, periods, amplitude)
-        settling.judge(early, late, f"{amplitude * 1e3:g} mV", outputs=("out_4f0_mv",), rows=rows)
+    for amplitude, pair in amplitude_windows(table, f0, periods, settle, resettle, spacing, error, log, name):
+        early = figures_of(table, pair.early, f0, periods, amplitude)
+        late = figures_of(table, pair.late, f0, periods, amplitude)
+        settling.judge(early, late, f"{amplitude * 1e3:g} mV", outputs=outputs, rows=rows)
         results.append(dict(late, early=early, early_window_ns=pair.early.start * 1e9, window_ns=pair.late.start * 1e9))
 
     # Sort by amplitude, ties in time order
