@@ -6,8 +6,8 @@
 * CI. In the second copy the doubler gates sit on the gate bias node ibias and the drive's
 * doubler outputs are left open, so each doubler only sinks the DC current of its mirror
 * leg, as the laser cut of the reference thesis (chapter 4) left it. Each copy has its own
-* supply and reference current. The amplitude steps, windows, settling check and largest time
-* step are those of the hrr bench; the settling times are shorter, since the bench runs only at
+* supply and reference current. The amplitude steps, windows, settling check, largest time
+* step and spline grid are those of the hrr bench; the settling times are shorter, since the bench runs only at
 * the five corners without mismatch. benches/direct_post.py prints both 4f0 and their ratio per
 * amplitude.
 
@@ -39,8 +39,7 @@ Bsource_qn qn 0 V = {vcm} - {gain}*v(envelope)*cos(2*pi*f0*time)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 25p $&tstop 0 100p
-linearize v(outp_n) v(outn_n) v(outp_d) v(outn_d) i(vdd_normal) i(vdd_direct)
+tran 25p $&tstop 0 200p
 
 * Name the columns and mark each segment with its target amplitude
 let normal = v(outp_n) - v(outn_n)

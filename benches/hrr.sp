@@ -7,9 +7,11 @@
 * The settling times are the longest that the check asked for over the extracted block's five
 * corners and 40 mismatch samples at tt and at ss_hot_rclow, plus 60 ns or more;
 * doc/quadrupler.md gives the runs. A 10 uA ideal source from VDD feeds ibias.
-* benches/hrr_post.py reads hrr.txt and prints the figures per amplitude. The largest time
-* step stays at 100 ps: at 150 ps the linearized data moved an HRR of 35 dBc at f0 by up to
-* 3 dB against 50 ps, which the settling check saw as an unsettled run.
+* benches/hrr_post.py reads hrr.txt and prints the figures per amplitude. The deck writes the
+* simulator's own time points, at most 200 ps apart, and the post script moves them onto a
+* 25 ps grid by cubic spline. A step that divides the period keeps the integration error on the
+* harmonics of f0; at 150 ps an HRR of 40 dBc at f0 moved by 3 dB. doc/quadrupler.md, section
+* Settling, compares 200 ps with 50 ps.
 
 .param f0=50e6 vcm=1.2 iref=10u ramp=40n
 .param a1=0.1 a2=0.2 a3=0.3 a4=0.4
@@ -32,8 +34,7 @@ Vinn source_n inn dc 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 25p $&tstop 0 100p
-linearize v(outp) v(outn) v(xdut.tap) v(xdut.tan) v(xdut.tbp) v(xdut.tbn) v(xdut.dap) v(xdut.dan) v(xdut.dbp) v(xdut.dbn) v(xdut.xcore.d_a) v(xdut.xcore.d_b) i(vdd) i(vinp)
+tran 25p $&tstop 0 200p
 
 * Name the columns and mark each segment with its target amplitude
 let outp = v(outp)

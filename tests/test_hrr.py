@@ -305,6 +305,25 @@ def test_uneven_steps_fail():
         figures(table, F0, PERIODS, SETTLE, RESETTLE)
 
 
+def test_uneven_steps_pass_through_the_spline_grid(tmp_path, capsys):
+    # Drop a third of the time points over most of the run, as an adaptive step would leave them
+    table = columns([first()])
+    index = np.arange(len(table["time"]))
+    keep = ~((index % 3 == 1) & (index > 100) & (index < len(index) - 100))
+    path = write(tmp_path / "hrr.txt", {name: values[keep] for name, values in table.items()})
+
+    # Read it without and with the grid
+    code, _, err = run(capsys, "--data", path, "--settle", SETTLE, "--resettle", RESETTLE)
+    assert code == 1 and "uneven" in err
+    code, out, err = run(capsys, "--data", path, "--settle", SETTLE, "--resettle", RESETTLE, "--grid", STEP / 4)
+    assert code == 0, err
+    assert "cubic spline" in err
+    [result] = parse(out)
+    assert result["out_4f0_mv"] == pytest.approx(30.0, rel=1e-4)
+    assert result["hrr_f0_db"] == pytest.approx(40.0, abs=0.01)
+    assert run(capsys, "--data", path, "--grid", 0)[0] == 2
+
+
 def test_non_positive_idd_fails():
     with pytest.raises(HrrError, match="idd"):
         bench(first(idd=-320e-6))

@@ -195,4 +195,5 @@ def test_decay_windows_of_the_study_are_those_of_the_signoff_bench():
     config = tomllib.loads((Path(__file__).resolve().parents[1] / "signoff" / "quadrupler.toml").read_text())
     [bench] = [bench for bench in config["bench"] if bench["name"] == "hrr"]
     found = {name: float(value) for name, value in re.findall(r"--(\w+) (\S+)", bench["post"])}
-    assert found == {"periods": study.POST["periods"], "settle": study.POST["settle"], "resettle": study.POST["resettle"]}
+    assert found == {"periods": study.POST["periods"], "settle": study.POST["settle"], "resettle": study.POST["resettle"],
+                     "grid": study.GRID}

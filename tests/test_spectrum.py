@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from ottprim.analysis.spectrum import SpectrumError, phasor, read_wave, window
+from ottprim.analysis.spectrum import SpectrumError, phasor, read_wave, resample, time_step, window
 
 F0 = 50e6
 STEP = 20e-12
@@ -60,3 +60,58 @@ def test_window_refuses_uneven_and_short_waveforms():
 def test_bin_outside_the_window_fails():
     with pytest.raises(SpectrumError):
         phasor(np.zeros(64), 40, F0, 0.0)
+
+
+# Resampling of the simulator's own time points
+
+def uneven_time(step=100e-12, length=400e-9, seed=5):
+    # Draw steps of 50 to 100 % of `step`, as an adaptive run takes them
+    steps = step * np.random.default_rng(seed).uniform(0.5, 1.0, round(2 * length / step))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= length]
+
+
+def test_spline_keeps_a_spur_45_db_down():
+    # A 200 MHz tone of 100 mV with its harmonics and an f0 spur 45 dB down, on steps of 50 to 100 ps
+    time = uneven_time(length=420e-9)
+    spur = 0.1 * 10 ** (-45 / 20)
+    values = (0.1 * np.cos(2 * math.pi * 4 * F0 * time) + 0.03 * np.cos(2 * math.pi * 8 * F0 * time + 1.0)
+              + 0.01 * np.cos(2 * math.pi * 12 * F0 * time + 2.0) + spur * np.cos(2 * math.pi * F0 * time + 0.3))
+    moved = resample({"time": time, "out": values}, 25e-12)
+    assert time_step(moved["time"]) == pytest.approx(25e-12)
+
+    # Compare both tones with the ones drawn
+    count = round(400e-9 / 25e-12)
+    found = phasor(moved["out"][:count], 20, F0, 0.0)
+    tone = phasor(moved["out"][:count], 80, 4 * F0, 0.0)
+    print(f"spur {20 * math.log10(abs(found) / spur):+.5f} dB off, 4f0 {abs(tone) / 0.1 - 1:+.2e} off")
+    assert 20 * math.log10(abs(found) / spur) == pytest.approx(0.0, abs=0.01)
+    assert cmath.phase(found) == pytest.approx(0.3, abs=1e-3)
+    assert abs(tone) == pytest.approx(0.1, rel=1e-4)
+
+
+def test_spline_holds_a_stepped_level():
+    time = np.array([0.0, 1e-9, 1.5e-9, 2e-9, 3e-9, 3.2e-9, 4e-9])
+    level = np.array([0.1, 0.1, 0.2, 0.2, 0.2, 0.3, 0.3])
+    moved = resample({"time": time, "amp": level, "out": time * 2}, 0.5e-9, held=("amp",))
+    assert list(moved["amp"]) == [0.1, 0.1, 0.1, 0.2, 0.2, 0.2, 0.2, 0.3, 0.3]
+    assert moved["out"] == pytest.approx(moved["time"] * 2)
+
+
+def test_spline_drops_repeated_time_points():
+    time = np.array([0.0, 1e-9, 2e-9, 2e-9, 3e-9, 4e-9])
+    moved = resample({"time": time, "out": np.array([0.0, 1.0, 2.0, 2.0, 3.0, 4.0])}, 1e-9)
+    assert list(moved["time"]) == pytest.approx([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
+    assert list(moved["out"]) == pytest.approx([0.0, 1.0, 2.0, 3.0, 4.0])
+
+
+def test_spline_refuses_bad_input():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
+    with pytest.raises(SpectrumError, match="falls"):
+        resample({"time": np.array([0.0, 2e-9, 1e-9, 3e-9, 4e-9]), "out": time}, 1e-9)
+    with pytest.raises(SpectrumError, match="too few"):
+        resample({"time": time[:3], "out": time[:3]}, 1e-9)
+    with pytest.raises(SpectrumError, match="not positive"):
+        resample({"time": time, "out": time}, 0.0)
+    with pytest.raises(SpectrumError, match="no column amp"):
+        resample({"time": time, "out": time}, 1e-9, held=("amp",))

@@ -11,7 +11,7 @@ import numpy as np
 
 from . import settling
 from .settling import SettlingError
-from .spectrum import SpectrumError, Window, phasor, read_columns, segments, time_step
+from .spectrum import SpectrumError, Window, phasor, read_columns, resample, segments, time_step
 
 COLUMNS = ("outp", "outn", "tap", "tan", "tbp", "tbn", "dap", "dan", "dbp", "dbn", "da", "db", "idd", "iin", "amp")
 
@@ -200,6 +200,9 @@ def windowed_main(argv, name: str, description: str, columns: tuple, figures_of,
     parser.add_argument("--resettle", type=float, default=resettle, help="seconds from each later step to its first window")
     parser.add_argument("--spacing", type=float, default=settling.TIME_CONSTANT,
                         help="least seconds between the starts of each step's two windows")
+    parser.add_argument("--grid", type=float,
+                        help="seconds between samples of a cubic spline through the simulator's own time points, "
+                             "for a deck that writes them without linearize")
     try:
         args = parser.parse_args(argv)
     except SystemExit as stop:
@@ -208,6 +211,9 @@ def windowed_main(argv, name: str, description: str, columns: tuple, figures_of,
     # Check the arguments
     if not args.f0 > 0 or args.periods < 1 or not args.settle >= 0 or not args.resettle >= 0 or not args.spacing > 0:
         print(f"{name}: --f0, --periods and --spacing must be positive, --settle and --resettle not negative", file=sys.stderr)
+        return 2
+    if args.grid is not None and not args.grid > 0:
+        print(f"{name}: --grid must be positive", file=sys.stderr)
         return 2
     if args.data:
         path = Path(args.data)
@@ -224,8 +230,11 @@ def windowed_main(argv, name: str, description: str, columns: tuple, figures_of,
     try:
         rows = settling.rows_of_run(os.environ.get("SIGNOFF_SEED"))
         log(f"{name}: HRRs held to rows of {', '.join(f'{row:g}' for row in rows.values())} dB at f0, 2f0 and 3f0")
-        results = figures_of(read_columns(path, columns, error), args.f0, args.periods, args.settle, args.resettle,
-                             args.spacing, log, rows)
+        table = read_columns(path, columns, error)
+        if args.grid:
+            log(f"{name}: {len(table['time'])} time points moved onto a grid of {args.grid * 1e12:g} ps by cubic spline")
+            table = resample(table, args.grid, held=("amp",))
+        results = figures_of(table, args.f0, args.periods, args.settle, args.resettle, args.spacing, log, rows)
     except (error, SettlingError, SpectrumError, OSError) as problem:
         print(f"{name}: {problem}", file=sys.stderr, flush=True)
         return 1

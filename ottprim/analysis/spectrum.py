@@ -6,6 +6,7 @@ from pathlib import Path
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 
 class SpectrumError(ValueError):
@@ -134,6 +135,45 @@ def time_step(time: np.ndarray) -> float:
         raise SpectrumError(f"the time steps are uneven: the sample at {time[worst]:.6g} s lies {drift[worst] / step:.3g} "
                             f"of a step off the grid of {step:.6g} s; the deck must linearize")
     return step
+
+
+def resample(table: dict, step: float, held: tuple = ()) -> dict:
+    """Every column of a table on the simulator's own time points, moved onto an even grid of `step`.
+
+    ngspice's linearize draws straight lines between time points. At a 100 ps step that leaves
+    an error near -55 dB of a 200 MHz tone, which the uneven steps spread over every bin. A
+    cubic spline through the same points is accurate to about -120 dB. Columns in `held` are
+    levels that step, so each grid time takes the value of the last time point at or before it.
+    """
+    if not step > 0:
+        raise SpectrumError(f"a grid step of {step:g} s is not positive")
+    time = table["time"]
+    if len(time) < 4:
+        raise SpectrumError(f"the data holds {len(time)} time points, too few for a spline")
+    missing = [name for name in held if name not in table]
+    if missing:
+        raise SpectrumError(f"no column {', '.join(missing)} to hold")
+
+    # Drop repeated time points, which ngspice writes at some breakpoints
+    keep = np.concatenate((np.diff(time) != 0, [True]))
+    time = time[keep]
+    if np.any(np.diff(time) < 0):
+        worst = int(np.argmin(np.diff(time)))
+        raise SpectrumError(f"the time column falls from {time[worst]:.6g} s to {time[worst + 1]:.6g} s")
+
+    # Lay the grid over the run
+    count = int(np.floor((time[-1] - time[0]) / step * (1 + 1e-12))) + 1
+    grid = time[0] + step * np.arange(count)
+    last = np.searchsorted(time, grid, side="right") - 1
+
+    # Move each column
+    moved = {"time": grid}
+    for name, values in table.items():
+        if name == "time":
+            continue
+        values = values[keep]
+        moved[name] = values[last] if name in held else CubicSpline(time, values)(grid)
+    return moved
 
 
 @dataclass(frozen=True)

@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ..analysis import hrr
+from ..analysis.spectrum import resample
 from ..analysis.second_run import RunError, run_text
 from . import quadrupler
 
@@ -18,6 +19,7 @@ DECK = ROOT / "benches" / "hrr.sp"
 LIMITS = ROOT / "signoff" / "quadrupler.limits.toml"
 # The hrr bench's windows, as signoff/quadrupler.toml passes them to its post script
 POST = dict(periods=5, settle=440e-9, resettle=260e-9)
+GRID = 25e-12
 
 
 def corners(path: Path = LIMITS) -> dict:
@@ -58,7 +60,7 @@ def run(size: quadrupler.QuadruplerSize, corner: str, deck: Path = DECK, seed: i
     with tempfile.NamedTemporaryFile("w", suffix=".txt") as copy:
         copy.write(data)
         copy.flush()
-        return seconds, hrr.figures(hrr.read(Path(copy.name)), **POST)
+        return seconds, hrr.figures(resample(hrr.read(Path(copy.name)), GRID, held=("amp",)), **POST)
 
 
 OPERATING_POINT = """* quadrupler operating point, no input signal
