@@ -7,13 +7,13 @@
 * doubler outputs are left open, so each doubler only sinks the DC current of its mirror
 * leg, as the laser cut of the reference thesis (chapter 4) left it. Each copy has its own
 * supply and reference current. The amplitude steps, windows, settling check, largest time
-* step and spline grid are those of the hrr bench; the settling times are shorter, since the bench runs only at
-* the five corners without mismatch. benches/direct_post.py prints both 4f0 and their ratio per
-* amplitude.
+* step and spline grid are those of the hrr bench; the settling times are shorter, since the
+* bench runs only at the five corners without mismatch. benches/direct_post.py prints both
+* 4f0 and their ratio per amplitude.
 
 .param f0=50e6 vcm=1.2 iref=10u ramp=40n gain=0.85
 .param a1=0.1 a2=0.2 a3=0.3 a4=0.4
-.param w1=420n w2=180n w3=180n w4=180n pair=200n
+.param w1=420n w2=180n w3=180n w4=180n pair=180n
 .param t1={w1 + pair} t2={t1 + w2 + pair} t3={t2 + w3 + pair} tstop={t3 + w4 + pair}
 .csparam a1={a1} a2={a2} a3={a3} a4={a4} t1={t1} t2={t2} t3={t3} tstop={tstop}
 

@@ -2,8 +2,9 @@
 * Each leg of inp/inn is a sine of A peak about 1.2 V at 50 MHz, with A stepping through
 * 100, 200, 300 and 400 mV. The first amplitude ramps up from zero over two periods and each
 * later step ramps over two periods. Each segment holds its settling time w1 to w4, then two
-* windows of 5 whole periods 5 periods apart, the later one ending at the next step; the post
-* script reports the later window after the settling check of ottprim/analysis/settling.py.
+* windows of 4 whole periods whose starts lie 5 periods apart, the later one ending at the next
+* step; the post script reports the later window after the settling check of
+* ottprim/analysis/settling.py.
 * The settling times are the longest that the check asked for over the extracted block's five
 * corners and 40 mismatch samples at tt and at ss_hot_rclow, plus 60 ns or more;
 * doc/quadrupler.md gives the runs. A 10 uA ideal source from VDD feeds ibias.
@@ -15,7 +16,7 @@
 
 .param f0=50e6 vcm=1.2 iref=10u ramp=40n
 .param a1=0.1 a2=0.2 a3=0.3 a4=0.4
-.param w1=440n w2=340n w3=280n w4=260n pair=200n
+.param w1=440n w2=340n w3=280n w4=260n pair=180n
 .param t1={w1 + pair} t2={t1 + w2 + pair} t3={t2 + w3 + pair} tstop={t3 + w4 + pair}
 .csparam a1={a1} a2={a2} a3={a3} a4={a4} t1={t1} t2={t2} t3={t3} tstop={tstop}
 

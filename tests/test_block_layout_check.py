@@ -83,7 +83,7 @@ def test_core_block_passes(core, capsys):
                         "capacitor arrays not judged: core_bypass")
     assert [line.split(":")[0] for line in lines[1:-1]] == [
         f"pass quadrupler_core/{name} ({KINDS.get(name, 'pair')})" for name in JUDGED]
-    assert lines[1].endswith("enclosing 24 MOS gates; 2 rows of 12 MOS gates; dummies at both ends of each row")
+    assert lines[1].endswith("enclosing 20 MOS gates; 2 rows of 10 MOS gates; dummies at both ends of each row")
     assert lines[-1] == "7 passed, 0 failed"
 
 

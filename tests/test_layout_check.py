@@ -133,16 +133,16 @@ def test_clean_pair_passes(built):
     report = check(built["pair"], "nfet_pair", "pair")
     assert report.problems == []
     assert report.passed
-    assert len(report.devices) == 16
-    assert [len(row) for row in report.rows] == [8, 8]
-    assert report.found[0] == "p-tap ring closed, contacted and strapped, enclosing 16 MOS gates"
+    assert len(report.devices) == 12
+    assert [len(row) for row in report.rows] == [6, 6]
+    assert report.found[0] == "p-tap ring closed, contacted and strapped, enclosing 12 MOS gates"
     assert report.found[-1] == "dummies at both ends of each row"
 
 
 def test_clean_pfet_pair_passes_in_its_n_tap_ring(built):
     report = check(built["pfet_pair"], "pfet_pair", "pfet_pair")
     assert report.problems == []
-    assert report.found[0] == "n-tap ring closed, contacted and strapped, enclosing 16 MOS gates"
+    assert report.found[0] == "n-tap ring closed, contacted and strapped, enclosing 12 MOS gates"
     assert report.found[-1] == "dummies at both ends of each row"
 
 
@@ -189,7 +189,7 @@ def test_gate_outside_ring_fails(built, tmp_path):
     path = edited(built["pair"], tmp_path / "nfet_pair.gds", "nfet_pair", add_outside_gate)
     report = check(path, "nfet_pair", "pair")
     assert not report.passed
-    assert report.problems[0] == "p-tap ring encloses 16 of 17 MOS gates"
+    assert report.problems[0] == "p-tap ring encloses 12 of 13 MOS gates"
     assert len(report.problems) == 2 and report.problems[1].startswith("row 1 single device: MOS gate at ")
 
 
@@ -204,8 +204,7 @@ def test_missing_dummy_fails_at_either_end(built, tmp_path, kind, end):
     assert len(report.problems) == 1
     assert report.problems[0].startswith(f"row 1 {end} end: ")
     assert report.problems[0].endswith("is not a dummy on the ring's net vss")
-    removed = 2 if kind == "pair" else 1
-    assert [len(row) for row in report.rows] == [len(report.rows[1]) - removed, len(report.rows[1])]
+    assert [len(row) for row in report.rows] == [len(report.rows[1]) - 1, len(report.rows[1])]
 
 
 @pytest.mark.parametrize("end", ["left", "right"])
@@ -281,8 +280,8 @@ def test_main_reports_each_cell_and_the_count(built, tmp_path, capsys):
     assert main(["nfet_pair=pair", "res_rows=res_array", "--gds", str(tmp_path)]) == 0
     output = capsys.readouterr().out.splitlines()
     assert output == [
-        "pass nfet_pair (pair): p-tap ring closed, contacted and strapped, enclosing 16 MOS gates; "
-        "2 rows of 8 MOS gates; dummies at both ends of each row",
+        "pass nfet_pair (pair): p-tap ring closed, contacted and strapped, enclosing 12 MOS gates; "
+        "2 rows of 6 MOS gates; dummies at both ends of each row",
         "pass res_rows (res_array): p-tap ring closed, contacted and strapped, enclosing 8 resistors; "
         "2 rows of 4 resistors; dummies at both ends of each row",
         "2 passed, 0 failed",

@@ -143,12 +143,15 @@ PLACED = {
 
 
 def extracted(instance: Instance) -> Counter:
-    """Devices that Magic extracts from one drawn instance, dummies included: each MOS finger is one."""
+    """Devices that Magic extracts from one drawn instance, dummies included: each MOS finger is one.
+
+    A pair or mirror has two rows of two-finger units and a one-finger dummy at each row end.
+    """
     size = instance.size
     if isinstance(size, PairSize):
-        return Counter(mos=4 * (size.units + 2))
+        return Counter(mos=4 * size.units + 4)
     if isinstance(size, MirrorSize):
-        return Counter(mos=4 * (size.ratio + 3), resistor=1)
+        return Counter(mos=4 * (size.ratio + 1) + 4, resistor=1)
     if isinstance(size, ResArraySize):
         return Counter(resistor=size.units + 2)
     if isinstance(size, CapArraySize):

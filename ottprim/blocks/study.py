@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "hrr.sp"
 LIMITS = ROOT / "signoff" / "quadrupler.limits.toml"
 # The hrr bench's windows, as signoff/quadrupler.toml passes them to its post script
-POST = dict(periods=5, settle=440e-9, resettle=260e-9)
+POST = dict(periods=4, settle=440e-9, resettle=260e-9)
 GRID = 25e-12
 
 

@@ -112,7 +112,7 @@ def strap_order(nets: list, swap: dict, gates: set) -> list:
 
 def draw(layout: Layout, finger: Finger, rows: list, spare_height: int = 0, swap: dict | None = None,
          channels: list | None = None, straps: list | None = None, device: str = "nfet_01v8") -> Placed:
-    """Draw rows of units with a dummy at each end, strap every net but ground, and ring it all.
+    """Draw rows of units with a one-finger dummy at each end, strap every net but ground, and ring it all.
 
     A spare band of the given height is kept free above the rows, inside the ring, and the
     straps run through it. With a swap of net names, two rows are drawn as mirror images about
@@ -188,16 +188,20 @@ def draw(layout: Layout, finger: Finger, rows: list, spare_height: int = 0, swap
     for index, ((tracks, buses), row, cy) in enumerate(zip(plans, rows, centres)):
         for column, unit in enumerate([None, *row, None]):
             cx = x_first + column * unit_pitch
-            layout.device(f"u{index}_{column}", device, cx, cy, w=finger.w, l=finger.l, nf=2, m=1,
-                          guard=0, topc=1, botc=1, full_metal=1, viasrc=100, viadrn=100, viagate=100)
             if unit is None:
-                # Tie the dummy's gate, drain and sources to the ring
-                layout.paint("m1", cx - pitch - STRIP_HALF, cy - half - pad_high, cx + pitch + STRIP_HALF, cy + half + pad_high)
+                # Draw each dummy as one finger, a unit gap from its neighbour, and tie it to the ring
+                cx += pitch // 2 if column == 0 else -(pitch // 2)
+                layout.device(f"u{index}_{column}", device, cx, cy, w=finger.w, l=finger.l, nf=1, m=1,
+                              guard=0, topc=1, botc=1, full_metal=1, viasrc=100, viadrn=100, viagate=100)
+                layout.paint("m1", cx - pitch // 2 - STRIP_HALF, cy - half - pad_high, cx + pitch // 2 + STRIP_HALF,
+                             cy + half + pad_high)
                 if column == 0:
                     layout.paint("m1", rings.M1_INSET, cy - 40, cx, cy + 40)
                 else:
                     layout.paint("m1", cx, cy - 40, x_ring - rings.M1_INSET, cy + 40)
                 continue
+            layout.device(f"u{index}_{column}", device, cx, cy, w=finger.w, l=finger.l, nf=2, m=1,
+                          guard=0, topc=1, botc=1, full_metal=1, viasrc=100, viadrn=100, viagate=100)
 
             # Join the gate pads at each end and rise to the gate bus
             for low, high in ((half + pad_low, half + pad_high), (-half - pad_high, -half - pad_low)):
