@@ -41,7 +41,7 @@ specification that is not built or not met yet, each with its reason.
 
 | cell | contents | ports |
 |---|---|---|
-| `nfet_pair` | common-centroid nfet_01v8 pair in two rows, ABBA over BAAB, a dummy unit at each row end, inside a p-tap ring | `ga gb da db s vss` |
+| `nfet_pair` | common-centroid nfet_01v8 pair in two rows, ABBA over BAAB, a one-finger dummy at each row end, inside a p-tap ring | `ga gb da db s vss` |
 | `mirror` | low-voltage cascode nfet mirror, mirror devices below and cascodes above, the input unit at the centroid of its outputs, a res_xhigh_po bias resistor, dummies and a p-tap ring | `iref out vss` |
 | `res_array` | row of res_high_po units with a dummy at each end, in series or in parallel, inside a p-tap ring | `a b vss` |
 | `cap_array` | cap_mim_m3_1 units in one or two rows inside a ring of dummy units, bottom plates joined in one metal 3 sheet, each top plate strapped out alone on metal 5, inside a p-tap ring | `t1 ... tN b vss` |
@@ -141,7 +141,9 @@ Every post script of a windowed bench (`hrr`, `direct`, `pnoise`, `phase_error`,
 measures each step over two windows at least one coupling time constant apart, reports the later
 one and fails the run where the 4f0 moved by more than 1 % between them, or an HRR within 15 dB of
 its row by more than 0.5 dB (`ottprim/analysis/settling.py`). A mismatch sample's HRRs are held to
-the 40-sample rows, a nominal run's to the binding rows.
+the 40-sample rows, a nominal run's to the binding rows. The `hrr` and `direct` decks write the
+simulator's own time points, at most 200 ps apart, and their post scripts move them onto a 25 ps
+grid by cubic spline (`--grid`).
 
 The benches that judge no row run only through `signoff sim signoff/quadrupler.toml
 BENCH --schematic`.

@@ -159,9 +159,10 @@ layouts` draws them into `build/gds/`, and Magic's rule check must find no error
 | `quadrupler` | 456.8 µm by 674.3 µm | 307,993 µm² | C | TOP_LVS |
 
 The device counts are LVS's, after parallel devices are merged. Magic extracts
-324 MOS fingers, 102 resistors and 212 MIM units from `quadrupler`, 638 devices in
-all, as `python3 -m ottprim.blocks.quadrupler --count` predicts; the gate bias
-follower added 32 fingers and 4 resistors. The `area` stretch row reads
+288 MOS fingers, 102 resistors and 212 MIM units from `quadrupler`, 602 devices in
+all, as `python3 -m ottprim.blocks.quadrupler --count` predicts. Each row of a
+pair or mirror ends in a one-finger dummy; two-finger dummies had given 324
+fingers, over the plan's 300, and cost about 7 % of a run's time. The `area` stretch row reads
 307,993 µm² against its 20,000 µm², and is missed by 15 times. The MIM arrays take
 most of it: each coupling array of four 19.2 µm units sits in a ring of twelve
 dummies.
@@ -212,7 +213,7 @@ dummies sit on `vdd`.
 ## Results
 
 The extracted figures come from `signoff run signoff/quadrupler.toml` at commit
-b26104f, which simulates Magic's extraction of `quadrupler` at the five corners of
+f1af905, which simulates Magic's extraction of `quadrupler` at the five corners of
 the specification and the four input amplitudes of the `hrr` bench, on windows
 that the settling check accepted. The schematic figures come from `signoff sim
 signoff/quadrupler.toml hrr --schematic --samples 0` with the first layout's
@@ -221,15 +222,15 @@ points.
 
 | row | limit | extracted | where | schematic |
 |---|---|---|---|---|
-| out_4f0 | at least 20 mV | 22.8 mV | ss_hot_rclow, 100 mV | 66.4 mV |
-| hrr_f0 | at least 30 dBc | 32.5 dBc | ss_hot_rchigh | 62.4 dBc |
-| hrr_2f0 | at least 20 dBc | 28.3 dBc | tt | 22.4 dBc |
-| hrr_3f0 | at least 30 dBc | 36.1 dBc | ss_hot_rchigh | 67.8 dBc |
-| core_current | at most 500 µA | 448.5 µA | ss_hot_rchigh | 436.9 µA |
+| out_4f0 | at least 20 mV | 23.1 mV | ss_hot_rclow, 100 mV | 66.4 mV |
+| hrr_f0 | at least 30 dBc | 32.8 dBc | ss_hot_rchigh | 62.4 dBc |
+| hrr_2f0 | at least 20 dBc | 28.2 dBc | tt | 22.4 dBc |
+| hrr_3f0 | at least 30 dBc | 36.2 dBc | ss_hot_rchigh | 67.8 dBc |
+| core_current | at most 500 µA | 448.2 µA | ss_hot_rchigh | 436.9 µA |
 | d_margin (project row) | at least 0.40 V | 0.462 V | ff_cold_rclow | 0.470 V |
 | quad_phase (stretch) | within ±0.4° | -0.61° to +0.50°, missed at 5 of 20 points | ss_hot_rchigh | -1.20° to +0.29° |
-| quad_balance (stretch) | within ±0.05 dB | +0.040 to +0.074 dB, missed at 16 of 19 points | ss_hot_rclow | -0.020 to +0.041 dB |
-| out_offset (stretch) | at most 5 mV | 1.62 mV | ff_cold_rchigh | 1.09 mV |
+| quad_balance (stretch) | within ±0.05 dB | +0.040 to +0.074 dB, missed at 17 of 20 points | tt | -0.020 to +0.041 dB |
+| out_offset (stretch) | at most 5 mV | 2.03 mV | ss_hot_rchigh | 1.09 mV |
 | area (stretch) | at most 20,000 µm² | 307,993 µm², missed | bounding box | |
 
 Every binding row holds on the extracted block. The mismatch rows follow in the
@@ -254,9 +255,10 @@ of three causes.
   sits up to 1.2° low, which costs 2f0 at ss_hot_rclow.
 
 The plan's budget for 4f0 on the extracted block, 40 mV at ss_hot_rclow and
-100 mV, is missed at 22.8 mV. The current budget, 480 µA, holds at 448.5 µA; the
-gate bias follower added about 13 µA. The sign-off printed 19 values of
-quad_balance for 20 points, which was not looked into.
+100 mV, is missed at 23.1 mV. The current budget, 480 µA, holds at 448.2 µA; the
+gate bias follower added about 13 µA. Sign-off lists 19 values of quad_balance
+for 20 points because it keeps a figure that one run prints twice only once:
+ff_cold_rclow reads 0.0399 dB at both 200 and 400 mV.
 
 ### Corner crossings
 
@@ -370,11 +372,11 @@ run where they differ by more than 2 %. The stretch row `direct_gain` reads the
 
 | corner | 100 mV | 200 mV | 300 mV | 400 mV |
 |---|---|---|---|---|
-| tt | 5.30 dB | 5.50 dB | 5.57 dB | 5.79 dB |
-| ss_hot_rclow | 4.76 dB | 5.05 dB | 5.31 dB | 5.68 dB |
-| ss_hot_rchigh | 4.50 dB | 5.17 dB | 5.10 dB | 5.20 dB |
-| ff_cold_rclow | 6.20 dB | 6.29 dB | 6.56 dB | 6.89 dB |
-| ff_cold_rchigh | 6.01 dB | 5.88 dB | 5.79 dB | 5.90 dB |
+| tt | 5.30 dB | 5.51 dB | 5.58 dB | 5.80 dB |
+| ss_hot_rclow | 4.76 dB | 5.05 dB | 5.32 dB | 5.68 dB |
+| ss_hot_rchigh | 4.50 dB | 5.17 dB | 5.11 dB | 5.21 dB |
+| ff_cold_rclow | 6.20 dB | 6.29 dB | 6.56 dB | 6.90 dB |
+| ff_cold_rchigh | 6.01 dB | 5.89 dB | 5.80 dB | 5.92 dB |
 
 The row holds at 4.5 dB or more against its 3 dB, settled as the `hrr` bench is.
 Over amplitude the gain rises, by 0.5 to 0.9 dB from 100 to 400 mV at four
@@ -400,7 +402,7 @@ the signal times a complex exponential, which removes every other harmonic. It
 takes out each phase's mean and slope and compares their power from 1 to 10 MHz
 offset. On the first layout at tt the input held 3.78 mrad and the output 14.97 mrad in
 that band, 11.96 dB; on this layout the stretch row `pn_degradation` reads
-12.16 dB against 20 log10(4) = 12.04 dB, within its 11.04 to 13.04 dB. trnoise differs from run to run, which sign-off
+12.07 dB against 20 log10(4) = 12.04 dB, within its 11.04 to 13.04 dB. trnoise differs from run to run, which sign-off
 notes, so the figure moves a little between runs.
 
 The measurement was compared with a hand calculation. A sine with sinusoidal
@@ -419,20 +421,26 @@ extraction.
 
 | row | limit | extracted, worst of 40 | schematic, worst of 40 | plan's budget |
 |---|---|---|---|---|
-| mc_hrr_f0 at tt (specification) | at least 25 dBc | 22.3 dBc, missed (sample 24) | 31.5 dBc | 27 dBc |
-| mc_hrr_f0_ss at ss_hot_rclow | at least 25 dBc | 19.2 dBc, missed (sample 24) | 29.2 dBc | 27 dBc |
-| mc_hrr_2f0_tt | at least 20 dBc | 24.8 dBc (sample 9) | 25.2 dBc | 25 dBc |
-| mc_hrr_2f0_ss | at least 20 dBc | 22.3 dBc (sample 35) | 26.0 dBc | 25 dBc |
-| mc_hrr_3f0_tt | at least 30 dBc | 29.1 dBc, missed (sample 4) | 34.1 dBc | 32 dBc |
-| mc_hrr_3f0_ss | at least 30 dBc | 28.0 dBc, missed (sample 4) | 32.8 dBc | 32 dBc |
+| mc_hrr_f0 at tt (specification) | at least 25 dBc | 22.1 dBc, missed (sample 29) | 31.5 dBc | 27 dBc |
+| mc_hrr_f0_ss at ss_hot_rclow | at least 25 dBc | 19.8 dBc, missed (sample 29) | 29.2 dBc | 27 dBc |
+| mc_hrr_2f0_tt | at least 20 dBc | 24.9 dBc (sample 37) | 25.2 dBc | 25 dBc |
+| mc_hrr_2f0_ss | at least 20 dBc | 25.4 dBc (sample 37) | 26.0 dBc | 25 dBc |
+| mc_hrr_3f0_tt | at least 30 dBc | 26.6 dBc, missed (sample 24) | 34.1 dBc | 32 dBc |
+| mc_hrr_3f0_ss | at least 30 dBc | 25.3 dBc, missed (sample 24) | 32.8 dBc | 32 dBc |
 
 The extracted column is settled: every one of the 80 samples passed the settling
-check. Four rows are missed, by 0.9 to 5.8 dB, with 1 to 13 of 160 points
+check. Four rows are missed, by 2.9 to 5.2 dB, with 5 to 22 of 160 points
 outside. They stay in `signoff/pending` with these figures. The worst points lie
-at 100 mV, where the 4f0 is least. On the first layout, read on unsettled
-windows, the same rows gave 20.7, 18.3, 27.5 and 25.5 dBc; settled windows, the
-follower and the halved coupling together gained 1 to 2.5 dB. The rows at 2f0
-hold. The mismatch-margin sizing that follows this work is to close the rest.
+at 100 mV, where the 4f0 is least. The rows at 2f0 hold. The mismatch-margin
+sizing that follows this work is to close the rest.
+
+The samples are fixed seeds, but a seed draws each device's mismatch in the
+order of the extracted netlist, so a layout with other devices draws other
+samples. The one-finger dummies took 36 devices out of the netlist. The run
+before them (commit fd958a1, with windows of 5 periods) gave 22.2 dBc at f0 and
+29.2 dBc at 3f0 at tt, and 19.4 and 28.0 dBc at ss_hot_rclow, with 3, 1, 10 and 5
+points outside, at samples 24, 4, 24 and 4. On the first layout, read on
+unsettled windows, the same four rows gave 20.7, 27.5, 18.3 and 25.5 dBc.
 
 ### Sensitivities
 
@@ -628,30 +636,56 @@ and the 40 at ss_hot_rclow, all at a largest step of 100 ps.
 | 200 to 300 mV | 80 ns | 220 ns (samples 12 and 37) | 180 ns (sample 12) | 280 ns |
 | 300 to 400 mV | 80 ns | 200 ns (sample 3) | 160 ns (sample 3) | 260 ns |
 
-Each step holds its settling time, then the two windows of 5 periods 5 periods
-apart, so a four-amplitude run lasts 2120 ns against the first layout's 1250 ns.
-The `direct` bench runs only at the five corners without mismatch and settles
-for 420 ns and then 180 ns. `pnoise` keeps its 400 ns, and `phase_error` its
-600, 200 and 100 ns, each with the second window after it. Every sign-off run
-applies the check to every step again, so a sample that had not settled would
-fail its run.
+Each step holds its settling time, then two windows of 4 periods whose starts
+lie 5 periods apart, so a four-amplitude run lasts 2040 ns against the first
+layout's 1250 ns. The `direct` bench runs only at the five corners without
+mismatch and settles for 420 ns and then 180 ns. `pnoise` keeps its 400 ns, and
+`phase_error` its 600, 200 and 100 ns, each with the second window after it.
+Every sign-off run applies the check to every step again, so a sample that had
+not settled would fail its run.
 
-The largest time step stays at 100 ps. A sign-off run with 150 ps failed the
-check in 7 of the 40 samples at tt: on tt sample 11 at 200 mV the HRR at f0 read
-38.1 dBc at 150 ps, against 35.4 dBc at 100 ps and 35.2 dBc at 50 ps with the same
-windows, because the linearized data of a coarser step carry errors of the same
-size as a spur 35 dB down, and those differ from window to window. On the first
-layout, settled, the 4f0 at 100 ps read 0.2 % to 1.0 % above a run at 50 ps at
-tt and ss_hot_rclow, and every HRR lay within 0.8 dB of it, the largest at 2f0 at
-ss_hot_rclow and 400 mV, 35.3 against 34.5 dBc.
+### Time step
+
+The `hrr` and `direct` decks write the simulator's own time points, at most
+200 ps apart, and the post scripts move them onto a 25 ps grid by cubic spline
+(`--grid 25e-12`, `spectrum.resample`). 200 ps divides the 20 ns period, so each
+step's time points repeat from period to period and the integration error falls
+on the harmonics of f0 rather than between them. A step that does not divide the
+period spreads it into every bin: at 150 ps, the HRR at f0 below read 3 dB low.
+
+The table compares the steps on one deck: the planted fault
+`half_width_top_pair` at ss_hot_rchigh, as sign-off wrote it at commit b26104f,
+rerun with sign-off's start-up file and that commit's windows of 5 periods. Its
+spurs lie 36 to 43 dB down, where numerical error shows first. The core-seconds
+were taken with five other runs on the machine.
+
+| largest step | 4f0 at 400 mV | HRR at f0, 100 mV | HRR at f0, 200 mV, earlier then later window | HRR at 3f0, 300 mV | core-seconds |
+|---|---|---|---|---|---|
+| 25 ps | 105.38 mV | 43.38 dBc | 42.67, 42.60 dBc | 40.87 dBc | 401 |
+| 50 ps | 106.16 mV | 43.31 dBc | 42.74, 42.67 dBc | 40.87 dBc | 185 |
+| 100 ps | 107.60 mV | 43.29 dBc | 42.84, 42.16 dBc | 40.90 dBc | 107 |
+| 150 ps | 108.39 mV | 42.93 dBc | 40.00, 39.22 dBc | 40.94 dBc | 81 |
+| 200 ps | 106.75 mV | 43.14 dBc | 42.63, 42.55 dBc | 41.48 dBc | 68 |
+| 250 ps | 104.45 mV | 40.49 dBc | 42.59, 42.52 dBc | 40.86 dBc | 60 |
+
+At 200 ps every figure lies within 1.3 % (4f0) and 0.6 dB (HRR) of the run at
+25 ps. At 100 ps the gates' mean levels moved apart by 10 to 15 µV at 1.1 µs, and
+the HRR at f0 of the later window fell by 0.7 dB. The settling check took that
+for an unsettled run, so sign-off counted the fault's row as an error and the
+faults check failed at commit b26104f. ngspice's `linearize`, which the decks
+used before, did not cause that error: straight lines through the same time
+points give the same HRRs as the spline within 0.01 dB and a 4f0 0.1 to 0.2 %
+lower. The 250 ps run reads
+the HRR at f0 at 100 mV 2.9 dB low.
 
 ## Measurement
 
 The `hrr` bench (`benches/hrr.sp`) drives each leg of `inp`/`inn` at A peak
 about 1.2 V and steps A through 100, 200, 300 and 400 mV in one transient. Each
 step ramps over two periods and settles for the time that section Settling
-chose, 440, 340, 280 and 260 ns. Two windows of 5 whole periods follow, 5 periods
-apart, on a fixed grid of 25 ps with a largest time step of 100 ps.
+chose, 440, 340, 280 and 260 ns. Two windows of 4 whole periods follow, their
+starts 5 periods apart. The largest time step is 200 ps, and the post script moves
+the time points onto a grid of 25 ps by cubic spline (section Settling).
 `benches/hrr_post.py` takes the FFT of each window with no window function,
 applies the settling check and prints the later window's figures once per
 amplitude, then the earlier window's.
@@ -662,9 +696,12 @@ that cut read the mismatch samples before their gates had settled.
 
 The figures were checked once against a second method. ngspice's own Fourier
 analysis of the last period, printed by the same run, agreed with the FFT at 4f0
-within 0.03 % and at each of the 93 spurs above 1 % of 4f0 within 0.30 dB, in
-all 85 runs of the last sign-off (`python3 -m ottprim.analysis.fourier`, which
-`make checks` runs with tolerances of 5 % and 1 dB). On four runs of an earlier
+within 0.54 % and at each of the 200 spurs above 1 % of 4f0 within 0.14 dB, in
+all 85 runs of the sign-off at commit f1af905 (`python3 -m
+ottprim.analysis.fourier`, which `make checks` runs with tolerances of 5 % and
+1 dB). ngspice's Fourier draws straight lines between the 200 ps time points,
+which lowers a 200 MHz tone by (2π · 200 MHz · 200 ps)² / 12 = 0.53 %; with the
+earlier 100 ps step and linearized data the two had agreed within 0.03 %. On four runs of an earlier
 bench with 10-period windows (tt, ss_hot_rclow and two mismatch samples at tt),
 windows of 10, 5 and 4 periods that end at the same step gave HRRs within 0.5 dB
 of each other wherever the HRR was under 50 dBc.
@@ -685,24 +722,22 @@ The remaining lever is the gates' time constant, which the compact drive is to
 shorten with less wiring on the gates.
 
 The dummy rings of the MIM arrays add 150 units, which cost little simulation
-time. The bias mirror alone has 180 fingers, because every leg is built of units
+time. The bias mirror alone has 176 fingers, because every leg is built of units
 of the 10 µA reference.
 
 ## Known weaknesses
 
 The gates settle with a time constant of 75 to 79 ns at tt, so every settled
-`hrr` run holds 2.12 µs of simulation, and each windowed bench rests on its
+`hrr` run holds 2.04 µs of simulation, and each windowed bench rests on its
 settling check (section Settling). The settling times were chosen on this
 layout; a layout that changes the gates' wiring needs them chosen again.
 
-The planted fault `half_width_top_pair` is no longer caught. At ss_hot_rchigh
-and 200 mV its HRR at f0, 42.8 dBc, moves by 0.68 dB between the two windows, so
-the settling check fails that run, and sign-off counts the fault's row as an
-error rather than a failure; the faults check fails (run at commit b26104f). The
-other four corners give 2.9 to 13.3 dBc at 2f0, far under the row. A run of the
-same deck outside sign-off, without sign-off's simulator settings, moved the same
-figure by 0.07 dB, so the check works close to the simulation's own resolution
-for a spur 40 to 45 dB down. Not fixed yet.
+The settling check works close to the simulation's own resolution for a spur 40
+to 45 dB down. At a largest step of 100 ps it failed a run of the planted fault
+`half_width_top_pair` on a numerical step of 0.7 dB (section Settling, Time
+step). At 200 ps that run moves by 0.08 dB and the fault is caught, but a spur
+that far down can still trip the check on a run whose time points happen to
+misbehave.
 
 The `ibias` branch reads 10.06 to 10.20 µA in the supply-current windows of the
 schematic instead of 10 µA; with reltol at 1e-5 a scratch run read 10.02 to
@@ -744,5 +779,5 @@ chip, where the latch-up rule allows taps up to 15 µm from a device instead of
 6 µm. Every device of the block sits inside a tap ring, so the looser rule
 changes nothing here, but the marker should not be in a block.
 
-The block is 411,227 µm², 20 times the `area` stretch row, mostly in the rings of
+The block is 307,993 µm², 15 times the `area` stretch row, mostly in the rings of
 dummy MIM units around small arrays.
