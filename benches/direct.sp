@@ -11,6 +11,11 @@
 * bench runs only at the five corners without mismatch. benches/direct_post.py prints both
 * 4f0 and their ratio per amplitude.
 
+* Newton's default relative tolerance of 1e-3 left the gates' mean levels 5 mV off and twin gates
+* up to 0.12 mV apart in a nominal run, which moved an HRR of 35 dBc by 0.6 dB and let it jump
+* within a window; at 1e-4 twin gates stay within 6 uV
+.option reltol=1e-4
+
 .param f0=50e6 vcm=1.2 iref=10u ramp=40n gain=0.85
 .param a1=0.1 a2=0.2 a3=0.3 a4=0.4
 .param w1=420n w2=180n w3=180n w4=180n pair=180n

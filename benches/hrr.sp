@@ -14,6 +14,11 @@
 * harmonics of f0; at 150 ps an HRR of 40 dBc at f0 moved by 3 dB. doc/quadrupler.md, section
 * Settling, compares 200 ps with 50 ps.
 
+* Newton's default relative tolerance of 1e-3 left the gates' mean levels 5 mV off and twin gates
+* up to 0.12 mV apart in a nominal run, which moved an HRR of 35 dBc by 0.6 dB and let it jump
+* within a window; at 1e-4 twin gates stay within 6 uV
+.option reltol=1e-4
+
 .param f0=50e6 vcm=1.2 iref=10u ramp=40n
 .param a1=0.1 a2=0.2 a3=0.3 a4=0.4
 .param w1=440n w2=340n w3=280n w4=260n pair=180n

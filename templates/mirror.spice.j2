@@ -1,6 +1,11 @@
 * {{ name }}: low-voltage cascode nfet mirror, 1 to {{ ratio }}{% if outputs %} in legs of {{ outputs | join(", ") }}{% endif %}, {{ iref_ua }} uA in
+{%- if fingers == 2 %}
 * Rendered by ottprim from templates/mirror.spice.j2. Units are two {{ w }} um by {{ l }} um
 * fingers; the SPICE w is the total of both. The bias resistor holds the mirror
+{%- else %}
+* Rendered by ottprim from templates/mirror.spice.j2. Units are one {{ w }} um by {{ l }} um
+* finger each. The bias resistor holds the mirror
+{%- endif %}
 * devices at {{ shift_v }} V of drain voltage below the cascodes' gate. Dummies are left out.
 {%- if outputs %}
 * Leg k runs from its own node qk between mirror device and cascode to its own port outk.
@@ -9,20 +14,20 @@
 .subckt {{ name }} iref out vss
 {%- endif %}
 XR iref y vss sky130_fd_pr__res_xhigh_po_0p35 l={{ resistor_l }}
-XM1 p y vss vss sky130_fd_pr__nfet_01v8 w={{ 2 * w }} l={{ l }} nf=2
-XM3 y iref p vss sky130_fd_pr__nfet_01v8 w={{ 2 * w }} l={{ l }} nf=2
+XM1 p y vss vss sky130_fd_pr__nfet_01v8 w={{ fingers * w }} l={{ l }} nf={{ fingers }}
+XM3 y iref p vss sky130_fd_pr__nfet_01v8 w={{ fingers * w }} l={{ l }} nf={{ fingers }}
 {%- if outputs %}
 {%- for count in outputs %}
 {%- set leg = loop.index %}
 {%- for index in range(count) %}
-XM2_{{ leg }}_{{ index }} q{{ leg }} y vss vss sky130_fd_pr__nfet_01v8 w={{ 2 * w }} l={{ l }} nf=2
-XM4_{{ leg }}_{{ index }} out{{ leg }} iref q{{ leg }} vss sky130_fd_pr__nfet_01v8 w={{ 2 * w }} l={{ l }} nf=2
+XM2_{{ leg }}_{{ index }} q{{ leg }} y vss vss sky130_fd_pr__nfet_01v8 w={{ fingers * w }} l={{ l }} nf={{ fingers }}
+XM4_{{ leg }}_{{ index }} out{{ leg }} iref q{{ leg }} vss sky130_fd_pr__nfet_01v8 w={{ fingers * w }} l={{ l }} nf={{ fingers }}
 {%- endfor %}
 {%- endfor %}
 {%- else %}
 {%- for index in range(ratio) %}
-XM2_{{ index }} q y vss vss sky130_fd_pr__nfet_01v8 w={{ 2 * w }} l={{ l }} nf=2
-XM4_{{ index }} out iref q vss sky130_fd_pr__nfet_01v8 w={{ 2 * w }} l={{ l }} nf=2
+XM2_{{ index }} q y vss vss sky130_fd_pr__nfet_01v8 w={{ fingers * w }} l={{ l }} nf={{ fingers }}
+XM4_{{ index }} out iref q vss sky130_fd_pr__nfet_01v8 w={{ fingers * w }} l={{ l }} nf={{ fingers }}
 {%- endfor %}
 {%- endif %}
 .ends {{ name }}

@@ -2,6 +2,7 @@
 
 import re
 
+import klayout.db as db
 import pytest
 
 from ottprim import library, magic, spice
@@ -16,6 +17,8 @@ IREF = 10e-6
 # The quadrupler's fan-out: two tail sinks, two buffer tails and a reference leg
 FAN_OUT = mirror.MirrorSize(w=8.0, l=2.0, ratio=40, iref_ua=10.0, outputs=(12, 12, 6, 6, 4))
 TAILS = mirror.MirrorSize(w=4.0, l=1.0, ratio=24, iref_ua=10.0, outputs=(12, 12))
+# The quadrupler's bias mirror, one finger a unit
+ONE_FINGER = mirror.MirrorSize(w=16.0, l=2.0, ratio=42, iref_ua=10.0, outputs=(12, 12, 8, 8, 2), fingers=1)
 
 # The reference mirror's netlist as it was before the output legs
 REFERENCE_HEAD = """\
@@ -65,7 +68,7 @@ def test_bias_resistor_follows_the_reference_current():
 
 def test_template_repeats_the_output_units():
     text = spice.render("mirror.spice.j2", name="mirror", w=4.0, l=1.0, ratio=4, iref_ua=10.0, shift_v=0.2, resistor_l=2.75,
-                        outputs=[])
+                        outputs=[], fingers=2)
     assert ".subckt mirror iref out vss" in text
     assert sum(line.startswith("XM2_") for line in text.splitlines()) == 4
     assert sum(line.startswith("XM4_") for line in text.splitlines()) == 4
@@ -75,7 +78,8 @@ def test_template_repeats_the_output_units():
 def render_legs(size: mirror.MirrorSize, name: str = "fan_out") -> str:
     # Render a size's netlist the way a block does
     return spice.render("mirror.spice.j2", name=name, w=size.w, l=size.l, ratio=size.ratio, iref_ua=size.iref_ua,
-                        shift_v=mirror.BIAS_SHIFT_V, resistor_l=size.resistor_l, outputs=list(size.outputs))
+                        shift_v=mirror.BIAS_SHIFT_V, resistor_l=size.resistor_l, outputs=list(size.outputs),
+                        fingers=size.fingers)
 
 
 def legs_of(row: list) -> list:
@@ -156,7 +160,26 @@ def test_template_gives_each_leg_its_ports_and_units():
 
 def test_template_refuses_a_missing_outputs_list():
     with pytest.raises(spice.RenderError, match="'outputs' is undefined"):
-        spice.render("mirror.spice.j2", name="mirror", w=4.0, l=1.0, ratio=4, iref_ua=10.0, shift_v=0.2, resistor_l=2.75)
+        spice.render("mirror.spice.j2", name="mirror", w=4.0, l=1.0, ratio=4, iref_ua=10.0, shift_v=0.2, resistor_l=2.75,
+                     fingers=2)
+    with pytest.raises(spice.RenderError, match="'fingers' is undefined"):
+        spice.render("mirror.spice.j2", name="mirror", w=4.0, l=1.0, ratio=4, iref_ua=10.0, shift_v=0.2, resistor_l=2.75,
+                     outputs=[])
+
+
+def test_one_finger_units_render_one_finger_each():
+    size = mirror.MirrorSize(w=16.0, l=2.0, ratio=24, iref_ua=10.0, outputs=(12, 12), fingers=1)
+    lines = render_legs(size).splitlines()
+    devices = [line for line in lines if line.startswith("XM")]
+    assert len(devices) == 2 * (24 + 1)
+    assert all(line.endswith("w=16.0 l=2.0 nf=1") for line in devices)
+    assert "Units are one 16.0 um by 2.0 um" in lines[1]
+
+
+@pytest.mark.parametrize("fingers", [0, 3, True])
+def test_units_of_other_finger_counts_fail(fingers):
+    with pytest.raises(ValueError, match="one or two fingers"):
+        mirror.MirrorSize(w=16.0, l=2.0, ratio=24, iref_ua=10.0, outputs=(12, 12), fingers=fingers)
 
 
 def test_reference_instance_is_unchanged():
@@ -182,19 +205,26 @@ def test_cell_labels_every_leg_in_port_order():
 
 
 def test_magic_draws_the_output_legs_clean(tmp_path):
-    # Runs Magic twice, about 5 s; fails if Magic is missing
-    for name, size in (("fan_out", FAN_OUT), ("tails", TAILS)):
+    # Runs Magic three times, about 8 s; fails if Magic is missing
+    for name, size in (("fan_out", FAN_OUT), ("tails", TAILS), ("one_finger", ONE_FINGER)):
         print(f"drawing {name} {size.outputs} with Magic", flush=True)
         result = magic.run(mirror.mirror_cell(size, name), tmp_path)
         assert result.drc_count == 0, result.drc_reasons
         width, height = (result.bbox[2] - result.bbox[0]) * 0.005, (result.bbox[3] - result.bbox[1]) * 0.005
         print(f"{name}: {width:.2f} x {height:.2f} um, Magic DRC clean", flush=True)
 
-        # Count the fingers, dummies included, and check the ring and row ends
+        # Count the fingers, a one-finger dummy at each row end included, and check the ring and row ends
         report = check(result.gds, name, "mirror")
         assert report.passed, report.problems
-        assert len(report.devices) == 2 * 2 * (size.ratio + 1 + 2)
+        assert len(report.devices) == 2 * (size.fingers * (size.ratio + 1) + 2)
         print(f"{name}: {len(report.devices)} MOS fingers; {'; '.join(report.found)}", flush=True)
+
+        # Count the tap islands: the ring alone, or the ring and a strip between rows of 16 um fingers
+        layout = db.Layout()
+        layout.read(str(result.gds))
+        taps = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(65, 44))).merged()
+        print(f"{name}: {taps.count()} tap islands", flush=True)
+        assert taps.count() == (2 if size.w > 13.0 else 1)
 
 
 def test_copy_error_takes_the_worst_end_in_either_order():

@@ -99,15 +99,16 @@ def test_unknown_cell_is_refused():
 
 
 def test_device_count_by_hand():
-    # Count one pair and the mirror by hand: (units + 2 dummies) x 2 rows x 2 fingers
-    assert quadrupler.extracted(Instance("pair", PairSize(w=30.0, l=0.3, units=4)))["mos"] == 24
-    assert quadrupler.extracted(Instance("bias", quadrupler.CORE.bias))["mos"] == 4 * (42 + 3)
+    # Count one pair by hand: 2 devices x units x 2 fingers, and a one-finger dummy at each end of 2 rows
+    assert quadrupler.extracted(Instance("pair", PairSize(w=30.0, l=0.3, units=4)))["mos"] == 2 * 4 * 2 + 4
+    # Count the mirror: 43 one-finger units in each of 2 rows, and the dummies
+    assert quadrupler.extracted(Instance("bias", quadrupler.CORE.bias))["mos"] == 2 * 43 + 4
     assert quadrupler.extracted(Instance("bypass", quadrupler.CORE.bypass))["capacitor"] == 16
     counts = quadrupler.device_count()
     total = sum(counts.values(), Counter())
     print(f"extracted devices: {dict(total)}")
     # Top pairs, doublers, the mirror, the buffers and the gate bias follower's two pairs
-    assert total["mos"] == 2 * 24 + 2 * 16 + 180 + 2 * 16 + 2 * 16
+    assert total["mos"] == 2 * 20 + 2 * 12 + 90 + 2 * 12 + 2 * 12
 
 
 def test_corners_come_from_the_limits_file():

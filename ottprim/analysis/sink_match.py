@@ -65,7 +65,7 @@ def main(argv=None) -> int:
     parser.add_argument("--netlist", default="build/spice/quadrupler_core.spice")
     args = parser.parse_args(argv)
 
-    fingers = 2 * CORE.bias.outputs[0]
+    fingers = CORE.bias.fingers * CORE.bias.outputs[0]
     try:
         ratio = gm_over_id(Path(args.netlist))
         hand = hand_sigma_pct(ratio, CORE.bias.w, CORE.bias.l, fingers)

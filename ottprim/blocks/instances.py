@@ -53,7 +53,7 @@ def render(instance: Instance) -> str:
     if isinstance(size, mirror.MirrorSize):
         return spice.render("mirror.spice.j2", name=name, w=size.w, l=size.l, ratio=size.ratio, iref_ua=size.iref_ua,
                             shift_v=mirror.BIAS_SHIFT_V, resistor_l=size.resistor_l,
-                            outputs=list(getattr(size, "outputs", ())))
+                            outputs=list(getattr(size, "outputs", ())), fingers=size.fingers)
     if isinstance(size, res_array.ResArraySize):
         return spice.render("res_array.spice.j2", name=name, w=size.w, l=size.l, units=size.units,
                             connection=size.connection)

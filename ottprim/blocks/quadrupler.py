@@ -56,7 +56,7 @@ CORE = CoreSize(
     doubler_b=PairSize(w=30.0, l=0.3, units=2),
     load=ResArraySize(w=1.41, l=42.0, units=4, connection="parallel"),
     reference=ResArraySize(w=1.41, l=42.0, units=3, connection="series"),
-    bias=MirrorSize(w=8.0, l=2.0, ratio=42, iref_ua=10.0, outputs=(12, 12, 8, 8, 2)),
+    bias=MirrorSize(w=16.0, l=2.0, ratio=42, iref_ua=10.0, outputs=(12, 12, 8, 8, 2), fingers=1),
     bypass=CapArraySize(w=25.0, l=25.0, units=4, rows=2),
 )
 
@@ -145,13 +145,14 @@ PLACED = {
 def extracted(instance: Instance) -> Counter:
     """Devices that Magic extracts from one drawn instance, dummies included: each MOS finger is one.
 
-    A pair or mirror has two rows of two-finger units and a one-finger dummy at each row end.
+    A pair has two rows of two-finger units, a mirror two rows of units of one or two fingers,
+    and each row ends in a one-finger dummy.
     """
     size = instance.size
     if isinstance(size, PairSize):
         return Counter(mos=4 * size.units + 4)
     if isinstance(size, MirrorSize):
-        return Counter(mos=4 * (size.ratio + 1) + 4, resistor=1)
+        return Counter(mos=2 * (size.ratio + 1) * size.fingers + 4, resistor=1)
     if isinstance(size, ResArraySize):
         return Counter(resistor=size.units + 2)
     if isinstance(size, CapArraySize):

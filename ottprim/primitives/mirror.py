@@ -26,20 +26,24 @@ class Leg(NamedTuple):
 
 @dataclass(frozen=True)
 class MirrorSize:
-    """Finger W and L in um, the output to input ratio, the reference current in uA, and the
-    unit count of each output leg; no legs means one output of the whole ratio."""
+    """Finger W and L in um, the output to input ratio, the reference current in uA, the
+    unit count of each output leg, no legs meaning one output of the whole ratio, and the
+    fingers of each unit."""
 
     w: float
     l: float
     ratio: int
     iref_ua: float
     outputs: tuple = ()
+    fingers: int = 2
 
     def __post_init__(self):
         if not isinstance(self.ratio, int) or self.ratio < 2 or self.ratio % 2:
             raise ValueError(f"mirror needs an even whole ratio, so that the input unit sits at the centroid, not {self.ratio}")
         if not 0.5 <= self.iref_ua <= 100:
             raise ValueError(f"mirror reference current {self.iref_ua} uA is outside 0.5 to 100 uA")
+        if self.fingers not in (1, 2) or isinstance(self.fingers, bool):
+            raise ValueError(f"mirror units have one or two fingers, not {self.fingers!r}")
         try:
             finger = mosrows.Finger(self.w, self.l)
         except ValueError as error:
@@ -145,7 +149,7 @@ def mirror_drawn(size: MirrorSize, name: str = "mirror", kit: str = "sky130") ->
     head = units(RESISTOR_SPAN_UM)
     channels, straps = orders(size) if size.outputs else (None, None)
     placed = mosrows.draw(layout, mosrows.Finger(size.w, size.l), rows(size), spare_height=length + 2 * head + 200,
-                          channels=channels, straps=straps)
+                          channels=channels, straps=straps, fingers=size.fingers)
 
     # Place the bias resistor at the right of the spare band
     x0, y0, x1, y1 = placed.spare

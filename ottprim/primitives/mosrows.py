@@ -27,13 +27,22 @@ STRAP_PITCH = 150
 RING_CLEARANCE = 120          # device or wire to the ring's inner edge
 GROUND = "vss"
 
+# The kit's latch-up rules (LU.2, LU.3) want every source and drain within 15 um of a tap; a
+# row too wide for the ring's sides to reach gets a tap strip between it and the next row
+TAP_REACH = 2900
+STRIP_CLEARANCE = 100         # tap strip to the gate pads and buses on either side
+
 # Devices that the rows can hold, each with the net of its body and ring
 BODIES = {"nfet_01v8": "vss", "pfet_01v8_lvt": "vdd"}
 
 
 @dataclass(frozen=True)
 class Unit:
-    """One two-finger unit: its gate, its drain (the middle column) and its sources."""
+    """One unit: its gate, its drain and its source.
+
+    A two-finger unit has its drain in the middle column and its sources outside; a one-finger
+    unit has its source on the left and its drain on the right.
+    """
 
     gate: str
     drain: str
@@ -111,7 +120,8 @@ def strap_order(nets: list, swap: dict, gates: set) -> list:
 
 
 def draw(layout: Layout, finger: Finger, rows: list, spare_height: int = 0, swap: dict | None = None,
-         channels: list | None = None, straps: list | None = None, device: str = "nfet_01v8") -> Placed:
+         channels: list | None = None, straps: list | None = None, device: str = "nfet_01v8",
+         fingers: int = 2) -> Placed:
     """Draw rows of units with a one-finger dummy at each end, strap every net but ground, and ring it all.
 
     A spare band of the given height is kept free above the rows, inside the ring, and the
@@ -121,15 +131,19 @@ def draw(layout: Layout, finger: Finger, rows: list, spare_height: int = 0, swap
     give each row's track order from the bottom and straps the strap order from the left, in
     place of the order in which the nets first appear. A p-channel device sits in an n-well
     whose n-tap ring takes the ring's place, tied to vdd; the well reaches past the outline.
+    Each unit has one or two fingers.
     """
     if device not in BODIES:
         raise ValueError(f"mosrows draws {', '.join(BODIES)}, not {device}")
+    if fingers not in (1, 2):
+        raise ValueError(f"mosrows draws units of one or two fingers, not {fingers}")
     body = BODIES[device]
     pad_low, pad_high = GATE_PADS[device]
     width, length = units(finger.w), units(finger.l)
     half = width // 2
     pitch = length + 2 * CONTACT_TO_GATE
-    diff_half = pitch + DIFF_MARGIN
+    reach = fingers * pitch // 2
+    diff_half = reach + DIFF_MARGIN
     unit_pitch = 2 * diff_half + UNIT_GAP
     columns = max(len(row) for row in rows) + 2
     clearance = rings.TAP_WIDTH + RING_CLEARANCE
@@ -155,16 +169,37 @@ def draw(layout: Layout, finger: Finger, rows: list, spare_height: int = 0, swap
         plans[1] = ({swap.get(net, net): -dy for net, dy in tracks.items()}, {swap.get(net, net): -dy for net, dy in buses.items()})
     heights = [width + pad_high + len(buses) * (BUS_GAP + TRACK) + 2 * BUS_GAP + pad_high for _, buses in plans]
 
+    # Decide whether the ring's sides reach the middle of the rows, else strip the rows with taps
+    row_right = clearance + columns * unit_pitch - UNIT_GAP
+    first_edge = clearance + TRACK + pad_high
+    strips = len(rows) > 1 and row_right // 2 > TAP_REACH and first_edge + width - rings.TAP_WIDTH > TAP_REACH
+    if strips and swap is not None:
+        raise ValueError("mirrored rows this wide and tall need tap strips, which mosrows draws only between plain rows")
+    strip_height = rings.TAP_WIDTH + 2 * STRIP_CLEARANCE if strips else 0
+
     # Place the rows bottom up
     x_first = clearance + diff_half
-    centres, y = [], clearance + TRACK + pad_high
+    centres, y = [], first_edge
     for row_height in heights:
         centres.append(y + half)
-        y += row_height
-    row_right = clearance + columns * unit_pitch - UNIT_GAP
+        y += row_height + strip_height
     top = centres[-1] + half + pad_high + len(plans[-1][1]) * (BUS_GAP + TRACK) + TRACK // 2
     x_ring = row_right + RING_CLEARANCE + rings.TAP_WIDTH
     y_ring = top + spare_height + RING_CLEARANCE + rings.TAP_WIDTH
+
+    # Draw a tap strip above the buses of every row but the last, joined to the ring in local interconnect
+    if strips:
+        tap, contact = ("psd", "psc") if body == GROUND else ("nsd", "nsc")
+        inner = rings.TAP_WIDTH + RING_CLEARANCE
+        for centre, (_, buses) in zip(centres[:-1], plans[:-1]):
+            y0 = centre + half + pad_high + len(buses) * (BUS_GAP + TRACK) + BUS_GAP + STRIP_CLEARANCE
+            layout.paint(tap, inner, y0, x_ring - inner, y0 + rings.TAP_WIDTH)
+            layout.paint(contact, inner + rings.CONTACT_INSET, y0 + rings.CONTACT_INSET, x_ring - inner - rings.CONTACT_INSET,
+                         y0 + rings.CONTACT_INSET + rings.CONTACT_WIDTH)
+            layout.paint("li", rings.LI_INSET, y0 + rings.LI_INSET, x_ring - rings.LI_INSET, y0 + rings.LI_INSET + rings.LI_WIDTH)
+        if y_ring - rings.TAP_WIDTH - (y0 + rings.TAP_WIDTH) > 2 * TAP_REACH:
+            raise ValueError("the top row lies beyond the latch-up reach of its strip and the ring; shorten the spare band "
+                             "or the fingers")
 
     # Mirror the upper row about the line above the lower row's buses
     if swap is not None:
@@ -182,15 +217,16 @@ def draw(layout: Layout, finger: Finger, rows: list, spare_height: int = 0, swap
         nets = list(straps)
     middle = x_first + (columns - 1) * unit_pitch // 2
     strap_x = {net: middle + round((index - (len(nets) - 1) / 2) * STRAP_PITCH) for index, net in enumerate(nets)}
-    x_start = min([x_first + unit_pitch - pitch - VIA] + [x - STRAP for x in strap_x.values()])
-    x_end = max([x_first + (columns - 2) * unit_pitch + pitch + VIA] + [x + STRAP for x in strap_x.values()])
+    x_start = min([x_first + unit_pitch - reach - VIA] + [x - STRAP for x in strap_x.values()])
+    x_end = max([x_first + (columns - 2) * unit_pitch + reach + VIA] + [x + STRAP for x in strap_x.values()])
 
     for index, ((tracks, buses), row, cy) in enumerate(zip(plans, rows, centres)):
         for column, unit in enumerate([None, *row, None]):
             cx = x_first + column * unit_pitch
             if unit is None:
                 # Draw each dummy as one finger, a unit gap from its neighbour, and tie it to the ring
-                cx += pitch // 2 if column == 0 else -(pitch // 2)
+                shift = (fingers - 1) * pitch // 2
+                cx += shift if column == 0 else -shift
                 layout.device(f"u{index}_{column}", device, cx, cy, w=finger.w, l=finger.l, nf=1, m=1,
                               guard=0, topc=1, botc=1, full_metal=1, viasrc=100, viadrn=100, viagate=100)
                 layout.paint("m1", cx - pitch // 2 - STRIP_HALF, cy - half - pad_high, cx + pitch // 2 + STRIP_HALF,
@@ -200,21 +236,26 @@ def draw(layout: Layout, finger: Finger, rows: list, spare_height: int = 0, swap
                 else:
                     layout.paint("m1", cx, cy - 40, x_ring - rings.M1_INSET, cy + 40)
                 continue
-            layout.device(f"u{index}_{column}", device, cx, cy, w=finger.w, l=finger.l, nf=2, m=1,
+            layout.device(f"u{index}_{column}", device, cx, cy, w=finger.w, l=finger.l, nf=fingers, m=1,
                           guard=0, topc=1, botc=1, full_metal=1, viasrc=100, viadrn=100, viagate=100)
 
             # Join the gate pads at each end and rise to the gate bus
+            span = (fingers - 1) * pitch // 2
             for low, high in ((half + pad_low, half + pad_high), (-half - pad_high, -half - pad_low)):
-                layout.paint("m1", cx - pitch // 2 - PAD_HALF, cy + low, cx + pitch // 2 + PAD_HALF, cy + high)
+                layout.paint("m1", cx - span - PAD_HALF, cy + low, cx + span + PAD_HALF, cy + high)
             reach = buses[unit.gate]
             start = half + pad_low if reach > 0 else -half - pad_low
             layout.paint("m1", cx - VIA // 2, cy + min(start, reach), cx + VIA // 2, cy + max(start, reach))
             via(layout, "via1", cx, cy + reach)
 
-            # Connect the drain column and the two source columns
-            via(layout, "via1", cx, cy + tracks[unit.drain])
-            via(layout, "via1", cx - pitch, cy + tracks[unit.source])
-            via(layout, "via1", cx + pitch, cy + tracks[unit.source])
+            # Connect the drain and source columns
+            if fingers == 2:
+                via(layout, "via1", cx, cy + tracks[unit.drain])
+                via(layout, "via1", cx - pitch, cy + tracks[unit.source])
+                via(layout, "via1", cx + pitch, cy + tracks[unit.source])
+            else:
+                via(layout, "via1", cx + pitch // 2, cy + tracks[unit.drain])
+                via(layout, "via1", cx - pitch // 2, cy + tracks[unit.source])
 
         # Run the metal 2 tracks, taking ground out to the ring
         for net, dy in {**tracks, **buses}.items():
