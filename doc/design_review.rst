@@ -469,15 +469,13 @@ so it changed no architecture and had no review of its own.
      - At most 40 core-seconds a settled ``hrr`` run, ``direct`` and
        ``pnoise`` in the budget, and a whole 2-core CI timed on the extracted
        block.
-     - Partly. Settled with the first layout's 3 pF coupling, a run lasted
-       3.06 µs and took 75 s on one core at a largest step of 150 ps. The
-       coupling capacitors were halved, which took the gates' time constant
-       from 136 to 146 ns to 75 to 79 ns at tt, and the settled run is now
-       2.12 µs long at 100 ps, about 71 s on one core. That is still over the
-       40 core-seconds, and a 2-core CI would run for about 70 minutes; the
-       2-core CI was not timed to its end (``doc/quadrupler.md``, section
-       Measurement). The compact drive that follows is to shorten the gates'
-       time constant further.
+     - A settled run is 2.04 µs long at a largest step of 200 ps, its time
+       points moved onto a 25 ps grid by spline, on an extracted block of 202
+       MOS fingers (one-finger dummies and one-finger bias mirror units, from
+       324). It takes 29.2 to 34.9 s on one idle core at Newton's tolerance
+       of 1e-4 (``doc/quadrupler.md``, section Measurement), and a whole
+       2-core CI took CI_TIME. The halved coupling capacitors took the gates'
+       time constant from 136 to 146 ns to 75 to 79 ns at tt.
    * - E2
      - The wiring budgets did not deliver the 40 mV budget: 80 fF a gate and
        150 fF a buffer output give about 35 mV at ss_hot_rclow.

@@ -42,7 +42,7 @@ specification that is not built or not met yet, each with its reason.
 | cell | contents | ports |
 |---|---|---|
 | `nfet_pair` | common-centroid nfet_01v8 pair in two rows, ABBA over BAAB, a one-finger dummy at each row end, inside a p-tap ring | `ga gb da db s vss` |
-| `mirror` | low-voltage cascode nfet mirror, mirror devices below and cascodes above, the input unit at the centroid of its outputs, a res_xhigh_po bias resistor, dummies and a p-tap ring | `iref out vss` |
+| `mirror` | low-voltage cascode nfet mirror of one- or two-finger units, mirror devices below and cascodes above, the input unit at the centroid of its outputs, a res_xhigh_po bias resistor, dummies and a p-tap ring, with a tap strip between rows too wide for the ring to reach | `iref out vss` |
 | `res_array` | row of res_high_po units with a dummy at each end, in series or in parallel, inside a p-tap ring | `a b vss` |
 | `cap_array` | cap_mim_m3_1 units in one or two rows inside a ring of dummy units, bottom plates joined in one metal 3 sheet, each top plate strapped out alone on metal 5, inside a p-tap ring | `t1 ... tN b vss` |
 | `pnp_array` | 1:8 pnp_05v5 array, 3 by 3 with the single unit in the middle of the eight, bases joined, collectors in the substrate, inside a p-tap ring | `e1 e8 b vss` |

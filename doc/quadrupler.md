@@ -39,7 +39,7 @@ with its mean current set by the mirror, and in triode, so that it mixes the
 | doubler, each half | `nfet_pair` | 2 units of two 30 µm by 0.3 µm fingers, 120 µm per device |
 | load `R_L` | `res_array` | 4 units of 1.41 µm by 42 µm in parallel, about 2.48 kΩ at tt |
 | reference leg | `res_array` | 3 of the same units in series, 12 times `R_L` |
-| bias mirror | `mirror` | 1 input unit and 42 output units of two 8 µm by 2 µm fingers, legs of 12, 12, 8, 8 and 2 units |
+| bias mirror | `mirror` | 1 input unit and 42 output units of one 16 µm by 2 µm finger each, legs of 12, 12, 8, 8 and 2 units |
 | `d` bypass, each half | `cap_array` | 4 units of 25 µm by 25 µm, about 5.1 pF |
 
 One n-channel mirror fans the 10 µA of `ibias` out to every sink; the only
@@ -154,16 +154,22 @@ layouts` draws them into `build/gds/`, and Magic's rule check must find no error
 | cell | size | area | extraction | devices |
 |---|---|---|---|---|
 | `qaf` | 348.4 µm by 276.6 µm | 96,360 µm² | R and C | 38 |
-| `drive` | 447.1 µm by 229.4 µm | 102,540 µm² | C | DRIVE_LVS |
-| `quadrupler_core` | 286.6 µm by 159.1 µm | 45,603 µm² | C | 126 |
-| `quadrupler` | 456.8 µm by 674.3 µm | 307,993 µm² | C | TOP_LVS |
+| `drive` | 447.1 µm by 229.4 µm | 102,543 µm² | C | 62 |
+| `quadrupler_core` | 286.6 µm by 176.6 µm | 50,592 µm² | C | 126 |
+| `quadrupler` | 456.8 µm by 691.7 µm | 315,945 µm² | C | 226 |
 
 The device counts are LVS's, after parallel devices are merged. Magic extracts
-288 MOS fingers, 102 resistors and 212 MIM units from `quadrupler`, 602 devices in
-all, as `python3 -m ottprim.blocks.quadrupler --count` predicts. Each row of a
-pair or mirror ends in a one-finger dummy; two-finger dummies had given 324
-fingers, over the plan's 300, and cost about 7 % of a run's time. The `area` stretch row reads
-307,993 µm² against its 20,000 µm², and is missed by 15 times. The MIM arrays take
+202 MOS fingers, 102 resistors and 212 MIM units from `quadrupler`, 516 devices in
+all, as `python3 -m ottprim.blocks.quadrupler --count` predicts. The extracted
+block's fingers set the time of every run, so two changes cut them from 324. Each
+row of a pair or mirror ends in a one-finger dummy, which took 36 fingers. Each
+unit of the bias mirror is one finger of 16 µm by 2 µm instead of two of 8 µm, the
+same area and current a unit with half the fingers, which took 86 more. The
+mirror's rows are then too wide for its ring's sides and too tall for its top and
+bottom to reach every source and drain within the kit's 15 µm latch-up distance
+(LU.2), so `mosrows` draws a p-tap strip between the two rows, joined to the ring
+in local interconnect. The `area` stretch row reads
+315,945 µm² against its 20,000 µm², and is missed by 16 times. The MIM arrays take
 most of it: each coupling array of four 19.2 µm units sits in a ring of twelve
 dummies.
 
@@ -213,7 +219,7 @@ dummies sit on `vdd`.
 ## Results
 
 The extracted figures come from `signoff run signoff/quadrupler.toml` at commit
-f1af905, which simulates Magic's extraction of `quadrupler` at the five corners of
+60976e6, which simulates Magic's extraction of `quadrupler` at the five corners of
 the specification and the four input amplitudes of the `hrr` bench, on windows
 that the settling check accepted. The schematic figures come from `signoff sim
 signoff/quadrupler.toml hrr --schematic --samples 0` with the first layout's
@@ -222,16 +228,16 @@ points.
 
 | row | limit | extracted | where | schematic |
 |---|---|---|---|---|
-| out_4f0 | at least 20 mV | 23.1 mV | ss_hot_rclow, 100 mV | 66.4 mV |
-| hrr_f0 | at least 30 dBc | 32.8 dBc | ss_hot_rchigh | 62.4 dBc |
-| hrr_2f0 | at least 20 dBc | 28.2 dBc | tt | 22.4 dBc |
+| out_4f0 | at least 20 mV | 22.9 mV | ss_hot_rclow, 100 mV | 66.4 mV |
+| hrr_f0 | at least 30 dBc | 32.6 dBc | ss_hot_rchigh | 62.4 dBc |
+| hrr_2f0 | at least 20 dBc | 27.9 dBc | ss_hot_rchigh | 22.4 dBc |
 | hrr_3f0 | at least 30 dBc | 36.2 dBc | ss_hot_rchigh | 67.8 dBc |
-| core_current | at most 500 µA | 448.2 µA | ss_hot_rchigh | 436.9 µA |
-| d_margin (project row) | at least 0.40 V | 0.462 V | ff_cold_rclow | 0.470 V |
-| quad_phase (stretch) | within ±0.4° | -0.61° to +0.50°, missed at 5 of 20 points | ss_hot_rchigh | -1.20° to +0.29° |
-| quad_balance (stretch) | within ±0.05 dB | +0.040 to +0.074 dB, missed at 17 of 20 points | tt | -0.020 to +0.041 dB |
-| out_offset (stretch) | at most 5 mV | 2.03 mV | ss_hot_rchigh | 1.09 mV |
-| area (stretch) | at most 20,000 µm² | 307,993 µm², missed | bounding box | |
+| core_current | at most 500 µA | 443.5 µA | ss_hot_rchigh | 436.9 µA |
+| d_margin (project row) | at least 0.40 V | 0.458 V | ff_cold_rclow | 0.470 V |
+| quad_phase (stretch) | within ±0.4° | -0.67° to +0.46°, missed at 5 of 20 points | ss_hot_rchigh | -1.20° to +0.29° |
+| quad_balance (stretch) | within ±0.05 dB | +0.042 to +0.075 dB, missed at 18 of 20 points | ss_hot_rclow | -0.020 to +0.041 dB |
+| out_offset (stretch) | at most 5 mV | 1.96 mV | ss_hot_rclow | 1.09 mV |
+| area (stretch) | at most 20,000 µm² | 315,946 µm², missed | bounding box | |
 
 Every binding row holds on the extracted block. The mismatch rows follow in the
 section Mismatch; four of them are missed after extraction.
@@ -255,10 +261,11 @@ of three causes.
   sits up to 1.2° low, which costs 2f0 at ss_hot_rclow.
 
 The plan's budget for 4f0 on the extracted block, 40 mV at ss_hot_rclow and
-100 mV, is missed at 23.1 mV. The current budget, 480 µA, holds at 448.2 µA; the
-gate bias follower added about 13 µA. Sign-off lists 19 values of quad_balance
-for 20 points because it keeps a figure that one run prints twice only once:
-ff_cold_rclow reads 0.0399 dB at both 200 and 400 mV.
+100 mV, is missed at 22.9 mV. The current budget, 480 µA, holds at 443.5 µA; the
+gate bias follower added about 13 µA. Sign-off keeps a figure that one run prints
+twice only once, so a row can list fewer values than points: in the run at commit
+f1af905, ff_cold_rclow read 0.0399 dB of quad_balance at both 200 and 400 mV, and
+the row listed 19 values for 20 points.
 
 ### Corner crossings
 
@@ -372,22 +379,22 @@ run where they differ by more than 2 %. The stretch row `direct_gain` reads the
 
 | corner | 100 mV | 200 mV | 300 mV | 400 mV |
 |---|---|---|---|---|
-| tt | 5.30 dB | 5.51 dB | 5.58 dB | 5.80 dB |
-| ss_hot_rclow | 4.76 dB | 5.05 dB | 5.32 dB | 5.68 dB |
-| ss_hot_rchigh | 4.50 dB | 5.17 dB | 5.11 dB | 5.21 dB |
-| ff_cold_rclow | 6.20 dB | 6.29 dB | 6.56 dB | 6.90 dB |
-| ff_cold_rchigh | 6.01 dB | 5.89 dB | 5.80 dB | 5.92 dB |
+| tt | 5.33 dB | 5.56 dB | 5.67 dB | 5.93 dB |
+| ss_hot_rclow | 4.80 dB | 5.11 dB | 5.41 dB | 5.82 dB |
+| ss_hot_rchigh | 4.54 dB | 5.22 dB | 5.20 dB | 5.34 dB |
+| ff_cold_rclow | 6.22 dB | 6.34 dB | 6.65 dB | 7.03 dB |
+| ff_cold_rchigh | 6.04 dB | 5.94 dB | 5.88 dB | 6.04 dB |
 
 The row holds at 4.5 dB or more against its 3 dB, settled as the `hrr` bench is.
-Over amplitude the gain rises, by 0.5 to 0.9 dB from 100 to 400 mV at four
-corners, and stays within 0.3 dB at ff_cold_rchigh. The thesis's measured gain over direct generation (chapter 4,
+Over amplitude the gain rises, by 0.6 to 1.0 dB from 100 to 400 mV at four
+corners, and stays within 0.2 dB at ff_cold_rchigh. The thesis's measured gain over direct generation (chapter 4,
 table 4.1) falls as the input power rises, from about 7.5 dB at 1 dBm to about
 4.7 dB at 12 dBm, so the trend here has the opposite sign. The likely reason is
 the bias, though it has not been checked by a run. The thesis's core drew about
 five times more power at 12 dBm than at 1 dBm, and after the cut the doublers'
 gate bias was raised at each input level to draw the same power (section 4.2.3),
 so its direct generation ran at a current that grew with the drive. Here the
-mirror holds both copies at the same current at every amplitude, 431 µA at tt,
+mirror holds both copies at the same current at every amplitude, 443 µA at tt,
 so the direct generation gains nothing from a growing bias. The buffers, which
 limit as the amplitude rises, may add to it.
 
@@ -402,7 +409,7 @@ the signal times a complex exponential, which removes every other harmonic. It
 takes out each phase's mean and slope and compares their power from 1 to 10 MHz
 offset. On the first layout at tt the input held 3.78 mrad and the output 14.97 mrad in
 that band, 11.96 dB; on this layout the stretch row `pn_degradation` reads
-12.07 dB against 20 log10(4) = 12.04 dB, within its 11.04 to 13.04 dB. trnoise differs from run to run, which sign-off
+12.21 dB against 20 log10(4) = 12.04 dB, within its 11.04 to 13.04 dB. trnoise differs from run to run, which sign-off
 notes, so the figure moves a little between runs.
 
 The measurement was compared with a hand calculation. A sine with sinusoidal
@@ -421,26 +428,35 @@ extraction.
 
 | row | limit | extracted, worst of 40 | schematic, worst of 40 | plan's budget |
 |---|---|---|---|---|
-| mc_hrr_f0 at tt (specification) | at least 25 dBc | 22.1 dBc, missed (sample 29) | 31.5 dBc | 27 dBc |
-| mc_hrr_f0_ss at ss_hot_rclow | at least 25 dBc | 19.8 dBc, missed (sample 29) | 29.2 dBc | 27 dBc |
-| mc_hrr_2f0_tt | at least 20 dBc | 24.9 dBc (sample 37) | 25.2 dBc | 25 dBc |
-| mc_hrr_2f0_ss | at least 20 dBc | 25.4 dBc (sample 37) | 26.0 dBc | 25 dBc |
-| mc_hrr_3f0_tt | at least 30 dBc | 26.6 dBc, missed (sample 24) | 34.1 dBc | 32 dBc |
-| mc_hrr_3f0_ss | at least 30 dBc | 25.3 dBc, missed (sample 24) | 32.8 dBc | 32 dBc |
+| mc_hrr_f0 at tt (specification) | at least 25 dBc | 21.2 dBc, missed (sample 4) | 31.5 dBc | 27 dBc |
+| mc_hrr_f0_ss at ss_hot_rclow | at least 25 dBc | 18.8 dBc, missed (sample 4) | 29.2 dBc | 27 dBc |
+| mc_hrr_2f0_tt | at least 20 dBc | 25.3 dBc (sample 12) | 25.2 dBc | 25 dBc |
+| mc_hrr_2f0_ss | at least 20 dBc | 21.2 dBc (sample 37) | 26.0 dBc | 25 dBc |
+| mc_hrr_3f0_tt | at least 30 dBc | 26.3 dBc, missed (sample 40) | 34.1 dBc | 32 dBc |
+| mc_hrr_3f0_ss | at least 30 dBc | 25.0 dBc, missed (sample 40) | 32.8 dBc | 32 dBc |
 
 The extracted column is settled: every one of the 80 samples passed the settling
-check. Four rows are missed, by 2.9 to 5.2 dB, with 5 to 22 of 160 points
+check. Four rows are missed, by 3.7 to 6.2 dB, with 3 to 12 of 160 points
 outside. They stay in `signoff/pending` with these figures. The worst points lie
 at 100 mV, where the 4f0 is least. The rows at 2f0 hold. The mismatch-margin
 sizing that follows this work is to close the rest.
 
 The samples are fixed seeds, but a seed draws each device's mismatch in the
 order of the extracted netlist, so a layout with other devices draws other
-samples. The one-finger dummies took 36 devices out of the netlist. The run
-before them (commit fd958a1, with windows of 5 periods) gave 22.2 dBc at f0 and
-29.2 dBc at 3f0 at tt, and 19.4 and 28.0 dBc at ss_hot_rclow, with 3, 1, 10 and 5
-points outside, at samples 24, 4, 24 and 4. On the first layout, read on
-unsettled windows, the same four rows gave 20.7, 27.5, 18.3 and 25.5 dBc.
+samples. The one-finger dummies and mirror units took 122 devices out of the
+netlist. The missed rows, f0 and 3f0 at tt and then at ss_hot_rclow, read as
+follows on the runs of this work.
+
+| sign-off run | mc_hrr_f0 | mc_hrr_3f0_tt | mc_hrr_f0_ss | mc_hrr_3f0_ss |
+|---|---|---|---|---|
+| commit fd958a1, 324 fingers, windows of 5 periods, tolerance 1e-3 | 22.2 dBc (24), 3 outside | 29.2 dBc (4), 1 outside | 19.4 dBc (24), 10 outside | 28.0 dBc (4), 5 outside |
+| commit f1af905, 288 fingers, windows of 4 periods, tolerance 1e-3 | 22.1 dBc (29), 8 outside | 26.6 dBc (24), 5 outside | 19.8 dBc (29), 22 outside | 25.3 dBc (24), 5 outside |
+| commit 60976e6, 202 fingers, windows of 4 periods, tolerance 1e-4 | 21.2 dBc (4), 3 outside | 26.3 dBc (40), 5 outside | 18.8 dBc (4), 12 outside | 25.0 dBc (40), 7 outside |
+
+The worst of 40 moves by 1 to 3 dB from one draw to the next, so the margin that
+the mismatch-margin work is to win must cover that spread as well. On the first
+layout, read on unsettled windows, the same four rows gave 20.7, 27.5, 18.3 and
+25.5 dBc.
 
 ### Sensitivities
 
@@ -493,14 +509,14 @@ per % here against 0.29 mV per % in the review's probe with ideal drive.
 
 | row | bench | extracted, 40 samples at tt | schematic | limit |
 |---|---|---|---|---|
-| sink_match | `sinks`, core with both `d` nodes held at 0.45 V | 1.18 % (mean ± 3 sigma) | 1.18 % | ±5.8 % |
-| tail_match | `sinks` | 1.53 % | 1.58 % | ±2.9 % |
-| buffer_gain_match | `buffers`, both buffers fed alike, AC at f0 | 0.088 dB | 0.091 dB | ±0.18 dB |
-| buffer_phase_match | `buffers` | 0.071° | 0.097° | ±0.28° |
+| sink_match | `sinks`, core with both `d` nodes held at 0.45 V | 1.13 % (mean ± 3 sigma) | 1.18 % | ±5.8 % |
+| tail_match | `sinks` | 1.42 % | 1.58 % | ±2.9 % |
+| buffer_gain_match | `buffers`, both buffers fed alike, AC at f0 | 0.108 dB | 0.091 dB | ±0.18 dB |
+| buffer_phase_match | `buffers` | 0.082° | 0.097° | ±0.28° |
 | lattice_phase_match | `lattice`, network into the real buffers, AC at f0 | sigma 0.097° | sigma 0.082° | 0.11° |
 | lattice_balance_match | `lattice` | sigma 0.0029 dB | sigma 0.0023 dB | 0.05 dB |
 
-Every matching row holds after extraction, in the run at commit b26104f. The
+Every matching row holds after extraction, in the run at commit 60976e6. The
 lattice's phase spread grew from 0.082° to 0.097° with the extracted wiring,
 within its 0.11°.
 
@@ -515,11 +531,13 @@ The buffer pairs went from 0.3 µm to 0.6 µm length, which takes their offset f
 to 31.9 dBc, at the cost of 14 % of the 4f0 there.
 
 The sink spread was checked by hand (`python3 -m ottprim.analysis.sink_match`,
-which `make checks` runs). Each leg of 12 units holds 24 independent fingers of
-8 µm by 2 µm, whose threshold spread the kit gives by Pelgrom's law, and gm/Id of
-one unit is 16.3 per volt in the sinks bench at tt. That gives 0.404 % at 1 sigma
-for the difference of the two sinks, against 0.386 % from the 40 samples, a ratio
-of 0.95. The check fails outside 0.6 to 1.4.
+which `make checks` runs). Each leg of 12 units holds 12 independent fingers of
+16 µm by 2 µm, whose threshold spread the kit gives by Pelgrom's law, and gm/Id of
+one unit is 16.35 per volt in the sinks bench at tt. That gives 0.398 % at 1 sigma
+for the difference of the two sinks, against 0.372 % from the 40 samples, a ratio
+of 0.94. The check fails outside 0.6 to 1.4. Until the mirror's units became one
+finger, the check counted two fingers a unit whatever the mirror's size; it now
+takes the count from the mirror.
 
 ### Planted faults
 
@@ -627,7 +645,10 @@ for each later one), and for every window position the check was applied to
 that window and the one 100 ns later. The table gives the earliest start of the
 earlier window after which the check passed to the end of the step, the worst
 over the extracted block's five nominal corners, the 40 mismatch samples at tt
-and the 40 at ss_hot_rclow, all at a largest step of 100 ps.
+and the 40 at ss_hot_rclow, all at a largest step of 100 ps and Newton's default
+tolerance, on the layout of commit b26104f. The sign-off at commit 60976e6 applies
+the check again to every run with this layout, its 200 ps step and 1e-4
+tolerance, and all 85 runs passed.
 
 | step | nominal corners, worst | tt, 40 samples, worst | ss_hot_rclow, 40 samples, worst | chosen in `benches/hrr.sp` |
 |---|---|---|---|---|
@@ -678,6 +699,28 @@ points give the same HRRs as the spline within 0.01 dB and a 4f0 0.1 to 0.2 %
 lower. The 250 ps run reads
 the HRR at f0 at 100 mV 2.9 dB low.
 
+The decks also set Newton's relative tolerance to 1e-4. At the default 1e-3, a
+nominal run at ss_hot_rclow held the gates' mean levels 4.5 to 5.0 mV away from a
+run at 1e-4, and twin gates 70 to 120 µV apart where they should sit together;
+at 1e-4 the twins stay within 6 µV. In that run the HRR at f0 of the 300 mV step
+sat at 34.5 dBc for 17 periods and then jumped to 35.2 dBc, which failed the
+settling check, while at 1e-4 it settles smoothly to 35.1 dBc. The tolerance
+costs about a fifth more time a run.
+
+With both settings, 200 ps agrees with 50 ps as the table below shows, in
+nominal runs of this layout (4-period windows, later window). The 2f0 spur, which
+the network's quadrature error sets, is the most sensitive: 200 ps reads it up to
+1.3 dB high at tt and up to 3.4 dB high at ss_hot_rclow, where it lies 32 to 39
+dBc down. At the worst nominal point of `hrr_2f0`, tt and 400 mV, it reads 28.8
+against 28.2 dBc.
+
+| corner | largest step | 4f0, 100 to 400 mV | HRR at f0 | HRR at 2f0 | HRR at 3f0 |
+|---|---|---|---|---|---|
+| tt | 200 ps | 40.12, 74.42, 88.46, 96.90 mV | 35.03, 35.83, 35.47, 35.03 dBc | 31.69, 32.85, 30.20, 28.80 dBc | 38.22, 40.27, 41.38, 42.01 dBc |
+| tt | 50 ps | 40.14, 74.87, 89.24, 97.91 mV | 35.07, 35.88, 35.40, 35.10 dBc | 31.71, 32.32, 28.95, 28.17 dBc | 38.22, 40.25, 41.27, 42.03 dBc |
+| ss_hot_rclow | 200 ps | 22.93, 50.97, 63.64, 70.90 mV | 33.33, 35.13, 35.10, 34.76 dBc | 35.43, 41.85, 36.55, 33.04 dBc | 37.57, 40.48, 42.04, 42.95 dBc |
+| ss_hot_rclow | 50 ps | 22.74, 51.29, 64.13, 71.63 mV | 33.24, 35.23, 35.18, 34.85 dBc | 33.92, 39.02, 33.13, 32.27 dBc | 37.53, 40.47, 42.03, 42.97 dBc |
+
 ## Measurement
 
 The `hrr` bench (`benches/hrr.sp`) drives each leg of `inp`/`inn` at A peak
@@ -708,22 +751,24 @@ of each other wherever the HRR was under 50 dBc.
 
 | item | figure |
 |---|---|
-| one settled four-amplitude `hrr` run on one core, extracted block at tt, 2.12 µs at 100 ps | about 71 s on an idle machine, from 41.8 s for 1.25 µs there; 124.6 s measured with six other runs on the machine |
-| the same before the follower and the settling check, 1.25 µs at 100 ps | 31.7 s on an idle machine, 41.8 s with the follower, whose 32 fingers add 26 % to the device evaluation |
-| devices that Magic extracts from `quadrupler` | 324 MOS fingers, 102 resistors and 212 MIM units, 638 in all |
-| `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), commit b26104f | not finished: stopped after 21 minutes, in the quadrupler's spec, while a sign-off run held the other six cores; each `hrr` run took 146 s there |
+| one settled four-amplitude `hrr` run, extracted block at tt, 2.04 µs at 200 ps, Newton's tolerance 1e-4, sign-off's deck and start-up file, one core of an idle machine | 29.2, 30.0 and 34.9 s of processor time over three runs |
+| the same at Newton's default tolerance | 24.0, 22.3 and 26.0 s |
+| the same with 288 fingers (two-finger mirror units), default tolerance | 35.9, 43.1 and 42.1 s |
+| the same with 324 fingers (two-finger dummies), 2.12 µs, default tolerance | 43.1, 41.1 and 41.9 s |
+| the planted fault's deck of the table in section Settling at 100 ps, 2.12 µs, with five other runs on the machine | 107 s |
+| devices that Magic extracts from `quadrupler` | 202 MOS fingers, 102 resistors and 212 MIM units, 516 in all |
+| `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 0,1`) | CI_TIME |
 | the first layout's `.ci/run`, pinned to 2 cores, commit 6151e8f | 2196 s (36.6 min) |
 
-The settled runs do not fit CI's time. About 95 `hrr` runs of about 71 core-seconds
-each need about 56 minutes of two cores on their own, against the plan's
-40 core-seconds a run and 60 minutes for the whole CI. A largest step of 150 ps
-would cut a run by a third, but it moves the small spurs (section Settling).
-The remaining lever is the gates' time constant, which the compact drive is to
-shorten with less wiring on the gates.
+The times of one run vary by up to a fifth from run to run on this machine, so
+each line gives every run. A settled run fits the plan's 40 core-seconds after
+three changes: the largest step went from 100 ps to 200 ps with the spline grid
+(section Settling), the dummies became one finger, and the bias mirror's units
+one finger each (section Layout). Newton's tighter tolerance then took back about
+a fifth.
 
 The dummy rings of the MIM arrays add 150 units, which cost little simulation
-time. The bias mirror alone has 176 fingers, because every leg is built of units
-of the 10 µA reference.
+time. The bias mirror has 90 fingers, one for each 10 µA unit and four dummies.
 
 ## Known weaknesses
 
@@ -779,5 +824,5 @@ chip, where the latch-up rule allows taps up to 15 µm from a device instead of
 6 µm. Every device of the block sits inside a tap ring, so the looser rule
 changes nothing here, but the marker should not be in a block.
 
-The block is 307,993 µm², 15 times the `area` stretch row, mostly in the rings of
+The block is 315,945 µm², 16 times the `area` stretch row, mostly in the rings of
 dummy MIM units around small arrays.
