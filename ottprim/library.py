@@ -43,7 +43,7 @@ CELLS = {
                            connection=RESISTORS.connection)),
     "cap_array": Cell("cap_array", lambda: cap_array.cap_array_cell(CAPACITORS), "cap_array.spice.j2",
                       dict(name="cap_array", w=CAPACITORS.w, l=CAPACITORS.l, units=CAPACITORS.units,
-                           rows=CAPACITORS.rows)),
+                           rows=CAPACITORS.rows, dummies=CAPACITORS.dummies)),
     "pnp_array": Cell("pnp_array", lambda: pnp_array.pnp_array_cell(PNP), "pnp_array.spice.j2",
                       dict(name="pnp_array", w=PNP.w, l=PNP.l)),
     "nwell_ring": Cell("nwell_ring", rings.nwell_ring_cell, "nwell_ring.spice.j2", dict(name="nwell_ring")),

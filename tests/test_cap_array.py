@@ -13,7 +13,8 @@ from ottprim.spice import render
 
 def netlist(size: CapArraySize, name: str = "cap_array") -> str:
     # Render the twin with the size's own parameters
-    return render("cap_array.spice.j2", name=name, w=size.w, l=size.l, units=size.units, rows=size.rows)
+    return render("cap_array.spice.j2", name=name, w=size.w, l=size.l, units=size.units, rows=size.rows,
+                  dummies=size.dummies)
 
 
 @pytest.mark.parametrize("w, l, side", [(-10.0, 10.0, "width -10.0"), (10.0, -1.0, "length -1.0")])
@@ -113,6 +114,37 @@ def test_magic_builds_clean_array(count, rows, tmp_path):
     placed = draw(magic.Layout("scratch"), size)
     expected = sorted((x - g["half_w"], y - g["half_l"], x + g["half_w"], y + g["half_l"]) for x, y in placed["plates"])
     assert found == expected
+
+
+@pytest.mark.parametrize("count, rows", [(2, 1), (4, 2)])
+def test_array_without_dummies_holds_only_its_units(count, rows, tmp_path):
+    # Runs Magic once, about 2 s; fails if Magic is missing
+    size = CapArraySize(19.2, 19.2, count, rows, dummies=False)
+    layout = cap_array_cell(size, name=f"bare_{count}_{rows}")
+    devices = [line for line in layout.lines if line.startswith("ottprim_device ")]
+    assert len(devices) == count
+    assert layout.ports == top_nets(size) + ["b", "vss"]
+    print(f"drawing bare_{count}_{rows} with Magic into {tmp_path}")
+    result = magic.run(layout, tmp_path)
+    assert result.drc_count == 0, result.drc_reasons
+
+    # Compare the area with the same units in a dummy ring
+    ringed = draw(magic.Layout("ringed"), CapArraySize(19.2, 19.2, count, rows))["outline"]
+    bare = draw(magic.Layout("bare"), size)["outline"]
+    ratio = (bare[2] * bare[3]) / (ringed[2] * ringed[3])
+    print(f"bare array {ratio:.2f} of the ringed one's area")
+    assert ratio < 0.5
+
+
+def test_netlist_without_dummies_says_so():
+    text = netlist(CapArraySize(19.2, 19.2, 4, dummies=False))
+    assert "The array has no dummy units" in text
+    assert len(re.findall(r"^XC\d+ ", text, re.M)) == 4
+
+
+def test_dummies_must_be_true_or_false():
+    with pytest.raises(ValueError, match="dummies is True or False"):
+        CapArraySize(19.2, 19.2, 4, dummies="no")
 
 
 # GDS layers of the metal stack and the MIM plate

@@ -145,7 +145,7 @@ def draw(size: CoreSize = CORE, name: str = "quadrupler_core") -> floorplan.Draw
             wire(layout, "m5", x, centre(pin)[1], x, bar)
         for bar in bars:
             wire(layout, "m5", min(riser, outline[0] + 2000), bar, max(riser, outline[2] - 2000), bar)
-        wire(layout, "m5", riser, bars[0], riser, bars[1])
+        wire(layout, "m5", riser, min(bars[0], y), riser, max(bars[1], y))
         contact(layout, riser, y, "m4", "m5")
         xs.append(riser)
         bus(layout, y, xs)

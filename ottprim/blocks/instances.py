@@ -58,6 +58,7 @@ def render(instance: Instance) -> str:
         return spice.render("res_array.spice.j2", name=name, w=size.w, l=size.l, units=size.units,
                             connection=size.connection)
     if isinstance(size, cap_array.CapArraySize):
-        return spice.render("cap_array.spice.j2", name=name, w=size.w, l=size.l, units=size.units, rows=size.rows)
+        return spice.render("cap_array.spice.j2", name=name, w=size.w, l=size.l, units=size.units, rows=size.rows,
+                            dummies=size.dummies)
     raise TypeError(f"no primitive has a size of type {type(size).__name__}")
 

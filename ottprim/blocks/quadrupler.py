@@ -156,6 +156,8 @@ def extracted(instance: Instance) -> Counter:
     if isinstance(size, ResArraySize):
         return Counter(resistor=size.units + 2)
     if isinstance(size, CapArraySize):
+        if not size.dummies:
+            return Counter(capacitor=size.units)
         return Counter(capacitor=(size.columns + 2) * (size.rows + 2) - size.columns * size.rows + size.units)
     raise TypeError(f"no device count for {type(size).__name__}")
 

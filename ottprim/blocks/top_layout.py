@@ -108,7 +108,16 @@ def join_rings(layout: Layout, upper: floorplan.Placed, lower: floorplan.Placed)
     """Run metal 1 from a ring on the upper part's bottom side straight down to a ring on the lower part's top side."""
     high, low = upper.landing("bottom"), lower.landing("top")
     x0, x1 = max(high.box[0], low.box[0]), min(high.box[2], low.box[2])
-    if x1 - x0 < 400:
-        raise LayoutError(f"the rings of {upper.name} and {lower.name} do not face each other")
-    x = (x0 + x1) // 2
-    layout.paint("m1", x - 200, low.box[1], x + 200, high.box[3])
+    if x1 - x0 >= 400:
+        x = (x0 + x1) // 2
+        layout.paint("m1", x - 200, low.box[1], x + 200, high.box[3])
+        return
+
+    # Step across the gap between the parts where the rings do not face each other
+    if low.box[3] >= high.box[1]:
+        raise LayoutError(f"the rings of {upper.name} and {lower.name} neither face each other nor leave a gap")
+    x_high, x_low = centre(high)[0], centre(low)[0]
+    y = (low.box[3] + high.box[1]) // 2
+    layout.paint("m1", x_high - 200, y - 200, x_high + 200, high.box[3])
+    layout.paint("m1", min(x_high, x_low) - 200, y - 200, max(x_high, x_low) + 200, y + 200)
+    layout.paint("m1", x_low - 200, low.box[1], x_low + 200, y + 200)

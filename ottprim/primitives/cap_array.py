@@ -26,6 +26,7 @@ VIA = 236                     # drawn via4, metal 4 to metal 5
 VIA_OFFSET = 20               # via4 beyond the plate's edge, clear of the plate
 STRAP = 320                   # metal 5 strap, its minimum width
 STRAP_REACH = 400             # strap beyond the metal 3 sheet, where its port sits
+BARE_REACH = 480              # the same without dummies, where the strap must reach metal 5's least area alone
 BRIDGE = 200                  # metal 4 from a dummy's top plate to its bottom contact
 OVERLAP = 10                  # own metal 4 into the generator's metal 4 that it joins
 RING_CLEARANCE = 120          # metal 3 or strap end to the ring's inner edge
@@ -39,12 +40,14 @@ TIE_INSET = 60                # via2 of a dummy tie inside the right edge of the
 
 @dataclass(frozen=True)
 class CapArraySize:
-    """Plate width and length of one unit in um, the number of active units and their rows."""
+    """Plate width and length of one unit in um, the number of active units and their rows, and
+    whether a ring of dummy units surrounds them."""
 
     w: float
     l: float
     units: int
     rows: int = 2
+    dummies: bool = True
 
     def __post_init__(self):
         for name, side in (("width", self.w), ("length", self.l)):
@@ -58,6 +61,8 @@ class CapArraySize:
             raise ValueError(f"cap_array takes 1 or 2 rows, so that every strap leaves on an outer side, not {self.rows}")
         if self.units % self.rows:
             raise ValueError(f"cap_array cannot split {self.units} active units into {self.rows} equal rows")
+        if not isinstance(self.dummies, bool):
+            raise ValueError(f"cap_array dummies is True or False, not {self.dummies!r}")
 
     @property
     def columns(self) -> int:
@@ -92,9 +97,14 @@ def column_box(x: int, width: int, y_a: int, y_b: int) -> tuple:
 def draw(layout: Layout, size: CapArraySize, origin=(0, 0)) -> dict:
     """Draw the array into a layout; return each top port's box, a box on the bottom plates and the outline.
 
+    An array without dummies is drawn by draw_bare.
+
     The active bottom plates share one metal 3 sheet, fed through the left dummy column. The dummies'
     plates share a separate sheet, tied to the ring's metal 1 along the right side.
     """
+    if not size.dummies:
+        return draw_bare(layout, size, origin)
+
     # Import the contact helpers here, since floorplan imports this module
     from ..blocks.floorplan import contact, wire
 
@@ -177,6 +187,59 @@ def draw(layout: Layout, size: CapArraySize, origin=(0, 0)) -> dict:
         contact(layout, x_tie, y, "m1", "m2")
         wire(layout, "m2", x_tie, y, x_drop, y)
         contact(layout, x_drop, y, "m2", "m3")
+
+    # Close the guard ring around everything
+    rings.tap_ring(layout, ox, oy, x_ring, y_ring)
+    ordered = [box for _, _, box in sorted(tops)]
+    return dict(tops=ordered, bottom=bottom, outline=(ox, oy, x_ring, y_ring),
+                plates=[(x, y) for y in centres_y for x in centres_x])
+
+
+def draw_bare(layout: Layout, size: CapArraySize, origin=(0, 0)) -> dict:
+    """Draw an array without dummy units, for capacitors whose ratio nothing rests on.
+
+    The bottom plates share one metal 3 sheet with its port on the left; each top plate leaves on
+    metal 5 over the sheet's lower or upper edge, by its row; a p-tap ring surrounds it all.
+    """
+    g = geometry(size)
+    half_w, half_l = g["half_w"], g["half_l"]
+    ox, oy = origin
+    margin_x = rings.TAP_WIDTH + RING_CLEARANCE
+    margin_y = margin_x + BARE_REACH
+
+    # Lay out the plate centres inside the ring
+    sheet_x0, sheet_y0 = ox + margin_x + STRAP, oy + margin_y
+    centres_x = [sheet_x0 + BOTTOM_SURROUND + half_w + column * g["pitch_x"] for column in range(size.columns)]
+    centres_y = [sheet_y0 + BOTTOM_SURROUND + half_l + row * g["pitch_y"] for row in range(size.rows)]
+    sheet_x1 = centres_x[-1] + half_w + CONTACT_REACH
+    sheet_y1 = centres_y[-1] + half_l + BOTTOM_SURROUND
+    x_ring, y_ring = sheet_x1 + margin_x, sheet_y1 + margin_y
+
+    # Place the units and run each top plate out on metal 5
+    tops = []
+    for row, y in enumerate(centres_y):
+        for column, x in enumerate(centres_x):
+            layout.device(f"c{row}_{column}", "cap_mim_m3_1", x + DEVICE_SHIFT, y, w=size.w, l=size.l, nx=1, ny=1)
+            direction = 1 if row == size.rows - 1 and size.rows > 1 else -1
+            edge = y + direction * half_l
+            via_near, via_far = edge + direction * VIA_OFFSET, edge + direction * (VIA_OFFSET + VIA)
+            strap_far = sheet_y1 + BARE_REACH if direction > 0 else sheet_y0 - BARE_REACH
+            layout.paint("m4", *column_box(x, VIA, edge - direction * (TOP_INSET + OVERLAP), via_far))
+            layout.paint("via4", *column_box(x, VIA, via_near, via_far))
+            layout.paint("m5", *column_box(x, STRAP, via_near - direction * (STRAP - VIA) // 2, strap_far))
+            tops.append((row, column, column_box(x, STRAP, strap_far - direction * STRAP, strap_far)))
+
+    # Join the bottom plates into one sheet with a tab on the left for the port
+    lows = [y - half_l - BOTTOM_SURROUND for y in centres_y]
+    highs = [y + half_l + BOTTOM_SURROUND for y in centres_y]
+    lefts = [x - half_w - BOTTOM_SURROUND for x in centres_x]
+    rights = [x + half_w + CONTACT_REACH for x in centres_x]
+    for column in range(size.columns - 1):
+        layout.paint("m3", rights[column], lows[0], lefts[column + 1], highs[-1])
+    for row in range(size.rows - 1):
+        layout.paint("m3", lefts[0], highs[row], rights[-1], lows[row + 1])
+    layout.paint("m3", ox + margin_x, lows[0], lefts[0], highs[-1])
+    bottom = (ox + margin_x, lows[0], ox + margin_x + STRAP, highs[-1])
 
     # Close the guard ring around everything
     rings.tap_ring(layout, ox, oy, x_ring, y_ring)
