@@ -757,7 +757,7 @@ of each other wherever the HRR was under 50 dBc.
 | the same with 324 fingers (two-finger dummies), 2.12 µs, default tolerance | 43.1, 41.1 and 41.9 s |
 | the planted fault's deck of the table in section Settling at 100 ps, 2.12 µs, with five other runs on the machine | 107 s |
 | devices that Magic extracts from `quadrupler` | 202 MOS fingers, 102 resistors and 212 MIM units, 516 in all |
-| `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 0,1`) | CI_TIME |
+| `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), commit 74380ef | 2318 s (38.6 min), green; the quadrupler's spec check took 1747 s of it |
 | the first layout's `.ci/run`, pinned to 2 cores, commit 6151e8f | 2196 s (36.6 min) |
 
 The times of one run vary by up to a fifth from run to run on this machine, so
