@@ -777,12 +777,18 @@ The gates settle with a time constant of 75 to 79 ns at tt, so every settled
 settling check (section Settling). The settling times were chosen on this
 layout; a layout that changes the gates' wiring needs them chosen again.
 
-The settling check works close to the simulation's own resolution for a spur 40
-to 45 dB down. At a largest step of 100 ps it failed a run of the planted fault
-`half_width_top_pair` on a numerical step of 0.7 dB (section Settling, Time
-step). At 200 ps that run moves by 0.08 dB and the fault is caught, but a spur
-that far down can still trip the check on a run whose time points happen to
-misbehave.
+The settling check works close to the simulation's own resolution. At a largest
+step of 100 ps it failed a run of the planted fault `half_width_top_pair` on a
+numerical step of 0.7 dB (section Settling, Time step). At 200 ps the runs of this
+layout pass, but a layout that draws other samples can meet the same hazard. A
+draft with bare coupling and bypass arrays, not merged, showed it twice at 200 ps
+and Newton's tolerance of 1e-4. On ss_hot_rclow sample 8 at 100 mV the HRR at f0
+stepped from 30.3 to 31.1 dBc in mid-segment, where a run at 50 ps settles
+smoothly to 30.27 dBc. With ngspice's `xmu` at 0.45 that sample settled smoothly,
+reading the 4f0 1.4 % to 2.5 % and the HRR 0.2 to 0.4 dB low, but the nominal run
+at ss_hot_rchigh then showed a one-period step of 1.2 dB at 100 mV. Each time the
+check failed the run, so the hazard costs a sign-off, never a wrong figure. No
+setting that removes it within the run time has been found yet.
 
 The `ibias` branch reads 10.06 to 10.20 µA in the supply-current windows of the
 schematic instead of 10 µA; with reltol at 1e-5 a scratch run read 10.02 to
