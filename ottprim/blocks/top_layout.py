@@ -113,11 +113,11 @@ def join_rings(layout: Layout, upper: floorplan.Placed, lower: floorplan.Placed)
         layout.paint("m1", x - 200, low.box[1], x + 200, high.box[3])
         return
 
-    # Step across the gap between the parts where the rings do not face each other
-    if low.box[3] >= high.box[1]:
-        raise LayoutError(f"the rings of {upper.name} and {lower.name} neither face each other nor leave a gap")
+    # Step across in the channel between the parts, never inside either, where the rings do not face
+    if lower.outline[3] + 400 > upper.outline[1]:
+        raise LayoutError(f"the rings of {upper.name} and {lower.name} neither face each other nor leave a channel")
     x_high, x_low = centre(high)[0], centre(low)[0]
-    y = (low.box[3] + high.box[1]) // 2
+    y = (lower.outline[3] + upper.outline[1]) // 2
     layout.paint("m1", x_high - 200, y - 200, x_high + 200, high.box[3])
     layout.paint("m1", min(x_high, x_low) - 200, y - 200, max(x_high, x_low) + 200, y + 200)
     layout.paint("m1", x_low - 200, low.box[1], x_low + 200, y + 200)

@@ -94,6 +94,16 @@ def column_box(x: int, width: int, y_a: int, y_b: int) -> tuple:
     return (x - width // 2, min(y_a, y_b), x + width // 2, max(y_a, y_b))
 
 
+def top_strap(layout: Layout, x: int, y: int, half_l: int, direction: int, strap_far: int) -> tuple:
+    """Take one top plate out past its edge on metal 5, up or down by direction, to strap_far; return the port's box."""
+    edge = y + direction * half_l
+    via_near, via_far = edge + direction * VIA_OFFSET, edge + direction * (VIA_OFFSET + VIA)
+    layout.paint("m4", *column_box(x, VIA, edge - direction * (TOP_INSET + OVERLAP), via_far))
+    layout.paint("via4", *column_box(x, VIA, via_near, via_far))
+    layout.paint("m5", *column_box(x, STRAP, via_near - direction * (STRAP - VIA) // 2, strap_far))
+    return column_box(x, STRAP, strap_far - direction * STRAP, strap_far)
+
+
 def draw(layout: Layout, size: CapArraySize, origin=(0, 0)) -> dict:
     """Draw the array into a layout; return each top port's box, a box on the bottom plates and the outline.
 
@@ -141,14 +151,8 @@ def draw(layout: Layout, size: CapArraySize, origin=(0, 0)) -> dict:
 
             # Run the top plate out over the dummy row on metal 5
             upward = row == rows - 2
-            direction = 1 if upward else -1
-            edge = y + direction * half_l
-            via_near, via_far = edge + direction * VIA_OFFSET, edge + direction * (VIA_OFFSET + VIA)
             strap_far = sheet_y1 + STRAP_REACH if upward else sheet_y0 - STRAP_REACH
-            layout.paint("m4", *column_box(x, VIA, edge - direction * (TOP_INSET + OVERLAP), via_far))
-            layout.paint("via4", *column_box(x, VIA, via_near, via_far))
-            layout.paint("m5", *column_box(x, STRAP, via_near - direction * (STRAP - VIA) // 2, strap_far))
-            tops.append((row, column, column_box(x, STRAP, strap_far - direction * STRAP, strap_far)))
+            tops.append((row, column, top_strap(layout, x, y, half_l, 1 if upward else -1, strap_far)))
 
     # Edges of each row's and each column's metal 3
     lows = [y - half_l - BOTTOM_SURROUND for y in centres_y]
@@ -220,14 +224,9 @@ def draw_bare(layout: Layout, size: CapArraySize, origin=(0, 0)) -> dict:
     for row, y in enumerate(centres_y):
         for column, x in enumerate(centres_x):
             layout.device(f"c{row}_{column}", "cap_mim_m3_1", x + DEVICE_SHIFT, y, w=size.w, l=size.l, nx=1, ny=1)
-            direction = 1 if row == size.rows - 1 and size.rows > 1 else -1
-            edge = y + direction * half_l
-            via_near, via_far = edge + direction * VIA_OFFSET, edge + direction * (VIA_OFFSET + VIA)
-            strap_far = sheet_y1 + BARE_REACH if direction > 0 else sheet_y0 - BARE_REACH
-            layout.paint("m4", *column_box(x, VIA, edge - direction * (TOP_INSET + OVERLAP), via_far))
-            layout.paint("via4", *column_box(x, VIA, via_near, via_far))
-            layout.paint("m5", *column_box(x, STRAP, via_near - direction * (STRAP - VIA) // 2, strap_far))
-            tops.append((row, column, column_box(x, STRAP, strap_far - direction * STRAP, strap_far)))
+            upward = row == size.rows - 1 and size.rows > 1
+            strap_far = sheet_y1 + BARE_REACH if upward else sheet_y0 - BARE_REACH
+            tops.append((row, column, top_strap(layout, x, y, half_l, 1 if upward else -1, strap_far)))
 
     # Join the bottom plates into one sheet with a tab on the left for the port
     lows = [y - half_l - BOTTOM_SURROUND for y in centres_y]

@@ -142,8 +142,9 @@ def draw(layout: Layout, finger: Finger, rows: list, spare_height: int = 0, swap
     width, length = units(finger.w), units(finger.l)
     half = width // 2
     pitch = length + 2 * CONTACT_TO_GATE
-    reach = fingers * pitch // 2
-    diff_half = reach + DIFF_MARGIN
+    outer = fingers * pitch // 2          # unit centre to its outer contact column
+    offset = (fingers - 1) * pitch // 2   # unit centre to its outer gate
+    diff_half = outer + DIFF_MARGIN
     unit_pitch = 2 * diff_half + UNIT_GAP
     columns = max(len(row) for row in rows) + 2
     clearance = rings.TAP_WIDTH + RING_CLEARANCE
@@ -217,16 +218,15 @@ def draw(layout: Layout, finger: Finger, rows: list, spare_height: int = 0, swap
         nets = list(straps)
     middle = x_first + (columns - 1) * unit_pitch // 2
     strap_x = {net: middle + round((index - (len(nets) - 1) / 2) * STRAP_PITCH) for index, net in enumerate(nets)}
-    x_start = min([x_first + unit_pitch - reach - VIA] + [x - STRAP for x in strap_x.values()])
-    x_end = max([x_first + (columns - 2) * unit_pitch + reach + VIA] + [x + STRAP for x in strap_x.values()])
+    x_start = min([x_first + unit_pitch - outer - VIA] + [x - STRAP for x in strap_x.values()])
+    x_end = max([x_first + (columns - 2) * unit_pitch + outer + VIA] + [x + STRAP for x in strap_x.values()])
 
     for index, ((tracks, buses), row, cy) in enumerate(zip(plans, rows, centres)):
         for column, unit in enumerate([None, *row, None]):
             cx = x_first + column * unit_pitch
             if unit is None:
                 # Draw each dummy as one finger, a unit gap from its neighbour, and tie it to the ring
-                shift = (fingers - 1) * pitch // 2
-                cx += shift if column == 0 else -shift
+                cx += offset if column == 0 else -offset
                 layout.device(f"u{index}_{column}", device, cx, cy, w=finger.w, l=finger.l, nf=1, m=1,
                               guard=0, topc=1, botc=1, full_metal=1, viasrc=100, viadrn=100, viagate=100)
                 layout.paint("m1", cx - pitch // 2 - STRIP_HALF, cy - half - pad_high, cx + pitch // 2 + STRIP_HALF,
@@ -240,9 +240,8 @@ def draw(layout: Layout, finger: Finger, rows: list, spare_height: int = 0, swap
                           guard=0, topc=1, botc=1, full_metal=1, viasrc=100, viadrn=100, viagate=100)
 
             # Join the gate pads at each end and rise to the gate bus
-            span = (fingers - 1) * pitch // 2
             for low, high in ((half + pad_low, half + pad_high), (-half - pad_high, -half - pad_low)):
-                layout.paint("m1", cx - span - PAD_HALF, cy + low, cx + span + PAD_HALF, cy + high)
+                layout.paint("m1", cx - offset - PAD_HALF, cy + low, cx + offset + PAD_HALF, cy + high)
             reach = buses[unit.gate]
             start = half + pad_low if reach > 0 else -half - pad_low
             layout.paint("m1", cx - VIA // 2, cy + min(start, reach), cx + VIA // 2, cy + max(start, reach))
