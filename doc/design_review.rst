@@ -522,3 +522,134 @@ so it changed no architecture and had no review of its own.
      - Not yet. The mismatch-margin work that follows is to size the pairs
        and the network; ``quad_phase`` and ``quad_balance`` at four
        amplitudes and ``hrr_2f0`` show the present figures.
+
+Review of the mismatch and PTAT plan
+------------------------------------
+
+The settled sign-off met every nominal row and missed the 40-sample rows at
+f0 and 3f0. The plan then gained its sections on mismatch and the next
+release, redefined its budgets for the wiring and the 4f0, and locked rows for
+the PTAT bias. One reviewer got only the requirements, the locked limits and
+the changed plan. The findings are those of the Design review of the
+quadrupler plan, section Review of the mismatch and PTAT plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Number
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Every PTAT leg scales by about 1.32 from 27 °C to ss_hot_rclow, so
+       24 µA at 27 °C becomes 31.7 µA, over the first draft's 30 µA row before
+       the amplifier is counted.
+     - high
+     - The block is budgeted at ss_hot_rclow, about 26 µA at 27 °C and 34 µA
+       there, and ``ptat_supply`` is set at 40 µA.
+     - Not yet. The PTAT bias is not drawn; ``ptat_supply`` at the five
+       corners stays open under ``ptat:*`` and ``ottprim:cell:ptat`` in
+       ``signoff/pending``.
+   * - M2
+     - Gate area cannot close the f0 rows. At ss_hot_rclow and 100 mV the
+       27 dBc budget allows about 1.0 mV of f0 against 22.7 mV of 4f0, and
+       seed 528's top pairs alone give 1.37 mV. Twice their gate area would
+       cut the buffers' swing to about 0.55 and the 4f0 under the 20 mV row.
+     - high
+     - Cut each device group's path to the output in the circuit, choose the
+       top pairs, the coupling and the buffer current on the ratio of gate
+       swing to offset, and judge every change at the combined point on the
+       extracted netlist at ss_hot_rclow (4f0 at least 25 mV, worst of 40 at
+       least 27 dBc at f0 and 32 dBc at 3f0, at most 480 µA).
+     - Not yet. The combined point is the work of the mismatch-margin issue
+       that follows the compact floorplan, and the rows ``mc_hrr_f0``,
+       ``mc_hrr_f0_ss``, ``mc_hrr_3f0_tt`` and ``mc_hrr_3f0_ss`` stay in
+       ``signoff/pending`` with their figures. The compact floorplan
+       supplies its first term, the 4f0 at ss_hot_rclow and 100 mV on the
+       extracted block (``doc/quadrupler.md``, section Layout).
+   * - M3
+     - The buffer's input capacitance changes from 73 fF at 100 mV to 50 fF
+       at 400 mV against a 4 fF budget, and four times the input area for
+       matching would give about 120 to 170 fF per phase, about 250 Ω per leg
+       at the network's input and about 1° and 0.5 dB of quadrature error.
+     - high
+     - No matching area in the buffers' input pairs, which are sized for the
+       4 fF change. The buffers' path to the output, the 2f0 that an offset
+       puts on a buffer's differential output, is cut by keeping each buffer
+       odd-symmetric.
+     - Not yet. The mismatch-margin issue that follows builds the leak table
+       by group and the symmetric buffers. Today ``quad_phase`` and
+       ``quad_balance`` at four amplitudes (stretch rows) and ``hrr_2f0``
+       show the quadrature, and the input capacitance is unchanged.
+   * - M4
+     - The PTAT current rises by 15.5 % from 27 to 85 °C at equal sheet
+       resistance, not 19 %, and the quadrupler's 500 µA row would fail with
+       a PTAT ``ibias`` at ss_hot_rclow, about 585 µA, not at ss_hot_rchigh.
+     - low
+     - The plan gives the factors and the corner. The PTAT does not feed the
+       quadrupler's ``ibias``.
+     - None needed beyond the plan.
+
+Review of the f0 nulling
+------------------------
+
+Scratch runs showed that differential offsets on the doublers' gate biases
+null the f0 that mismatch leaves, and the plan gained a subsection on nulling
+the core's f0. One reviewer got only the requirements, the locked limits and
+the changed plan. The findings are those of the Design review of the
+quadrupler plan, section Review of the f0 nulling.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Number
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The two doubler offsets that null 1.93 mV of f0 at ss_hot_rclow seed
+       505 raise the 3f0 from 0.51 to 0.93 mV, 27.8 dBc, under the 30 dBc
+       row.
+     - high
+     - Four knobs, on each doubler's and each top pair's differential gate
+       bias, solved for f0 and 3f0 together, and 32 dBc at 3f0 over 40
+       samples at ss_hot_rclow shown before the DAC is drawn.
+     - Not yet. The trim is the second mismatch-margin issue;
+       ``mc_hrr_3f0_tt`` and ``mc_hrr_3f0_ss`` stay in ``signoff/pending``.
+   * - N2
+     - A loop's detector quiet enough to leave under 0.5 mV of f0 needs
+       switching devices of about 20 µm², about 0.24 pF per phase on the
+       buffer outputs, which would halve the 4f0 at ss_hot_rclow.
+     - high
+     - A trim, not a loop.
+     - None needed beyond the plan; ``out_4f0`` at ss_hot_rclow holds the
+       buffers' load once the trim is drawn.
+   * - N3
+     - A loop winds up to a rail whenever the output carries no f0, and
+       recovers at slew rate.
+     - medium
+     - Set aside with the loop.
+     - None needed.
+   * - N4
+     - The settling check cannot see a loop that acts through the 77 ns
+       coupling pole, which windows 77 to 100 ns apart would pass with about
+       1.3 dB of error.
+     - medium
+     - Set aside with the loop. The trim's codes are frozen before the
+       judged windows.
+     - Not yet; the settling check on the trimmed runs, when the trim is
+       built.
+   * - N5
+     - A trim searched in every corner's run re-trims at 85 °C and -40 °C,
+       which a part trimmed once cannot do, and a bit-by-bit search takes CI
+       to about 58 minutes. A stuck least bit adds at most 0.4 mV of f0.
+     - high
+     - Codes found at the sample's process, 27 °C, 1.8 V and 100 mV from one
+       or two short measurements and stored sensitivities, then frozen for
+       the corner's windows. The planted fault is a stuck sign bit.
+     - Not yet; ``mc_hrr_f0`` and ``mc_hrr_f0_ss``, the trim's fault and the
+       CI time, when the trim is built.
