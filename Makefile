@@ -7,7 +7,7 @@ BLOCKS := qaf drive quadrupler_core quadrupler
 RINGS := ptap_ring nwell_ring=n
 LAYOUTS := nfet_pair=pair mirror=mirror res_array=res_array pnp_array=pnp_array
 
-.PHONY: all layouts netlists blocks signoff checks layout-check analysis report floorplan crossings test clean
+.PHONY: all layouts netlists blocks signoff checks layout-check wiring analysis report floorplan crossings test clean
 
 all: layouts signoff analysis
 
@@ -40,6 +40,13 @@ checks: layout-check
 # Check the rings and dummies of every pair, mirror and resistor array, alone and placed in each block
 layout-check:
 	$(PYTHON) -m ottprim.checks.layout --gds $(BUILD)/gds $(LAYOUTS) $(addprefix --block ,$(BLOCKS))
+
+# Extract the quadrupler and judge its gates' and buffer outputs' wiring into doc/wiring.md
+# It stays out of checks while the layout misses the wiring budgets. Run make layouts first.
+wiring:
+	signoff extract signoff/quadrupler.toml quadrupler
+	$(PYTHON) -m ottprim.checks.wiring --netlist build/extracted/quadrupler.spice --table doc/wiring.md \
+		--commit $$(git describe --always --dirty)
 
 # Compare the hand model with transients and sweep the injection phase
 analysis:

@@ -2,24 +2,38 @@
 
 import argparse
 import re
+import shlex
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from ..blocks.drive_layout import COUPLING
 
 # Top cell and its ground net
 TOP = "quadrupler"
 GROUND = "vss"
 
+# Buffer outputs and the gates each drives
+# The top cell places the drive as xdrive, so its output i_p extracts as xdrive_i_p.
+DRIVE = "xdrive"
+DRIVEN = {f"{DRIVE}_{output}": gates for output, gates in COUPLING.items()}
+DRIVER = {gate: buffer for buffer, gates in DRIVEN.items() for gate in gates}
+
 # Nets and their budgets in fF
 # A net with a budget of None is listed with its figure and judged only on being present.
 GATES = ("tap", "tan", "tbp", "tbn", "dap", "dan", "dbp", "dbn")
-BUFFERS = ("xdrive_i_p", "xdrive_i_n", "xdrive_q_p", "xdrive_q_n")
+BUFFERS = tuple(DRIVEN)
 LISTED = ("outp", "outn", "xcore_d_a", "xcore_d_b")
-GATE_BUDGET_FF = 50.0
-BUFFER_BUDGET_FF = 70.0
+GATE_BUDGET_FF = 70.0
+BUFFER_BUDGET_FF = 60.0
 BUDGETS_FF = {**dict.fromkeys(GATES, GATE_BUDGET_FF), **dict.fromkeys(BUFFERS, BUFFER_BUDGET_FF), **dict.fromkeys(LISTED)}
 
-# Twin nets and their largest difference in fF
+# Partners whose capacitance a net leaves out of its wiring
+# A gate leaves out its driver and a buffer output its two gates, because that capacitance lies
+# across a coupling capacitor and adds to it.
+EXCLUDED = {**{gate: (DRIVER[gate],) for gate in GATES}, **DRIVEN, **{name: () for name in LISTED}}
+
+# Twin nets and their largest difference in fF, counted as the budgets count them
 # Outn is the reference for outp, not its twin, so the two are not compared.
 TWINS = (("tap", "tan"), ("tbp", "tbn"), ("dap", "dan"), ("dbp", "dbn"),
          ("xdrive_i_p", "xdrive_i_n"), ("xdrive_q_p", "xdrive_q_n"), ("xcore_d_a", "xcore_d_b"))
@@ -58,12 +72,21 @@ class Net:
     def total(self) -> float:
         return self.ground + sum(self.partners.values())
 
+    @property
+    def excluded(self) -> float:
+        return sum(self.partners.get(partner, 0.0) for partner in EXCLUDED.get(self.name, ()))
+
+    @property
+    def counted(self) -> float:
+        return self.total - self.excluded
+
     def largest(self) -> tuple:
-        # Pick the largest partner, the earliest name on a tie
-        if not self.partners:
+        # Pick the largest partner outside the excluded ones, the earliest name on a tie
+        others = {partner: farads for partner, farads in self.partners.items() if partner not in EXCLUDED.get(self.name, ())}
+        if not others:
             return None, 0.0
-        name = min(self.partners, key=lambda partner: (-self.partners[partner], partner))
-        return name, self.partners[name]
+        name = min(others, key=lambda partner: (-others[partner], partner))
+        return name, others[name]
 
 
 @dataclass
@@ -179,13 +202,13 @@ def read_nets(path: Path, top: str = TOP) -> tuple:
 
 
 def judge(nets: dict) -> tuple:
-    """One item for each listed net and each twin pair."""
+    """One item for each listed net and each twin pair, on the capacitance each counts."""
     net_items = []
     for name, budget in BUDGETS_FF.items():
         if name not in nets:
             net_items.append(Item(name, False, f"{name}: not in the netlist"))
-        elif budget is not None and nets[name].total / FEMTO > budget:
-            net_items.append(Item(name, False, f"{name}: {nets[name].total / FEMTO:.3f} fF is over its {budget:g} fF budget"))
+        elif budget is not None and nets[name].counted / FEMTO > budget:
+            net_items.append(Item(name, False, f"{name}: {nets[name].counted / FEMTO:.3f} fF counted is over its {budget:g} fF budget"))
         else:
             net_items.append(Item(name, True))
 
@@ -196,7 +219,7 @@ def judge(nets: dict) -> tuple:
         if missing:
             twin_items.append(Item(label, False, f"{label}: can't compare, {' and '.join(missing)} not in the netlist"))
             continue
-        difference = abs(nets[first].total - nets[second].total) / FEMTO
+        difference = abs(nets[first].counted - nets[second].counted) / FEMTO
         if difference > TWIN_LIMIT_FF:
             twin_items.append(Item(label, False, f"{label}: differ by {difference:.3f} fF, more than {TWIN_LIMIT_FF:g} fF"))
         else:
@@ -204,38 +227,74 @@ def judge(nets: dict) -> tuple:
     return net_items, twin_items
 
 
-def table(nets: dict, net_items: list, twin_items: list) -> str:
-    """Markdown tables of the listed nets and the twin pairs."""
-    lines = ["| net | total (fF) | to ground (fF) | largest coupling | coupling (fF) | budget (fF) | status |",
-             "|---|---:|---:|---|---:|---:|---|"]
+def femto(farads: float) -> str:
+    return f"{farads / FEMTO:.3f}"
+
+
+def net_table(nets: dict, net_items: list) -> list:
+    """The markdown lines of the listed nets' table."""
+    lines = ["| net | total (fF) | excluded nets | excluded (fF) | counted (fF) | to ground (fF) | "
+             "largest other coupling | coupling (fF) | budget (fF) | status |",
+             "|---|---:|---|---:|---:|---:|---|---:|---:|---|"]
     for item in net_items:
         budget = BUDGETS_FF[item.name]
         limit = "none" if budget is None else f"{budget:g}"
+        excluded_nets = ", ".join(EXCLUDED[item.name]) or "none"
         if item.name not in nets:
-            lines.append(f"| {item.name} | missing | missing | missing | missing | {limit} | FAIL |")
+            lines.append(f"| {item.name} | missing | {excluded_nets} | missing | missing | missing | missing | missing | {limit} | FAIL |")
             continue
         net = nets[item.name]
         partner, coupling = net.largest()
         status = "listed" if budget is None else ("pass" if item.passed else "FAIL")
-        lines.append(f"| {net.name} | {net.total / FEMTO:.3f} | {net.ground / FEMTO:.3f} | {partner or 'none'} | "
-                     f"{coupling / FEMTO:.3f} | {limit} | {status} |")
+        lines.append(f"| {net.name} | {femto(net.total)} | {excluded_nets} | {femto(net.excluded)} | {femto(net.counted)} | "
+                     f"{femto(net.ground)} | {partner or 'none'} | {femto(coupling)} | {limit} | {status} |")
+    return lines
 
-    lines += ["", "| twins | difference (fF) | limit (fF) | status |", "|---|---:|---:|---|"]
+
+def twin_table(nets: dict, twin_items: list) -> list:
+    """The markdown lines of the twin pairs' table."""
+    lines = ["| twins | counted (fF) | difference (fF) | limit (fF) | status |", "|---|---|---:|---:|---|"]
     for item, (first, second) in zip(twin_items, TWINS):
         if first in nets and second in nets:
-            difference = f"{abs(nets[first].total - nets[second].total) / FEMTO:.3f}"
+            counted = f"{femto(nets[first].counted)}, {femto(nets[second].counted)}"
+            difference = femto(abs(nets[first].counted - nets[second].counted))
         else:
-            difference = "missing"
-        lines.append(f"| {first}, {second} | {difference} | {TWIN_LIMIT_FF:g} | {'pass' if item.passed else 'FAIL'} |")
+            counted = difference = "missing"
+        lines.append(f"| {first}, {second} | {counted} | {difference} | {TWIN_LIMIT_FF:g} | {'pass' if item.passed else 'FAIL'} |")
+    return lines
+
+
+def page(command: str, netlist: str, commit: str, tables: tuple, failed: list, count: int) -> str:
+    """The table file: the command that wrote it, how the nets are counted, the tables and the verdict."""
+    source = f"the layout at commit {commit}" if commit else "a layout of no named commit"
+    lines = [f"Generated by `{command}`. Do not edit it by hand.", "",
+             f"# {TOP.capitalize()} wiring", "",
+             f"This page sums the extracted capacitance on the {TOP}'s core gates and buffer outputs in "
+             f"`{netlist}`, which was extracted from {source}. Run `make wiring` to extract the layout again "
+             "and regenerate it.", "",
+             "A gate's wiring is every capacitance on its net except that to the buffer output that drives it, "
+             "which lies across its coupling capacitor and adds to it. A buffer output's wiring is every "
+             "capacitance on its net except that to the two gates it drives. The excluded column holds what "
+             "was left out and the counted column what is judged. Twins are compared on their counted wiring.", "",
+             "## Nets", "", *tables[0], "",
+             "## Twins", "", *tables[1], "",
+             "## Result", ""]
+    if failed:
+        lines.append(f"{count - len(failed)} of {count} items pass and {len(failed)} fail.")
+        lines += ["", *[f"- {item.problem}" for item in failed]]
+    else:
+        lines.append(f"All {count} items pass.")
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=f"Sum each listed net's wiring capacitance in an extracted {TOP} netlist "
                                                  "and judge it against its budget and its twin.")
-    parser.add_argument("--netlist", required=True, help=f"netlist extracted by Magic with capacitance, e.g. build/signoff/{TOP}/netlists/{TOP}.spice")
-    parser.add_argument("--table", help="also write the markdown table to this file")
+    parser.add_argument("--netlist", required=True, help=f"netlist extracted by Magic with capacitance, e.g. build/extracted/{TOP}.spice")
+    parser.add_argument("--table", help="also write the tables to this markdown file")
+    parser.add_argument("--commit", help="the commit of the layout that the netlist was extracted from, named in the table file")
     args = parser.parse_args(argv)
+    command = shlex.join(["python3", "-m", "ottprim.checks.wiring", *(sys.argv[1:] if argv is None else argv)])
 
     # Read the netlist
     print(f"wiring: reading {args.netlist}", flush=True)
@@ -249,18 +308,17 @@ def main(argv=None) -> int:
     # Judge the nets and twins
     print(f"wiring: judging {len(BUDGETS_FF)} nets and {len(TWINS)} twin pairs", flush=True)
     net_items, twin_items = judge(nets)
-    text = table(nets, net_items, twin_items)
-    print(text, flush=True)
+    tables = net_table(nets, net_items), twin_table(nets, twin_items)
+    print("\n".join(tables[0] + [""] + tables[1]) + "\n", flush=True)
+    items = net_items + twin_items
+    failed = [item for item in items if not item.passed]
 
-    # Write the table
+    # Write the table file
     if args.table:
-        heading = f"Generated by `python3 -m ottprim.checks.wiring` from `{args.netlist}`.\n\n"
-        Path(args.table).write_text(heading + text)
+        Path(args.table).write_text(page(command, args.netlist, args.commit, tables, failed, len(items)))
         print(f"wiring: wrote {args.table}", flush=True)
 
     # Report failures and the count
-    items = net_items + twin_items
-    failed = [item for item in items if not item.passed]
     for item in failed:
         print(f"FAIL {item.problem}", flush=True)
     passed = len(items) - len(failed)

@@ -1,5 +1,5 @@
 * Hand-written wiring of the quadrupler for tests/test_wiring.py
-* Every net is within its budget and within 2.4 fF of its twin.
+* Every net is within its budget and within 2.4 fF of its twin, counted as the plan counts them.
 .subckt quadrupler inp inn outp outn ibias vdd vss
 X0 outp tap xcore_s_a vss sky130_fd_pr__nfet_01v8 w=30 l=0.3
 X1 tap xdrive_q_p sky130_fd_pr__cap_mim_m3_1 l=19.2 w=19.2
@@ -18,8 +18,8 @@ C11 dbp vss 20f
 C12 dbn vss 20f
 C13 dbp vdd 1f
 C14 dbn vdd 1f
-C15 xdrive_i_p vss 60f
-C16 xdrive_i_n vss 60f
+C15 xdrive_i_p vss 55f
+C16 xdrive_i_n vss 55f
 C17 xdrive_i_p xdrive_i_n 3f
 C18 xdrive_q_p vss 50f
 C19 xdrive_q_n vss 50f

@@ -161,6 +161,7 @@ generator, and sign-off expects LVS of the core to fail.
 | `python3 -m ottprim.blocks.qaf` | prints the network's phase, balance, gain and input impedance from its model; `--verify` runs ngspice, `--design` reruns the optimisation |
 | `python3 -m ottprim.blocks.quadrupler --count` | counts the devices that Magic extracts |
 | `make floorplan` | draws `doc/quadrupler_floorplan.png` from the block's GDS with the klayout module |
+| `make wiring` | extracts the block and writes `doc/wiring.md`, the wiring on each core gate and buffer output, counted as the plan counts it and judged against its budget and its twin |
 | `make crossings` | runs the `hrr` bench on the extracted block at the specification's corners and ten crossings, outside CI (`signoff/crossings.toml`) |
 | `python3 -m ottprim.analysis.supply_current --report doc/supply_current.md` | reads every leg of the bias mirror over amplitude at the five corners, on the schematic |
 | `python3 -m ottprim.analysis.amplitude --plot doc/hrr_amplitude.png --runs DIR` | plots HRR and 4f0 against amplitude from the `amplitude` bench's runs |
