@@ -5,7 +5,7 @@ from pathlib import Path
 from typing import Callable
 
 from . import magic, spice
-from .primitives import cap_array, mirror, nfet_pair, pnp_array, res_array, rings
+from .primitives import cap_array, junctions, mirror, nfet_pair, pnp_array, res_array, rings
 
 
 @dataclass(frozen=True)
@@ -33,11 +33,12 @@ PNP = pnp_array.PnpArraySize(w=3.40, l=3.40)
 
 CELLS = {
     "nfet_pair": Cell("nfet_pair", lambda: nfet_pair.nfet_pair_cell(PAIR), "nfet_pair.spice.j2",
-                      dict(name="nfet_pair", w=PAIR.w, l=PAIR.l, units=PAIR.units)),
+                      dict(name="nfet_pair", w=PAIR.w, l=PAIR.l, units=PAIR.units,
+                           junctions=junctions.unit(PAIR.w, PAIR.l, 2))),
     "mirror": Cell("mirror", lambda: mirror.mirror_cell(MIRROR), "mirror.spice.j2",
                    dict(name="mirror", w=MIRROR.w, l=MIRROR.l, ratio=MIRROR.ratio, iref_ua=MIRROR.iref_ua,
                         shift_v=mirror.BIAS_SHIFT_V, resistor_l=MIRROR.resistor_l, outputs=list(MIRROR.outputs),
-                        fingers=MIRROR.fingers)),
+                        fingers=MIRROR.fingers, junctions=junctions.unit(MIRROR.w, MIRROR.l, MIRROR.fingers))),
     "res_array": Cell("res_array", lambda: res_array.res_array_cell(RESISTORS), "res_array.spice.j2",
                       dict(name="res_array", w=RESISTORS.w, l=RESISTORS.l, units=RESISTORS.units,
                            connection=RESISTORS.connection)),

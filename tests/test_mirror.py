@@ -9,13 +9,15 @@ from ottprim import library, magic, spice
 from ottprim.analysis import second_run
 from ottprim.analysis.second_run import RunError, compare_mirror, copy_error, signoff_value
 from ottprim.checks.layout import check
-from ottprim.primitives import mirror
+from ottprim.primitives import junctions, mirror
 from ottprim.primitives.mosrows import Unit
 
 IREF = 10e-6
 
 # The quadrupler's fan-out: two tail sinks, two buffer tails and a reference leg
 FAN_OUT = mirror.MirrorSize(w=8.0, l=2.0, ratio=40, iref_ua=10.0, outputs=(12, 12, 6, 6, 4))
+# Junctions of the fan-out's two-finger unit, each strip 0.29 um across an 8 um finger
+JUNCTIONS = r"ad=2\.32 as=4\.64 pd=16\.58 ps=33\.16"
 TAILS = mirror.MirrorSize(w=4.0, l=1.0, ratio=24, iref_ua=10.0, outputs=(12, 12))
 # The quadrupler's bias mirror, one finger a unit
 ONE_FINGER = mirror.MirrorSize(w=16.0, l=2.0, ratio=42, iref_ua=10.0, outputs=(12, 12, 8, 8, 2), fingers=1)
@@ -24,16 +26,16 @@ ONE_FINGER = mirror.MirrorSize(w=16.0, l=2.0, ratio=42, iref_ua=10.0, outputs=(1
 REFERENCE_HEAD = """\
 * mirror: low-voltage cascode nfet mirror, 1 to 20, 10.0 uA in
 * Rendered by ottprim from templates/mirror.spice.j2. Units are two 4.0 um by 1.0 um
-* fingers; the SPICE w is the total of both. The bias resistor holds the mirror
+* fingers; the SPICE w, areas and perimeters are totals over both. The bias resistor holds the mirror
 * devices at 0.2 V of drain voltage below the cascodes' gate. Dummies are left out.
 .subckt mirror iref out vss
 XR iref y vss sky130_fd_pr__res_xhigh_po_0p35 l=2.75
-XM1 p y vss vss sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 nf=2
-XM3 y iref p vss sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 nf=2
+XM1 p y vss vss sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XM3 y iref p vss sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 """
 REFERENCE_UNIT = """\
-XM2_{index} q y vss vss sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 nf=2
-XM4_{index} out iref q vss sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 nf=2
+XM2_{index} q y vss vss sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XM4_{index} out iref q vss sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 """
 
 
@@ -68,7 +70,7 @@ def test_bias_resistor_follows_the_reference_current():
 
 def test_template_repeats_the_output_units():
     text = spice.render("mirror.spice.j2", name="mirror", w=4.0, l=1.0, ratio=4, iref_ua=10.0, shift_v=0.2, resistor_l=2.75,
-                        outputs=[], fingers=2)
+                        outputs=[], fingers=2, junctions=junctions.unit(4.0, 1.0, 2))
     assert ".subckt mirror iref out vss" in text
     assert sum(line.startswith("XM2_") for line in text.splitlines()) == 4
     assert sum(line.startswith("XM4_") for line in text.splitlines()) == 4
@@ -79,7 +81,7 @@ def render_legs(size: mirror.MirrorSize, name: str = "fan_out") -> str:
     # Render a size's netlist the way a block does
     return spice.render("mirror.spice.j2", name=name, w=size.w, l=size.l, ratio=size.ratio, iref_ua=size.iref_ua,
                         shift_v=mirror.BIAS_SHIFT_V, resistor_l=size.resistor_l, outputs=list(size.outputs),
-                        fingers=size.fingers)
+                        fingers=size.fingers, junctions=junctions.unit(size.w, size.l, size.fingers))
 
 
 def legs_of(row: list) -> list:
@@ -149,8 +151,8 @@ def test_template_gives_each_leg_its_ports_and_units():
     assert ".subckt fan_out iref out1 out2 out3 out4 out5 vss" in lines
     assert FAN_OUT.ports == ["iref", "out1", "out2", "out3", "out4", "out5", "vss"]
     for number, count in enumerate(FAN_OUT.outputs, start=1):
-        mirrors = [line for line in lines if re.fullmatch(rf"XM2_{number}_\d+ q{number} y vss vss sky130_fd_pr__nfet_01v8 w=16\.0 l=2\.0 nf=2", line)]
-        cascodes = [line for line in lines if re.fullmatch(rf"XM4_{number}_\d+ out{number} iref q{number} vss sky130_fd_pr__nfet_01v8 w=16\.0 l=2\.0 nf=2", line)]
+        mirrors = [line for line in lines if re.fullmatch(rf"XM2_{number}_\d+ q{number} y vss vss sky130_fd_pr__nfet_01v8 w=16\.0 l=2\.0 nf=2 {JUNCTIONS}", line)]
+        cascodes = [line for line in lines if re.fullmatch(rf"XM4_{number}_\d+ out{number} iref q{number} vss sky130_fd_pr__nfet_01v8 w=16\.0 l=2\.0 nf=2 {JUNCTIONS}", line)]
         assert len(mirrors) == len(cascodes) == count
     assert sum(line.startswith(("XM2_", "XM4_")) for line in lines) == 2 * FAN_OUT.ratio
     assert " out " not in text and "XM2_0 " not in text
@@ -165,6 +167,9 @@ def test_template_refuses_a_missing_outputs_list():
     with pytest.raises(spice.RenderError, match="'fingers' is undefined"):
         spice.render("mirror.spice.j2", name="mirror", w=4.0, l=1.0, ratio=4, iref_ua=10.0, shift_v=0.2, resistor_l=2.75,
                      outputs=[])
+    with pytest.raises(spice.RenderError, match="'junctions' is undefined"):
+        spice.render("mirror.spice.j2", name="mirror", w=4.0, l=1.0, ratio=4, iref_ua=10.0, shift_v=0.2, resistor_l=2.75,
+                     outputs=[], fingers=2)
 
 
 def test_one_finger_units_render_one_finger_each():
@@ -172,7 +177,7 @@ def test_one_finger_units_render_one_finger_each():
     lines = render_legs(size).splitlines()
     devices = [line for line in lines if line.startswith("XM")]
     assert len(devices) == 2 * (24 + 1)
-    assert all(line.endswith("w=16.0 l=2.0 nf=1") for line in devices)
+    assert all(line.endswith("w=16.0 l=2.0 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58") for line in devices)
     assert "Units are one 16.0 um by 2.0 um" in lines[1]
 
 

@@ -5,6 +5,7 @@ import re
 import pytest
 
 from ottprim import library, magic
+from ottprim.primitives import junctions
 from ottprim.primitives.nfet_pair import PairSize, nfet_pair_cell, pattern
 from ottprim.spice import RenderError, render
 
@@ -57,24 +58,24 @@ def test_pattern_is_common_centroid(count):
 
 
 def test_netlist_has_one_line_per_unit():
-    text = render("nfet_pair.spice.j2", name="pair", w=2.0, l=0.15, units=3)
+    text = render("nfet_pair.spice.j2", name="pair", w=2.0, l=0.25, units=3, junctions=junctions.unit(2.0, 0.25, 2))
     devices_a = re.findall(r"^XA\d+ da ga s vss sky130_fd_pr__nfet_01v8 (.*)$", text, re.M)
     devices_b = re.findall(r"^XB\d+ db gb s vss sky130_fd_pr__nfet_01v8 (.*)$", text, re.M)
     assert len(devices_a) == len(devices_b) == 3
-    assert set(devices_a + devices_b) == {"w=4.0 l=0.15 nf=2"}
+    assert set(devices_a + devices_b) == {"w=4.0 l=0.25 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16"}
     assert ".subckt pair ga gb da db s vss" in text.splitlines()
     assert text.rstrip().endswith(".ends pair")
 
 
 def test_netlist_width_is_twice_the_finger():
-    text = render("nfet_pair.spice.j2", name="pair", w=6.0, l=0.3, units=2)
+    text = render("nfet_pair.spice.j2", name="pair", w=6.0, l=0.3, units=2, junctions=junctions.unit(6.0, 0.3, 2))
     widths = re.findall(r"\bw=(\S+)", text)
     assert widths and all(float(width) == 12.0 for width in widths)
 
 
-@pytest.mark.parametrize("missing", ["name", "w", "l", "units"])
+@pytest.mark.parametrize("missing", ["name", "w", "l", "units", "junctions"])
 def test_missing_parameter_is_refused(missing):
-    params = dict(name="pair", w=2.0, l=0.15, units=3)
+    params = dict(name="pair", w=2.0, l=0.25, units=3, junctions=junctions.unit(2.0, 0.25, 2))
     del params[missing]
     with pytest.raises(RenderError, match=f"'{missing}' is undefined"):
         render("nfet_pair.spice.j2", **params)

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from .. import spice
-from ..primitives import cap_array, mirror, nfet_pair, res_array
+from ..primitives import cap_array, junctions, mirror, nfet_pair, res_array
 
 
 @dataclass(frozen=True)
@@ -47,13 +47,16 @@ def render(instance: Instance) -> str:
     """The subcircuit of one instance, from its primitive's template."""
     size, name = instance.size, instance.name
     if isinstance(size, nfet_pair.PfetPairSize):
-        return spice.render("pfet_pair.spice.j2", name=name, w=size.w, l=size.l, units=size.units)
+        return spice.render("pfet_pair.spice.j2", name=name, w=size.w, l=size.l, units=size.units,
+                            junctions=junctions.unit(size.w, size.l, 2))
     if isinstance(size, nfet_pair.PairSize):
-        return spice.render("nfet_pair.spice.j2", name=name, w=size.w, l=size.l, units=size.units)
+        return spice.render("nfet_pair.spice.j2", name=name, w=size.w, l=size.l, units=size.units,
+                            junctions=junctions.unit(size.w, size.l, 2))
     if isinstance(size, mirror.MirrorSize):
         return spice.render("mirror.spice.j2", name=name, w=size.w, l=size.l, ratio=size.ratio, iref_ua=size.iref_ua,
                             shift_v=mirror.BIAS_SHIFT_V, resistor_l=size.resistor_l,
-                            outputs=list(getattr(size, "outputs", ())), fingers=size.fingers)
+                            outputs=list(getattr(size, "outputs", ())), fingers=size.fingers,
+                            junctions=junctions.unit(size.w, size.l, size.fingers))
     if isinstance(size, res_array.ResArraySize):
         return spice.render("res_array.spice.j2", name=name, w=size.w, l=size.l, units=size.units,
                             connection=size.connection)
