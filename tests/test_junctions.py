@@ -1,10 +1,12 @@
 # Junctions of the schematic twin against Magic's extraction
 
+import re
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from ottprim import library, spice
+from ottprim import kit, library, spice
 from ottprim.blocks import quadrupler
 from ottprim.checks.junctions import (TOLERANCE, JunctionError, check, compare, devices, main, net_totals,
                                       spice_number)
@@ -215,3 +217,52 @@ def test_garbled_numbers_fail(text):
     print(f"refusing the number {text!r}")
     with pytest.raises(JunctionError, match="is not a number"):
         spice_number(text)
+
+
+# How the kit's models read junctions with nf = 2
+
+# One finger of each device as Magic extracts it: w, l, body and gate bias, ad, as, pd and ps
+FINGERS = {
+    "nfet_01v8": (30.0, 0.3, "0", "0", "ad=4.35 as=8.7 pd=30.29 ps=60.58"),
+    "pfet_01v8_lvt": (4.0, 1.0, "vb", "vb", "ad=0.58 as=1.16 pd=4.29 ps=8.58"),
+}
+
+
+def capacitance_deck(device: str) -> str:
+    # Drive the drain, then the source, of three devices: nf = 2 with totals, two fingers, nf = 2 bare
+    w, l, body, gate, finger = FINGERS[device]
+    total = junctions.unit(w, l, 2)
+    cards = {"total": f"w={2 * w} l={l} nf=2 ad={total.drain_area} as={total.source_area} "
+                      f"pd={total.drain_perimeter} ps={total.source_perimeter}",
+             "fingers": f"w={w} l={l} {finger}",
+             "bare": f"w={2 * w} l={l} nf=2"}
+    lines = ["* drain and source capacitance of one unit", *kit.model_lines("tt"), "Vb vb 0 dc 1.8"]
+    for side, (drain_ac, source_ac) in (("drain", (1, 0)), ("source", (0, 1))):
+        for name, card in cards.items():
+            node = f"{side}_{name}"
+            lines += [f"Vd_{node} d_{node} 0 dc 0.9 ac {drain_ac}", f"Vs_{node} s_{node} 0 dc 0.3 ac {source_ac}"]
+            copies = 2 if name == "fingers" else 1
+            lines += [f"X{index}_{node} d_{node} {gate} s_{node} {body} sky130_fd_pr__{device} {card}" for index in range(copies)]
+    lines += [".control", "set num_threads=1", "ac lin 1 1e8 1e8"]
+    for side, probe in (("drain", "vd"), ("source", "vs")):
+        for name in cards:
+            lines.append(f"let c_{side}_{name} = -imag(i({probe}_{side}_{name})) / (2 * pi * 1e8) * 1e15")
+            lines.append(f"print c_{side}_{name}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("device", list(FINGERS))
+def test_ngspice_reads_nf_totals_as_the_sum_of_the_fingers(tmp_path, device):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(capacitance_deck(device))
+    print(f"running ngspice on {device} at tt", flush=True)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300,
+                          stdin=subprocess.DEVNULL)
+    values = {name: float(value) for name, value in re.findall(r"^c_(\w+) = (\S+)", done.stdout, re.M)}
+    assert done.returncode == 0 and len(values) == 6, done.stdout[-2000:] + done.stderr[-2000:]
+    for side in ("drain", "source"):
+        print(f"{side}: nf = 2 with totals {values[f'{side}_total']:.3f} fF, two fingers {values[f'{side}_fingers']:.3f} fF, "
+              f"nf = 2 bare {values[f'{side}_bare']:.3f} fF")
+        assert values[f"{side}_total"] == pytest.approx(values[f"{side}_fingers"], rel=1e-4)
+        assert values[f"{side}_bare"] < 0.9 * values[f"{side}_total"]
