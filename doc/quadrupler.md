@@ -210,6 +210,44 @@ buffer tail, 3.7 % above the 119.9 µA and 80.0 µA without it, because the
 mirror's long ground rails lift the input unit's source (section Known
 weaknesses).
 
+The schematic twin gives each pair and mirror device the drain and source
+junctions of its drawn diffusion. `ottprim/primitives/junctions.py` takes the
+strip widths from `mosrows`' copy of Magic's generator, and a two-finger unit's
+device carries the sum of its two fingers, which is how the kit's models read ad,
+as, pd and ps with nf = 2. `tests/test_junctions.py` holds ngspice to that for the
+n-channel and p-channel devices. Each perimeter includes the gate edges, as Magic
+writes it. LVS does not compare the areas, so `python3 -m ottprim.checks.junctions
+--schematic build/spice/CELL.spice --extracted build/extracted/CELL.spice CELL`
+compares the twin with `signoff extract` net by net. It finds every net of
+`quadrupler`, `nfet_pair` and `mirror` in agreement. The table gives the 4f0 of
+the `hrr` bench with `--samples 0`, on the twin before the junctions (commit
+c806c2f), on the twin with them (commit 7abbaea) and on the extracted block,
+whose layout the two commits share.
+
+| corner | input | twin, c806c2f | twin, 7abbaea | extracted | twin over extracted, 7abbaea |
+|---|---|---|---|---|---|
+| tt | 100 mV | 98.2 mV | 87.3 mV | 40.1 mV | 6.8 dB |
+| tt | 200 mV | 152.3 mV | 134.7 mV | 74.4 mV | 5.2 dB |
+| tt | 300 mV | 168.7 mV | 149.2 mV | 88.5 mV | 4.5 dB |
+| tt | 400 mV | 177.3 mV | 156.4 mV | 96.9 mV | 4.2 dB |
+| ss_hot_rclow | 100 mV | 61.4 mV | 53.2 mV | 22.9 mV | 7.3 dB |
+| ss_hot_rclow | 200 mV | 111.0 mV | 95.9 mV | 51.0 mV | 5.5 dB |
+| ss_hot_rclow | 300 mV | 126.4 mV | 108.9 mV | 63.6 mV | 4.7 dB |
+| ss_hot_rclow | 400 mV | 134.1 mV | 114.9 mV | 70.9 mV | 4.2 dB |
+
+The junctions explain 1.0 to 1.1 dB of the gap at tt and 1.3 dB at ss_hot_rclow,
+about a seventh of it at 100 mV. The rest is wiring capacitance, which the twin
+does not hold, so the twin does not yet predict the extracted 4f0 within 1 dB.
+Scratch runs on the twin of 7abbaea, flattened and given extracted capacitors,
+show what it would need. With every capacitor of the extraction, its 4f0 came
+within 0.04 dB of the extracted block at every point of the table. With the
+eight gates' extracted capacitance alone, each gate's capacitors to the other
+gates kept and the rest lumped to ground, it stayed 1.6 to 1.7 dB high at 100
+mV. With the capacitance of 22 signal nets it came within 0.5 dB at every point.
+These nets are the eight gates, the four buffer outputs, the network's four
+outputs, `outp`, `outn` and each half's tail node and `d`. Each kept its
+capacitors to the other 21 and had the rest lumped to ground.
+
 The layout check, `python3 -m ottprim.checks.layout --block NAME`, finds every
 pair, mirror and resistor array of a block in its GDS and judges its ring and
 dummies; `make layout-check` runs it on the four library cells and the four
