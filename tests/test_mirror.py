@@ -9,10 +9,13 @@ from ottprim import library, magic, spice
 from ottprim.analysis import second_run
 from ottprim.analysis.second_run import RunError, compare_mirror, copy_error, signoff_value
 from ottprim.checks.layout import check
-from ottprim.primitives import mirror
+from ottprim.primitives import mirror, mosrows, nfet_pair, rings
 from ottprim.primitives.mosrows import Unit
 
 IREF = 10e-6
+
+# Farthest a point of a ground rail may lie from a ground strap or the ring's side, in um
+STRAP_REACH_UM = 3.5
 
 # The quadrupler's fan-out: two tail sinks, two buffer tails and a reference leg
 FAN_OUT = mirror.MirrorSize(w=8.0, l=2.0, ratio=40, iref_ua=10.0, outputs=(12, 12, 6, 6, 4))
@@ -271,3 +274,89 @@ def test_sweep_fails_on_a_broken_netlist(tmp_path):
     netlist.write_text(".subckt mirror iref out vss\nXM1 out iref vss vss no_such_model w=1 l=1\n.ends mirror\n")
     with pytest.raises(RunError):
         second_run.mirror_sweep(netlist, IREF)
+
+
+def grounded_sources(size: mirror.MirrorSize) -> int:
+    # Count the source columns on vss, two to a two-finger unit
+    return sum(size.fingers for row in mirror.rows(size) for unit in row if unit.source == "vss")
+
+
+@pytest.mark.parametrize("size", [ONE_FINGER, library.MIRROR], ids=["one_finger", "reference"])
+def test_every_grounded_source_has_its_own_strap(size):
+    _, placed = mirror.mirror_drawn(size)
+    straps = placed.ground_straps
+    print(f"{size.outputs or size.ratio}: {len(straps)} ground straps, tap strips at {placed.strips}", flush=True)
+    assert len(straps) == grounded_sources(size)
+
+    # Check each strap reaches the ring's metal below and the tap strip above, if there is one
+    for x0, y0, x1, y1 in straps:
+        assert x1 - x0 >= 2 * mosrows.STRIP_HALF
+        assert y0 <= rings.M1_INSET + rings.M1_WIDTH
+        if placed.strips:
+            assert placed.strips[0] <= y1 <= placed.strips[0] + rings.TAP_WIDTH
+    assert bool(placed.strips) == (size.w > 13.0)
+
+    # Measure the longest stretch of the rail between straps or the ring's sides
+    ends = [rings.M1_INSET + rings.M1_WIDTH, placed.outline[2] - rings.M1_INSET - rings.M1_WIDTH]
+    places = sorted([*ends, *((x0 + x1) // 2 for x0, _, x1, _ in straps)])
+    reach = max(high - low for low, high in zip(places, places[1:])) / 2 * 0.005
+    print(f"farthest point of the rail from ground: {reach:.2f} um", flush=True)
+    assert reach <= STRAP_REACH_UM
+
+
+def test_ground_straps_leave_other_rows_alone():
+    # Draw the pair with and without ground straps; its sources are not on ground
+    pair = nfet_pair.PairSize(4.0, 0.5, 4)
+    scripts = []
+    for straps in (False, True):
+        layout = magic.Layout("pair_only")
+        placed = mosrows.draw(layout, mosrows.Finger(4.0, 0.5), nfet_pair.rows(pair), swap=nfet_pair.SWAP, ground_straps=straps)
+        assert placed.ground_straps == []
+        scripts.append(layout.lines)
+    assert scripts[0] == scripts[1]
+
+    # Strap only the lower of two grounded rows that have no tap strip between them
+    grounded = [Unit("g", "d", "vss")] * 4
+    placed = mosrows.draw(magic.Layout("two_rows"), mosrows.Finger(4.0, 0.5), [grounded, grounded], ground_straps=True)
+    assert placed.strips == [] and len(placed.ground_straps) == 8
+    assert {y0 for _, y0, _, _ in placed.ground_straps} == {rings.M1_INSET}
+
+
+def ring_joined_columns(gds) -> list:
+    """For each diffusion from the bottom row up and left to right, its contact columns and those in the ring's metal 1."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    metal = db.Region(top.begin_shapes_rec(layout.layer(68, 20))).merged()
+    ring = [polygon for polygon in metal.each() if polygon.bbox() == metal.bbox()]
+    assert len(ring) == 1, "no metal 1 piece spans the ring"
+    ring = db.Region(ring[0])
+    diffusion = db.Region(top.begin_shapes_rec(layout.layer(65, 20))).merged()
+    contacts = db.Region(top.begin_shapes_rec(layout.layer(66, 44)))
+    found = []
+    for piece in sorted(diffusion.each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left)):
+        inside = contacts & db.Region(piece)
+        columns = {contact.bbox().center().x for contact in inside.each()}
+        joined = {contact.bbox().center().x for contact in inside.inside(ring).each()}
+        found.append((piece.bbox().bottom, len(columns), len(joined)))
+    return found
+
+
+@pytest.mark.parametrize("size", [ONE_FINGER, library.MIRROR], ids=["one_finger", "reference"])
+def test_magic_joins_every_grounded_source_to_the_ring_in_metal_1(tmp_path, size):
+    # Runs Magic once, about 3 s; fails if Magic is missing
+    print(f"drawing the mirror {size.outputs or size.ratio} with Magic", flush=True)
+    result = magic.run(mirror.mirror_cell(size, "strapped"), tmp_path)
+    assert result.drc_count == 0, result.drc_reasons
+    found = ring_joined_columns(result.gds)
+    bottoms = sorted({bottom for bottom, _, _ in found})
+    assert len(bottoms) == 2 and len(found) == 2 * (size.ratio + 3)
+
+    # Expect the dummies wholly joined, each mirror unit by its sources only, and no cascode
+    for row, bottom in enumerate(bottoms):
+        pieces = [(columns, joined) for low, columns, joined in found if low == bottom]
+        assert all(columns == joined == 2 for columns, joined in (pieces[0], pieces[-1]))
+        units = pieces[1:-1]
+        assert all(columns == size.fingers + 1 for columns, _ in units)
+        assert [joined for _, joined in units] == [size.fingers if row == 0 else 0] * len(units)
+        print(f"row {row + 1}: {sum(joined for _, joined in units)} source columns joined to the ring", flush=True)

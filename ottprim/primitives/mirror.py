@@ -149,7 +149,7 @@ def mirror_drawn(size: MirrorSize, name: str = "mirror", kit: str = "sky130") ->
     head = units(RESISTOR_SPAN_UM)
     channels, straps = orders(size) if size.outputs else (None, None)
     placed = mosrows.draw(layout, mosrows.Finger(size.w, size.l), rows(size), spare_height=length + 2 * head + 200,
-                          channels=channels, straps=straps, fingers=size.fingers)
+                          channels=channels, straps=straps, fingers=size.fingers, ground_straps=True)
 
     # Place the bias resistor at the right of the spare band
     x0, y0, x1, y1 = placed.spare

@@ -1,6 +1,6 @@
 # Rows of matched MOS units
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from ..kit import units
 from ..magic import Layout
@@ -31,6 +31,14 @@ GROUND = "vss"
 # row too wide for the ring's sides to reach gets a tap strip between it and the next row
 TAP_REACH = 2900
 STRIP_CLEARANCE = 100         # tap strip to the gate pads and buses on either side
+
+# A ground strap runs in metal 1 through the unit gap beside its source column. The generator's
+# gate pad metal spans the poly to 20 nm inside its edge, so a strap on the column alone would
+# pass the pads 50 nm from them.
+M1_SPACE = 28                 # metal 1 to metal 1, the kit's 0.14 um
+PAD_INSET = 4                 # gate pad metal inside the poly's edge
+GROUND_OUTER = DIFF_MARGIN + UNIT_GAP + DIFF_MARGIN - VIA // 2 - M1_SPACE
+STRIP_METAL = 182             # metal 1 and metal 2 across a tap strip, centred on its tap
 
 # Devices that the rows can hold, each with the net of its body and ring
 BODIES = {"nfet_01v8": "vss", "pfet_01v8_lvt": "vdd"}
@@ -101,6 +109,8 @@ class Placed:
     strap_high: int
     spare: tuple
     outline: tuple
+    ground_straps: list = field(default_factory=list)    # box of each ground strap
+    strips: list = field(default_factory=list)           # lower edge of each tap strip
 
 
 def swapped(unit: Unit, swap: dict) -> Unit:
@@ -121,7 +131,7 @@ def strap_order(nets: list, swap: dict, gates: set) -> list:
 
 def draw(layout: Layout, finger: Finger, rows: list, spare_height: int = 0, swap: dict | None = None,
          channels: list | None = None, straps: list | None = None, device: str = "nfet_01v8",
-         fingers: int = 2) -> Placed:
+         fingers: int = 2, ground_straps: bool = False) -> Placed:
     """Draw rows of units with a one-finger dummy at each end, strap every net but ground, and ring it all.
 
     A spare band of the given height is kept free above the rows, inside the ring, and the
@@ -131,7 +141,10 @@ def draw(layout: Layout, finger: Finger, rows: list, spare_height: int = 0, swap
     give each row's track order from the bottom and straps the strap order from the left, in
     place of the order in which the nets first appear. A p-channel device sits in an n-well
     whose n-tap ring takes the ring's place, tied to vdd; the well reaches past the outline.
-    Each unit has one or two fingers.
+    Each unit has one or two fingers. With ground straps, every source column on the body net
+    runs in metal 1 to the ring below the first row and to each tap strip beside its row, and
+    the strips carry metal 1 and metal 2 from ring side to ring side, so that the rows' ground
+    current returns along many parallel paths.
     """
     if device not in BODIES:
         raise ValueError(f"mosrows draws {', '.join(BODIES)}, not {device}")
@@ -189,6 +202,7 @@ def draw(layout: Layout, finger: Finger, rows: list, spare_height: int = 0, swap
     y_ring = top + spare_height + RING_CLEARANCE + rings.TAP_WIDTH
 
     # Draw a tap strip above the buses of every row but the last, joined to the ring in local interconnect
+    strip_bottoms = []
     if strips:
         tap, contact = ("psd", "psc") if body == GROUND else ("nsd", "nsc")
         inner = rings.TAP_WIDTH + RING_CLEARANCE
@@ -198,6 +212,16 @@ def draw(layout: Layout, finger: Finger, rows: list, spare_height: int = 0, swap
             layout.paint(contact, inner + rings.CONTACT_INSET, y0 + rings.CONTACT_INSET, x_ring - inner - rings.CONTACT_INSET,
                          y0 + rings.CONTACT_INSET + rings.CONTACT_WIDTH)
             layout.paint("li", rings.LI_INSET, y0 + rings.LI_INSET, x_ring - rings.LI_INSET, y0 + rings.LI_INSET + rings.LI_WIDTH)
+            strip_bottoms.append(y0)
+
+            # Run metal 1 and metal 2 along the strip for the ground straps
+            if ground_straps:
+                low, high = y0 + (rings.TAP_WIDTH - STRIP_METAL) // 2, y0 + (rings.TAP_WIDTH + STRIP_METAL) // 2
+                layout.paint("mcon", inner + rings.CONTACT_INSET, y0 + rings.CONTACT_INSET, x_ring - inner - rings.CONTACT_INSET,
+                             y0 + rings.CONTACT_INSET + rings.CONTACT_WIDTH)
+                for metal in ("m1", "m2"):
+                    layout.paint(metal, rings.M1_INSET, low, x_ring - rings.M1_INSET, high)
+                layout.paint("via1", inner, y0 + (rings.TAP_WIDTH - VIA) // 2, x_ring - inner, y0 + (rings.TAP_WIDTH + VIA) // 2)
         if y_ring - rings.TAP_WIDTH - (y0 + rings.TAP_WIDTH) > 2 * TAP_REACH:
             raise ValueError("the top row lies beyond the latch-up reach of its strip and the ring; shorten the spare band "
                              "or the fingers")
@@ -221,7 +245,12 @@ def draw(layout: Layout, finger: Finger, rows: list, spare_height: int = 0, swap
     x_start = min([x_first + unit_pitch - outer - VIA] + [x - STRAP for x in strap_x.values()])
     x_end = max([x_first + (columns - 2) * unit_pitch + outer + VIA] + [x + STRAP for x in strap_x.values()])
 
+    # Keep each ground strap clear of the gate pads, or of the pads' join on a short finger
+    inner = min(CONTACT_TO_GATE + PAD_INSET, length // 2) - M1_SPACE
+    ground = []
     for index, ((tracks, buses), row, cy) in enumerate(zip(plans, rows, centres)):
+        below = rings.M1_INSET if index == 0 else (strip_bottoms[index - 1] + rings.TAP_WIDTH // 2 if strips else cy)
+        above = strip_bottoms[index] + rings.TAP_WIDTH // 2 if index < len(strip_bottoms) else cy
         for column, unit in enumerate([None, *row, None]):
             cx = x_first + column * unit_pitch
             if unit is None:
@@ -246,6 +275,13 @@ def draw(layout: Layout, finger: Finger, rows: list, spare_height: int = 0, swap
             start = half + pad_low if reach > 0 else -half - pad_low
             layout.paint("m1", cx - VIA // 2, cy + min(start, reach), cx + VIA // 2, cy + max(start, reach))
             via(layout, "via1", cx, cy + reach)
+
+            # Strap grounded sources to the ring below and the strips beside the row
+            if ground_straps and unit.source == body and above > below:
+                for source_x in ([cx - outer, cx + outer] if fingers == 2 else [cx - outer]):
+                    x0, x1 = (source_x - GROUND_OUTER, source_x + inner) if source_x < cx else (source_x - inner, source_x + GROUND_OUTER)
+                    layout.paint("m1", x0, below, x1, above)
+                    ground.append((x0, below, x1, above))
 
             # Connect the drain and source columns
             if fingers == 2:
@@ -281,7 +317,7 @@ def draw(layout: Layout, finger: Finger, rows: list, spare_height: int = 0, swap
         layout.paint("nwell", -margin, -margin, x_ring + margin, y_ring + margin)
         rings.tap_ring(layout, 0, 0, x_ring, y_ring, tap="nsd", contact="nsc")
     spare = (clearance, top, row_right, top + spare_height)
-    return Placed(strap_x, strap_low, strap_high, spare, (0, 0, x_ring, y_ring))
+    return Placed(strap_x, strap_low, strap_high, spare, (0, 0, x_ring, y_ring), ground, strip_bottoms)
 
 
 def label_straps(layout: Layout, placed: Placed, names: dict, body: str = GROUND):
