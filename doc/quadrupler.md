@@ -198,17 +198,32 @@ The MIM arrays' dummies no longer hang on the bottom plate: the active plates
 have their own sheet, which cut the buffer outputs' capacitance to ground from 215
 to 67 fF.
 
-Magic's resistance extraction meshes the block's large `vss` sheets and rings. It
-gives 198,710 resistors for `quadrupler`, 196,864 of them on `vss`, and one `hrr`
-run on that netlist reached 81 ns of its 1600 ns in 94 minutes on one core. The
-network keeps R and C, since its wiring sits in series with its lattice
-resistors. The core keeps C only: with R it gives 19,836 resistors, and one run
-of the `direct` bench, which holds two cores, ran for over 13 minutes at tt
-before it was stopped. That leaves out one real effect. With R, the `sinks`
-bench at tt reads 124.4 µA and 124.3 µA in the two tail sinks and 82.8 µA in each
-buffer tail, 3.7 % above the 119.9 µA and 80.0 µA without it, because the
-mirror's long ground rails lift the input unit's source (section Known
-weaknesses).
+Every source of the bias mirror's devices is strapped to ground along the rows.
+Beside each source column a metal 1 strap runs through the unit gap, down to the
+ring and up to the tap strip, and the strip carries metal 1 and metal 2 from one
+side of the ring to the other. The legs' ground current of about 420 µA therefore
+returns through 43 parallel straps, not only along the row's `vss` track to its
+ends, and the input unit's source no longer sits above the output units'.
+
+The block, the drive and the core are signed off with their wiring capacitance
+only, because Magic's resistance extraction meshes the large `vss` sheets and
+rings. The network keeps R and C, since its wiring sits in series with its
+lattice resistors. With R, `signoff extract` gives 97,647 resistors for
+`quadrupler` at commit 2ed778b, 95,970 of them on `vss`, and 32,107 for the core,
+against 83,488 and 17,838 before the straps at commit c806c2f. An earlier layout
+with 198,710 resistors ran one `hrr` run to 81 ns of its 1600 ns in 94 minutes on
+one core, and one run of the `direct` bench, which holds two cores, ran for over
+13 minutes at tt before it was stopped. You can run the `sinks` bench on the core
+with R and C through `signoff/sinks_rc.toml`, which CI does not run. The table
+gives it at tt for the layouts before and after the straps. The nominal columns
+are single runs, and the matching columns give the end of mean ± 3 sigma over 40
+samples that lies farther from zero.
+
+| extraction, layout | tail sinks `d_a`, `d_b` | buffer tails `tail_i`, `tail_q` | sink mismatch | tail mismatch | sink_match, 40 samples | tail_match, 40 samples |
+|---|---|---|---|---|---|---|
+| C, c806c2f and 2ed778b | 119.93 µA, 119.93 µA | 79.955 µA, 79.955 µA | 0.000 % | 0.000 % | 1.126 % | -1.417 % |
+| R and C, c806c2f | 122.41 µA, 122.34 µA | 81.562 µA, 81.517 µA | 0.053 % | 0.055 % | 1.162 % | 1.417 % |
+| R and C, 2ed778b | 120.06 µA, 120.04 µA | 80.056 µA, 80.049 µA | 0.013 % | 0.009 % | 1.134 % | -1.404 % |
 
 The layout check, `python3 -m ottprim.checks.layout --block NAME`, finds every
 pair, mirror and resistor array of a block in its GDS and judges its ring and
@@ -804,12 +819,12 @@ under mismatch are missed (section Mismatch). The schematic twin left out the
 junction and wiring capacitance, and the sizing study ran on it.
 
 The block, the core and the drive are simulated with their wiring capacitance
-only. The core's wiring resistance lifts the bias mirror's leg currents by 3.7 %
-in the `sinks` bench at tt, 124.4 µA against 119.9 µA in the tail sinks and
-82.8 µA against 80.0 µA in the buffer tails, because the 420 µA of the output legs
-returns along ground rails that reach the ring only at the rows' ends. The
-extracted core current is therefore about 16 µA higher than the runs show, still
-under the 500 µA row. The mirror's rows need more ground straps.
+only. The bias mirror's ground straps hold its legs' copy with the core's wiring
+resistance included, but only the `sinks` bench at tt has shown it (section
+Layout). No bench of the block, the drive or the direct comparison has been run
+with R, so the resistance of the gate, tail and load wiring is not covered. The
+straps also lengthen an R sign-off, since they add a mesh of `vss` resistors to
+every netlist that holds the core.
 
 Each buffer output feeds its doubler gate from the coupling array's lower row,
 straight down, and its top-pair gate from the upper row, round the array. The two
