@@ -360,3 +360,13 @@ def test_magic_joins_every_grounded_source_to_the_ring_in_metal_1(tmp_path, size
         assert all(columns == size.fingers + 1 for columns, _ in units)
         assert [joined for _, joined in units] == [size.fingers if row == 0 else 0] * len(units)
         print(f"row {row + 1}: {sum(joined for _, joined in units)} source columns joined to the ring", flush=True)
+
+
+@pytest.mark.xfail(strict=True, reason="a one-finger unit with a gate of 0.35 um or less leaves its gate pad metal under "
+                                       "the kit's minimum metal 1 area (met1.6); seen before the ground straps too")
+def test_one_finger_units_with_short_gates_draw_clean(tmp_path):
+    # Runs Magic once, about 2 s; fails if Magic is missing
+    size = mirror.MirrorSize(4.0, 0.35, 4, 10.0, fingers=1)
+    print("drawing a one-finger mirror with 0.35 um gates", flush=True)
+    result = magic.run(mirror.mirror_cell(size, "short_gates"), tmp_path)
+    assert result.drc_count == 0, result.drc_reasons
