@@ -246,7 +246,7 @@ def draw(layout: Layout, finger: Finger, rows: list, spare_height: int = 0, swap
     x_end = max([x_first + (columns - 2) * unit_pitch + outer + VIA] + [x + STRAP for x in strap_x.values()])
 
     # Keep each ground strap clear of the gate pads, or of the pads' join on a short finger
-    inner = min(CONTACT_TO_GATE + PAD_INSET, length // 2) - M1_SPACE
+    toward_gate = min(CONTACT_TO_GATE + PAD_INSET, length // 2) - M1_SPACE
     ground = []
     for index, ((tracks, buses), row, cy) in enumerate(zip(plans, rows, centres)):
         below = rings.M1_INSET if index == 0 else (strip_bottoms[index - 1] + rings.TAP_WIDTH // 2 if strips else cy)
@@ -279,7 +279,7 @@ def draw(layout: Layout, finger: Finger, rows: list, spare_height: int = 0, swap
             # Strap grounded sources to the ring below and the strips beside the row
             if ground_straps and unit.source == body and above > below:
                 for source_x in ([cx - outer, cx + outer] if fingers == 2 else [cx - outer]):
-                    x0, x1 = (source_x - GROUND_OUTER, source_x + inner) if source_x < cx else (source_x - inner, source_x + GROUND_OUTER)
+                    x0, x1 = (source_x - GROUND_OUTER, source_x + toward_gate) if source_x < cx else (source_x - toward_gate, source_x + GROUND_OUTER)
                     layout.paint("m1", x0, below, x1, above)
                     ground.append((x0, below, x1, above))
 
