@@ -1,6 +1,6 @@
 * drive: one buffer per quadrature path, AC coupling to each core gate, and the gate bias
 * Rendered by ottprim from templates/drive.spice.j2 with the sizes of ottprim/blocks/quadrupler.py.
-* Each buffer output feeds one top-pair gate and one doubler gate through its own capacitor.
+* Each buffer output feeds one top-pair gate and one doubler gate, each through its own capacitor array.
 * The replica resistor above the bias mirror's input sets ibias, which follows the mirror's
 * gate-source voltage and not VDD. A unity-gain amplifier copies ibias onto gbias, which holds
 * the eight gate bias resistors, so that the gates' rectified current returns through a low
@@ -12,8 +12,10 @@ Xload_i_n vdd i_n vss {{ load }}
 Xpair_q qp qn q_n q_p tail_q vss {{ pair_q }}
 Xload_q_p vdd q_p vss {{ load }}
 Xload_q_n vdd q_n vss {{ load }}
-{%- for output, first, second in (("i_p", "dap", "tbp"), ("i_n", "dan", "tbn"), ("q_p", "dbp", "tap"), ("q_n", "dbn", "tan")) %}
-Xcoupling_{{ output }}{% for _ in range(coupling_units // 2) %} {{ first }}{% endfor %}{% for _ in range(coupling_units // 2) %} {{ second }}{% endfor %} {{ output }} vss {{ coupling }}
+{%- for output, gates in (("i_p", ("dap", "tbp")), ("i_n", ("dan", "tbn")), ("q_p", ("dbp", "tap")), ("q_n", ("dbn", "tan"))) %}
+{%- for gate in gates %}
+Xcoupling_{{ gate }}{% for _ in range(coupling_units) %} {{ gate }}{% endfor %} {{ output }} vss {{ coupling }}
+{%- endfor %}
 {%- endfor %}
 {%- for gate in ("tap", "tan", "tbp", "tbn", "dap", "dan", "dbp", "dbn") %}
 Xbias_{{ gate }} {{ gate }} gbias vss {{ bias_resistor }}

@@ -70,56 +70,79 @@ def test_ports_follow_the_schematic_order(core, drive, top):
         assert labelled == list(order)
 
 
-def test_core_halves_are_mirror_images(core):
+def centre_of(pin) -> tuple:
+    x0, y0, x1, y1 = pin.box
+    return (x0 + x1) / 2, (y0 + y1) / 2
+
+
+def test_mirror_frame_turns_what_it_places():
+    # A child placed with h through a frame of (-1, -1) lands turned by v at the point image of its origin
+    parent = Layout("parent")
+    frame = floorplan.Frame(parent, -1, -1)
+    frame.place(Layout("child"), "x1", 100, 200, "h")
+    assert parent.lines[-1].split(";")[1].strip() == "getcell child v child 0 0 parent -100 -200"
+    frame.paint("m1", 10, 20, 30, 40)
+    assert parent.lines[-1] == "box -30 -40 -10 -20; paint m1"
+
+
+def test_core_halves_are_point_images(core):
     placed = placements(core)
-    for first, second in (("xtop_a", "xtop_b"), ("xdoubler_a", "xdoubler_b"), ("xbypass_a", "xbypass_b")):
-        assert placed[first][0] != placed[second][0] or first == "xbypass_a"
-        assert " h " in placed[second][1] + " " and " 0 " in placed[first][1] + " "
-    # Twin gate pins sit at mirrored x on the top edge
+    turned = {"0": "180", "h": "v"}
+    for first, second in (("xtop_a", "xtop_b"), ("xdoubler_a", "xdoubler_b")):
+        a, b = placed[first][1].split(), placed[second][1].split()
+        assert turned[a[2]] == b[2], (first, second)
+        assert (int(b[-2]), int(b[-1])) == (-int(a[-2]), -int(a[-1])), (first, second)
+    # Each gate's pin is the point image of its twin path's
     for a, b in (("tap", "tbp"), ("tan", "tbn"), ("dap", "dbp"), ("dan", "dbn")):
-        xa = sum(core.pins[a][0].box[0::2]) // 2
-        xb = sum(core.pins[b][0].box[0::2]) // 2
-        assert xa == -xb, (a, b)
+        xa, ya = centre_of(core.pins[a][0])
+        xb, yb = centre_of(core.pins[b][0])
+        assert (xa, ya) == (-xb, -yb), (a, b)
+
+
+def test_twin_gates_mirror_about_their_pair_axis(core):
+    axis = core_layout.ROW_GAP + core_layout.drawn_parts(core_layout.CORE)["top_pair_a"].height // 2
+    for upper, lower in (("dap", "dan"), ("tap", "tan")):
+        xu, yu = centre_of(core.pins[upper][0])
+        xl, yl = centre_of(core.pins[lower][0])
+        assert xu == xl and yu - axis == axis - yl, (upper, lower)
 
 
 def test_drive_paths_are_mirror_images_and_meet_the_core(core, drive):
     for a, b in (("ip", "qp"), ("in", "qn")):
-        xa = sum(drive.pins[a][0].box[0::2]) // 2
-        xb = sum(drive.pins[b][0].box[0::2]) // 2
-        assert xa == -xb, (a, b)
+        xa, ya = centre_of(drive.pins[a][0])
+        xb, yb = centre_of(drive.pins[b][0])
+        assert (xa, ya) == (-xb, yb), (a, b)
     for gate in ("tap", "tan", "tbp", "tbn", "dap", "dan", "dbp", "dbn", "iref", "tail_i", "tail_q"):
-        assert drive.pins[gate][0].box[0::2] == core.pins[gate][0].box[0::2], gate
+        assert drive.pins[gate][0].box == core.pins[gate][0].box, gate
+    # The drive's supply riser lands on the core's supply track
+    assert drive.pins["vdd"][0].box == core.pins["vdd"][0].box
 
 
-def test_drive_twin_gate_tracks_span_the_same_width(drive):
-    # Gate tracks are the metal 4 wires GATE_TRACK wide; twins must share their span
-    half = drive_layout.GATE_TRACK // 2
-    spans = {}
+def test_each_buffer_reaches_its_arrays_over_mirrored_routes(drive):
+    # The arrays of one buffer output sit at mirrored heights about y = 0, on the buffer's side
+    corners = {}
     for line in drive.layout.lines:
-        if line.endswith("paint m4"):
-            x0, y0, x1, y1 = (int(value) for value in line.split(";")[0].split()[1:])
-            if y1 - y0 == 2 * half:
-                spans.setdefault(y0 + half, (x0, x1))
-    tracks = {}
-    low = min(spans)
-    pitch = drive_layout.GATE_PITCH
-    for index, name in enumerate(drive_layout.TRACK_ROWS):
-        y = low + index * pitch
-        if y in spans:
-            tracks[name] = spans[y]
-    for gate, twin in drive_layout.TWIN.items():
-        assert tracks[gate] == tracks[twin], (gate, twin)
+        if "getcell drive_coupling" in line:
+            parts = line.split(";")
+            name = parts[2].split()[1].removeprefix("xcoupling_")
+            corners[name] = (int(parts[1].split()[-2]), int(parts[1].split()[-1]), parts[1].split()[2])
+    assert len(corners) == 8
+    for output, (first, second) in drive_layout.COUPLING.items():
+        a, b = corners[first], corners[second]
+        assert a[0] == b[0] and a[1] == -b[1], (output, first, second)
+        assert {a[2], b[2]} in ({"0", "v"}, {"h", "180"}), (output, first, second)
 
 
-def test_network_outputs_step_equally_to_the_buffers(top):
-    # The I outputs step left as far as the Q outputs step right
-    routes = []
+def test_network_routes_step_alike_for_both_paths(top):
+    # The routes across the channel are the first metal 4 wires one track wide that the top cell draws;
+    # the I and Q steps match on average
+    steps = {}
     for line in top.layout.lines:
         if line.endswith("paint m4"):
             x0, y0, x1, y1 = (int(value) for value in line.split(";")[0].split()[1:])
             if y1 - y0 == floorplan.TRACK["m4"] and x1 - x0 > 2 * (y1 - y0):
-                routes.append(x1 - x0)
-    assert len(routes) >= 4
-    i_mean = (routes[0] + routes[1]) / 2
-    q_mean = (routes[2] + routes[3]) / 2
-    assert i_mean == pytest.approx(q_mean, abs=200)
+                steps[len(steps)] = x1 - x0
+    assert len(steps) >= len(top_layout.LEVELS)
+    found = dict(zip(top_layout.LEVELS, steps.values()))
+    print(f"channel steps in 5 nm units: {found}", flush=True)
+    assert found["ip"] + found["in"] == pytest.approx(found["qp"] + found["qn"], abs=200)

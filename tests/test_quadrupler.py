@@ -12,7 +12,6 @@ import pytest
 from ottprim.analysis.second_run import RunError
 from ottprim.blocks import qaf, quadrupler, study
 from ottprim.blocks.instances import Instance, ports, render
-from ottprim.primitives.cap_array import CapArraySize
 from ottprim.primitives.nfet_pair import PairSize
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -68,13 +67,15 @@ def test_core_halves_are_on_opposite_quadrature_pairs():
 def test_each_buffer_output_feeds_one_top_gate_and_one_doubler_gate():
     _, body = subcircuits(quadrupler.netlist("drive"))["drive"]
     calls = {line.split()[0]: line.split()[1:] for line in body}
-    half = quadrupler.DRIVE.coupling.units // 2
-    # The lower row of every array feeds a doubler gate, so mirrored arrays give both halves the same wiring
+    units = quadrupler.DRIVE.coupling.units
+    # Every gate has its own array, all of whose units feed it from one buffer output
     expected = {"i_p": ("dap", "tbp"), "i_n": ("dan", "tbn"), "q_p": ("dbp", "tap"), "q_n": ("dbn", "tan")}
-    for output, (first, second) in expected.items():
-        nets = calls[f"Xcoupling_{output}"]
-        assert nets[:2 * half] == [first] * half + [second] * half
-        assert nets[2 * half] == output
+    for output, gates in expected.items():
+        for gate in gates:
+            nets = calls[f"Xcoupling_{gate}"]
+            assert nets[:units] == [gate] * units
+            assert nets[units:units + 2] == [output, "vss"]
+    assert sum(name.startswith("Xcoupling_") for name in calls) == 8
 
 
 def test_reference_leg_carries_the_core_current_ratio():
@@ -87,12 +88,6 @@ def test_reference_leg_carries_the_core_current_ratio():
     assert (legs[0] + legs[1]) * load == pytest.approx(legs[4] * reference, rel=1e-9)
 
 
-def test_odd_coupling_array_is_refused():
-    drive = study.scaled(quadrupler.DRIVE, coupling=CapArraySize(w=27.2, l=27.2, units=3, rows=1))
-    with pytest.raises(ValueError, match="even number of units"):
-        quadrupler.drive_netlist(drive)
-
-
 def test_unknown_cell_is_refused():
     with pytest.raises(ValueError, match="unknown quadrupler cell"):
         quadrupler.netlist("nocell")
@@ -103,7 +98,8 @@ def test_device_count_by_hand():
     assert quadrupler.extracted(Instance("pair", PairSize(w=30.0, l=0.3, units=4)))["mos"] == 2 * 4 * 2 + 4
     # Count the mirror: 43 one-finger units in each of 2 rows, and the dummies
     assert quadrupler.extracted(Instance("bias", quadrupler.CORE.bias))["mos"] == 2 * 43 + 4
-    assert quadrupler.extracted(Instance("bypass", quadrupler.CORE.bypass))["capacitor"] == 16
+    # Count the bare bypass: its four active units and no dummies
+    assert quadrupler.extracted(Instance("bypass", quadrupler.CORE.bypass))["capacitor"] == 4
     counts = quadrupler.device_count()
     total = sum(counts.values(), Counter())
     print(f"extracted devices: {dict(total)}")

@@ -90,6 +90,38 @@ class Placed:
         return Pin(found.layer, self.box(found.box))
 
 
+class Frame:
+    """A layout seen in a mirror: what is painted or placed in local coordinates lands turned by (sx, sy).
+
+    Drawing one half of a block once and again through a frame of (-1, 1), (1, -1) or (-1, -1) makes
+    the other half its exact mirror or point image.
+    """
+
+    def __init__(self, layout: Layout, sx: int = 1, sy: int = 1):
+        self.layout, self.sx, self.sy = layout, sx, sy
+
+    @property
+    def lines(self) -> list:
+        return self.layout.lines
+
+    def box(self, box: tuple) -> tuple:
+        x0, y0, x1, y1 = box
+        xs = sorted((self.sx * x0, self.sx * x1))
+        ys = sorted((self.sy * y0, self.sy * y1))
+        return xs[0], ys[0], xs[1], ys[1]
+
+    def pin(self, pin: Pin) -> Pin:
+        return Pin(pin.layer, self.box(pin.box))
+
+    def paint(self, layer: str, x0: int, y0: int, x1: int, y1: int):
+        self.layout.paint(layer, *self.box((x0, y0, x1, y1)))
+
+    def place(self, child: Layout, name: str, x: int, y: int, orientation: str = "N"):
+        sx, sy = TURNS[orientation]
+        turn = next(key for key, value in TURNS.items() if value == (sx * self.sx, sy * self.sy))
+        self.layout.place(child, name, self.sx * x, self.sy * y, turn)
+
+
 def place(parent: Layout, drawn: Drawn, name: str, x: int, y: int, orientation: str = "N") -> Placed:
     """Place a drawn cell so that its outline's lower left corner lands on (x, y)."""
     sx, sy = TURNS[orientation]

@@ -57,16 +57,16 @@ CORE = CoreSize(
     load=ResArraySize(w=1.41, l=42.0, units=4, connection="parallel"),
     reference=ResArraySize(w=1.41, l=42.0, units=3, connection="series"),
     bias=MirrorSize(w=16.0, l=2.0, ratio=42, iref_ua=10.0, outputs=(12, 12, 8, 8, 2), fingers=1),
-    bypass=CapArraySize(w=25.0, l=25.0, units=4, rows=2),
+    bypass=CapArraySize(w=25.0, l=25.0, units=4, rows=2, dummies=False),
 )
 
 DRIVE = DriveSize(
     pair_i=PairSize(w=5.0, l=0.6, units=2),
     pair_q=PairSize(w=5.0, l=0.6, units=2),
     load=ResArraySize(w=2.85, l=50.0, units=2, connection="series"),
-    coupling=CapArraySize(w=19.2, l=19.2, units=4, rows=2),
+    coupling=CapArraySize(w=19.2, l=19.2, units=2, rows=1, dummies=False),
     bias_resistor=ResArraySize(w=1.41, l=46.18, units=2, connection="series"),
-    bias_bypass=CapArraySize(w=20.0, l=20.0, units=2, rows=1),
+    bias_bypass=CapArraySize(w=20.0, l=20.0, units=2, rows=1, dummies=False),
     replica=ResArraySize(w=0.35, l=20.0, units=2, connection="series"),
     follower_input=PairSize(w=4.0, l=1.0, units=2),
     follower_load=PfetPairSize(w=4.0, l=1.0, units=2),
@@ -101,8 +101,6 @@ def core_netlist(size: CoreSize) -> str:
 
 def drive_netlist(size: DriveSize) -> str:
     """The primitive instances of the drive, then the drive itself."""
-    if size.coupling.units % 2:
-        raise ValueError(f"drive coupling array needs an even number of units, half for each gate, not {size.coupling.units}")
     parts = part_instances("drive", size)
     names = {instance.name.removeprefix("drive_"): instance.name for instance in parts}
     body = spice.render("drive.spice.j2", coupling_units=size.coupling.units,
@@ -135,7 +133,7 @@ def write(cell: str, build: Path, size: QuadruplerSize = QUADRUPLER) -> Path:
 # Instances of each part as the top cell places them
 PLACED = {
     "qaf": lambda size: [(instance, 1) for instance in qaf.instances(size.qaf)],
-    "drive": lambda size: [(instance, {"load": 4, "coupling": 4, "bias_resistor": 8}.get(instance.name.removeprefix("drive_"), 1))
+    "drive": lambda size: [(instance, {"load": 4, "coupling": 8, "bias_resistor": 8}.get(instance.name.removeprefix("drive_"), 1))
                            for instance in part_instances("drive", size.drive)],
     "quadrupler_core": lambda size: [(instance, 2 if instance.name == "core_bypass" else 1)
                                      for instance in part_instances("core", size.core)],
