@@ -44,7 +44,7 @@ specification that is not built or not met yet, each with its reason.
 | `nfet_pair` | common-centroid nfet_01v8 pair in two rows, ABBA over BAAB, a one-finger dummy at each row end, inside a p-tap ring | `ga gb da db s vss` |
 | `mirror` | low-voltage cascode nfet mirror of one- or two-finger units, mirror devices below and cascodes above, the input unit at the centroid of its outputs, a res_xhigh_po bias resistor, dummies and a p-tap ring, with a tap strip between rows too wide for the ring to reach | `iref out vss` |
 | `res_array` | row of res_high_po units with a dummy at each end, in series or in parallel, inside a p-tap ring | `a b vss` |
-| `cap_array` | cap_mim_m3_1 units in one or two rows inside a ring of dummy units, bottom plates joined in one metal 3 sheet, each top plate strapped out alone on metal 5, inside a p-tap ring | `t1 ... tN b vss` |
+| `cap_array` | cap_mim_m3_1 units in one or two rows inside a ring of dummy units, or bare without them (`dummies=False`), bottom plates joined in one metal 3 sheet, each top plate strapped out alone on metal 5, inside a p-tap ring | `t1 ... tN b vss` |
 | `pnp_array` | 1:8 pnp_05v5 array, 3 by 3 with the single unit in the middle of the eight, bases joined, collectors in the substrate, inside a p-tap ring | `e1 e8 b vss` |
 | `ptap_ring` | p-tap guard ring strapped in metal 1 | `vss` |
 | `nwell_ring` | n-tap guard ring on an n-well frame, strapped in metal 1 | `vdd` |
@@ -121,8 +121,8 @@ signoff/quadrupler.toml` judges every row on Magic's extraction and ends in
 | cell | contents | ports |
 |---|---|---|
 | `qaf` | RC quadrature all-pass network, two lattice sections per path | `inp inn ip in qp qn vss` |
-| `drive` | two buffers, eight coupling capacitors, the gate bias resistors, the replica and the follower that copies it onto the gate bias resistors | `ip in qp qn tap tan tbp tbn dap dan dbp dbn ibias iref tail_i tail_q vdd vss` |
-| `quadrupler_core` | two push-push half circuits, the load, the reference leg and the bias mirror | `tap tan tbp tbn dap dan dbp dbn outp outn iref tail_i tail_q vdd vss` |
+| `drive` | two buffers, each beside the four gates it drives, eight coupling capacitors in bare arrays of their own, the gate bias resistors, and above the core the replica, the follower that copies it onto the gate bias resistors and the bias bypass | `ip in qp qn tap tan tbp tbn dap dan dbp dbn ibias iref tail_i tail_q vdd vss` |
+| `quadrupler_core` | two push-push half circuits in two rows, half B the point image of half A, and under them the load, the reference leg, the bias mirror and the bare bypasses | `tap tan tbp tbn dap dan dbp dbn outp outn iref tail_i tail_q vdd vss` |
 | `quadrupler` | the three cells above | `inp inn outp outn ibias vdd vss` |
 
 | bench | deck | rows |
