@@ -83,6 +83,7 @@ EDGE_GAP = 200                # pair to the outer end of its gate pins
 PIN_LENGTH = 400
 SOURCE_OFFSET = 3000          # tail node bus above a half's axis
 DRAIN_OFFSET = -3000          # d tap below a half's axis
+PAIR_JOIN = -5000             # the half's two pairs join rings this far below its axis
 DRIVE_JOIN = 2000             # the drive's ground joins the upper left pair's ring this far above its axis
 TRACK = 200                   # d tracks either side of the output track at x = 0
 CHANNEL = 240                 # pitch of the metal 4 tracks between the rows and the bias mirror
@@ -166,6 +167,9 @@ def draw_half(frame: floorplan.Frame, parts: dict, half: str) -> dict:
     # Take the top pair's drains down to the output bus at y = 0
     for port in ("da", "db"):
         drop(frame, top_cell.pin(port), 0)
+
+    # Join the two pairs' rings across the gap between the columns
+    bridge(frame, doubler_cell, top_cell, axis + PAIR_JOIN, False)
     return {"top": top_cell, "doubler": doubler_cell, "axis": axis,
             "outputs": [centre(top_cell.pin(port))[0] for port in ("da", "db")]}
 
@@ -288,14 +292,8 @@ def draw(size: CoreSize = CORE, name: str = "quadrupler_core") -> floorplan.Draw
         layout.paint("m5", x - 160, y - 160, x + 160, y + 640)
     pins["vdd"] = [Pin("m5", (-reach - 160, y - 160, -reach + 160, y + 160))]
 
-    # Join every ring into one ground
-    top_a, doubler_a, top_b, doubler_b = (halves[h][k] for h in "ab" for k in ("top", "doubler"))
-    a_box, b_box = halves["a"], halves["b"]
-    middle = a_box["axis"] - 5000
-    layout.paint("m1", -CENTRE_GAP - 70 - (outer_edge(parts) - CENTRE_GAP - parts["doubler_a"].width), middle - 100,
-                 CENTRE_GAP + 70, middle + 100)
-    layout.paint("m1", -CENTRE_GAP - 70, -middle - 100,
-                 CENTRE_GAP + 70 + (outer_edge(parts) - CENTRE_GAP - parts["doubler_a"].width), -middle + 100)
+    # Join every ring into one ground: the two rows at both outer columns, the lower row to the mirror,
+    # and the mirror to the load, the reference and the bypasses
     x_join = outer_edge(parts) - 300
     layout.paint("m1", -x_join - 100, -ROW_GAP - 70, -x_join + 100, ROW_GAP + 70)
     layout.paint("m1", x_join - 100, -ROW_GAP - 70, x_join + 100, ROW_GAP + 70)
@@ -325,6 +323,6 @@ def draw(size: CoreSize = CORE, name: str = "quadrupler_core") -> floorplan.Draw
         label(layout, port, pins[port][0])
     ports = {port: pins[port] for port in PORTS}
     outline = (bypass_a.outline[0], bottom, bypass_b.outline[2], ROW_GAP + parts["top_pair_a"].height)
-    y = a_box["axis"] + DRIVE_JOIN
+    y = halves["a"]["axis"] + DRIVE_JOIN
     landings = {"drive": Pin("m1", (-outer_edge(parts), y - 100, -outer_edge(parts) + 70, y + 100))}
     return floorplan.Drawn(layout, ports, outline, landings)

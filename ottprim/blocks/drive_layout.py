@@ -37,6 +37,7 @@ PART_GAP = 400
 WELL_GAP = 800                # the p-channel load's n-well reaches 220 nm past its outline
 LINK = 200                    # replica's link to the iref riser, under the bias parts
 EDGE_MARGIN = 400
+COLUMN_JOIN = 3000            # the buffer column's ring joins the arrays' this far above the pair's axis
 
 
 def drawn_parts(size: DriveSize) -> dict:
@@ -319,6 +320,29 @@ def draw_bias(layout: Layout, parts: dict, core: dict, x: dict, gbias: list, edg
     return {"placed": placed, "levels": levels, "top": max(cell.outline[3] for cell in placed.values())}
 
 
+def join_rings(layout: Layout, parts: dict, x: dict, core: dict, quadrants: dict, bias: dict):
+    """Join the rings into one ground: each buffer column to its arrays, each path's two rows, and both
+    paths up to the bias row, which joins them above the core."""
+
+    # Join each buffer column to the arrays across the output buses
+    for sx, sy in (turn for _, turn in QUADRANTS.values()):
+        y = core["axis"] + COLUMN_JOIN
+        Frame(layout, sx, sy).paint("m1", -x["column"] - 70, y - 100, -x["arrays"] - parts["coupling"].width + 70, y + 100)
+
+    # Join each path's two rows between the inner resistors
+    for key, gate, sx in (("i_a", "dap", 1), ("q_a", "tap", -1)):
+        resistor = quadrants[key]["placed"][gate + "_resistor"]
+        x_join = resistor.outline[0] + 300
+        Frame(layout, sx, 1).paint("m1", x_join - 100, -resistor.outline[1] - 70, x_join + 100, resistor.outline[1] + 70)
+
+    # Join each path's upper inner resistor to the bias part above it
+    for key, gate, sx, part in (("i_a", "dap", 1, "bias_bypass"), ("q_a", "tap", -1, "follower_input")):
+        x0, _, _, top = Frame(layout, sx, 1).box(quadrants[key]["placed"][gate + "_resistor"].outline)
+        above = bias[part]
+        x_join = max(x0, above.outline[0]) + 300
+        layout.paint("m1", x_join - 100, top - 70, x_join + 100, above.outline[1] + 70)
+
+
 def draw(size: DriveSize = DRIVE, name: str = "drive") -> floorplan.Drawn:
     """The drive around the core: the I path left of the axis and the Q path, its mirror image, right of it,
     each buffer between its two columns of coupling arrays; the bias parts above the core."""
@@ -353,22 +377,7 @@ def draw(size: DriveSize = DRIVE, name: str = "drive") -> floorplan.Drawn:
         for net, pin in buffers[path]["pins"].items():
             pins[net] = [Frame(layout, sx, 1).pin(pin)]
 
-    # Join the rings of each path: buffer column to arrays, the two rows, and both up to the bias row
-    for sx, sy in (turn for _, turn in QUADRANTS.values()):
-        y = core["axis"] + 3000
-        Frame(layout, sx, sy).paint("m1", -x["column"] - 70, y - 100, -x["arrays"] - parts["coupling"].width + 70, y + 100)
-    for sx in (1, -1):
-        frame = Frame(layout, sx, 1)
-        inner_a = quadrants["i_a" if sx > 0 else "q_a"]["placed"]
-        resistor = inner_a[("dap" if sx > 0 else "tap") + "_resistor"]
-        x_join = resistor.outline[0] + 300
-        frame.paint("m1", x_join - 100, -resistor.outline[1] - 70, x_join + 100, resistor.outline[1] + 70)
-    for key, cell, sx in (("bias_bypass", quadrants["i_a"]["placed"]["dap_resistor"], 1),
-                          ("follower_input", quadrants["q_a"]["placed"]["tap_resistor"], -1)):
-        above = bias["placed"][key]
-        x0, _, x1, top = Frame(layout, sx, 1).box(cell.outline)
-        x_join = max(x0, above.outline[0]) + 300
-        layout.paint("m1", x_join - 100, top - 70, x_join + 100, above.outline[1] + 70)
+    join_rings(layout, parts, x, core, quadrants, bias["placed"])
 
     # Take the gates, the tails, the reference current and the supply from where the core meets them
     for gate in TWIN:
