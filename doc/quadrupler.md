@@ -305,6 +305,19 @@ points.
 Every binding row holds on the extracted block. The mismatch rows follow in the
 section Mismatch; four of them are missed after extraction.
 
+At the typical corner and at the corner with the least 4f0, the same run reads:
+
+| corner | input | 4f0 | HRR at f0 | HRR at 2f0 | HRR at 3f0 |
+|---|---|---|---|---|---|
+| tt | 100 mV | 48.7 mV | 54.6 dBc | 27.8 dBc | 63.2 dBc |
+| tt | 200 mV | 88.1 mV | 54.9 dBc | 29.4 dBc | 63.5 dBc |
+| tt | 300 mV | 102.2 mV | 51.9 dBc | 28.3 dBc | 62.1 dBc |
+| tt | 400 mV | 110.0 mV | 49.4 dBc | 27.5 dBc | 60.7 dBc |
+| ss_hot_rclow | 100 mV | 28.4 mV | 53.9 dBc | 45.1 dBc | 60.8 dBc |
+| ss_hot_rclow | 200 mV | 61.1 mV | 56.8 dBc | 40.2 dBc | 62.2 dBc |
+| ss_hot_rclow | 300 mV | 73.9 mV | 52.8 dBc | 34.0 dBc | 61.4 dBc |
+| ss_hot_rclow | 400 mV | 80.3 mV | 49.6 dBc | 31.4 dBc | 60.3 dBc |
+
 On the first layout, each change of more than 1 dB against the schematic had one
 of three causes.
 
