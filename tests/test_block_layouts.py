@@ -2,7 +2,7 @@
 
 import pytest
 
-from ottprim.blocks import core_layout, drive_layout, floorplan, top_layout
+from ottprim.blocks import core_layout, drive_layout, floorplan, qaf_layout, top_layout
 from ottprim.magic import Layout, LayoutError
 
 
@@ -135,7 +135,7 @@ def test_each_buffer_reaches_its_arrays_over_mirrored_routes(drive):
 
 def test_network_routes_step_alike_for_both_paths(top):
     # The routes across the channel are the first metal 4 wires one track wide that the top cell draws;
-    # the I and Q steps match on average
+    # the p routes step alike, and the n routes differ by the network's own spacing difference
     steps = {}
     for line in top.layout.lines:
         if line.endswith("paint m4"):
@@ -145,4 +145,8 @@ def test_network_routes_step_alike_for_both_paths(top):
     assert len(steps) >= len(top_layout.LEVELS)
     found = dict(zip(top_layout.LEVELS, steps.values()))
     print(f"channel steps in 5 nm units: {found}", flush=True)
-    assert found["ip"] + found["in"] == pytest.approx(found["qp"] + found["qn"], abs=200)
+    assert found["ip"] == pytest.approx(found["qp"], abs=2)
+    network = qaf_layout.draw()
+    spacing = {path: abs(centre_of(network.pins[p][0])[0] - centre_of(network.pins[n][0])[0])
+               for path, p, n in (("i", "ip", "in"), ("q", "qp", "qn"))}
+    assert abs(found["in"] - found["qn"]) == pytest.approx(abs(spacing["q"] - spacing["i"]), abs=2)
