@@ -183,17 +183,19 @@ the top, `d`, the buffer tails, the supply, `outp`, `outn` and `iref`.
 The `drive` cell has a hole where the core's pairs sit. Its I and Q halves are
 joined above the core, where the replica, the gate bias follower and the bias
 bypass stand in a row over the supply, `gbias` and `ibias` tracks. The network
-sits above the drive, shifted so that its I outputs step as far on average to
-the I buffer's inputs as its Q outputs step to the Q buffer's. Its I outputs lie
-18.3 µm apart and its Q outputs 27.5 µm, so the two pairs of routes can match
-only on average.
+sits above the drive, shifted so that its `ip` route steps as far to the I
+buffer as its `qp` route steps the other way to the Q buffer. Its I outputs lie
+18.3 µm apart and its Q outputs 27.5 µm, so the `in` and `qn` routes differ by
+9.2 µm. With the network 2.7 µm further right, where the routes match only on
+average, the `hrr` bench at tt read 0.53° to 0.63° of quadrature error instead
+of 0.40° to 0.48°.
 
 | cell | size | area | extraction | devices |
 |---|---|---|---|---|
 | `qaf` | 348.4 µm by 276.6 µm | 96,360 µm² | R and C | 38 |
 | `drive` | 228.4 µm by 183.1 µm | 41,821 µm² | C | 62 |
 | `quadrupler_core` | 299.0 µm by 206.5 µm | 61,747 µm² | C | 126 |
-| `quadrupler` | 359.5 µm by 528.2 µm | 189,860 µm² | C | 226 |
+| `quadrupler` | 357.2 µm by 528.2 µm | 188,650 µm² | C | 226 |
 
 The areas are the bounding boxes that sign-off reports; the cells `drive` and
 `quadrupler_core` overlap, since the core's pairs sit in the drive's hole and its
@@ -220,7 +222,7 @@ A gate's wiring is every extracted capacitance on its net except that to the
 buffer output that drives it, which lies across its coupling capacitor. A buffer
 output's wiring is every capacitance on its net except that to the two gates it
 drives. The figures below come from `signoff extract signoff/quadrupler.toml
-quadrupler` at commit f871121, summed over the C cards of the top cell.
+quadrupler` at commit ed505f5, summed over the C cards of the top cell.
 
 | nets | wiring | budget | twins differ by |
 |---|---|---|---|
@@ -236,10 +238,10 @@ buffer output's lies in its two arrays' bottom plates, 43 fF to ground.
 
 The network's outputs load the buffers' inputs as follows. The drive's input
 tracks carry 23.1 to 23.3 fF on each of the four inputs, and the routes across
-the channel 1.6 to 3.7 fF. The network's own wiring differs between its paths:
+the channel 1.9 fF on `ip` and `qp`, 3.3 fF on `in` and 4.0 fF on `qn`. The network's own wiring differs between its paths:
 8.2 fF on each I output and 16.0 fF on each Q output, from `signoff extract
-signoff/quadrupler.toml qaf`. In all, `ip` and `in` carry 33.7 and 35.0 fF and
-`qp` and `qn` 40.7 and 42.9 fF.
+signoff/quadrupler.toml qaf`. In all, `ip` and `in` carry 33.4 and 34.7 fF and
+`qp` and `qn` 41.0 and 43.1 fF.
 
 ### Twins
 
@@ -255,7 +257,7 @@ the schematic at tt. These measures hold the twins together:
 | Half B is drawn as half A through a frame turned by 180°, and the drive's Q path as its I path through a mirror frame. | `floorplan.Frame`, `core_layout.draw_half`, `drive_layout.draw_quadrant` |
 | Each resistor's stub to its gate runs up past both its own route and its twin's, so both stubs have the same length and cross the other's route once. | `drive_layout.draw_quadrant` |
 | Both `d` tracks run the same span down the middle, either side of `outp`, though `d_b`'s pair lies in the lower row. | `core_layout.draw` |
-| Each `d` track runs in the channel beside its own side's buffer tail, and the supply track lies between the tails and the outputs. A tail beside `outp` and the other beside `outn` add their 2f0 in the output, since the two tails carry it in antiphase: a draft with `outp` beside `tail_i` (5.9 fF) and `outn` two tracks below `tail_q` (4.1 fF) read a worst HRR at 2f0 of 23.3 dBc at tt in the `hrr` bench, against 27.5 dBc with the order above. | `core_layout.channel` |
+| Each `d` track runs in the channel beside its own side's buffer tail, and the supply track lies between the tails and the outputs. A tail beside `outp` and the other beside `outn` add their 2f0 in the output, since the two tails carry it in antiphase: a draft with `outp` beside `tail_i` (5.9 fF) and `outn` two tracks below `tail_q` (4.1 fF) read a worst HRR at 2f0 of 23.3 dBc at tt in the `hrr` bench, against 27.5 dBc with the order above at commit f871121. | `core_layout.channel` |
 
 The MIM arrays' dummies no longer hang on the bottom plate: the active plates
 have their own sheet, which cut the buffer outputs' capacitance to ground from 215
@@ -282,8 +284,8 @@ dummies sit on `vdd`.
 ## Results
 
 The extracted figures come from `signoff run signoff/quadrupler.toml` at commit
-f871121, the compact floorplan, which simulates Magic's extraction of `quadrupler` at the five corners of
-the specification and the four input amplitudes of the `hrr` bench, on windows
+ed505f5, the compact floorplan, which simulates Magic's extraction of
+`quadrupler` at the five corners of the specification and the four input amplitudes of the `hrr` bench, on windows
 that the settling check accepted. The schematic figures come from `signoff sim
 signoff/quadrupler.toml hrr --schematic --samples 0` with the first layout's
 sizes and its unsettled windows; they were not rerun. Each is the worst over its
@@ -293,30 +295,30 @@ points.
 |---|---|---|---|---|
 | out_4f0 | at least 20 mV | 28.4 mV | ss_hot_rclow, 100 mV | 66.4 mV |
 | hrr_f0 | at least 30 dBc | 46.2 dBc | ss_hot_rchigh | 62.4 dBc |
-| hrr_2f0 | at least 20 dBc | 27.5 dBc | tt | 22.4 dBc |
-| hrr_3f0 | at least 30 dBc | 58.0 dBc | ss_hot_rchigh | 67.8 dBc |
+| hrr_2f0 | at least 20 dBc | 29.0 dBc | tt | 22.4 dBc |
+| hrr_3f0 | at least 30 dBc | 58.1 dBc | ss_hot_rchigh | 67.8 dBc |
 | core_current | at most 500 µA | 443.1 µA | ss_hot_rchigh | 436.9 µA |
 | d_margin (project row) | at least 0.40 V | 0.462 V | ff_cold_rclow | 0.470 V |
-| quad_phase (stretch) | within ±0.4° | -0.32° to +0.63°, missed at 4 of 20 points | tt | -1.20° to +0.29° |
-| quad_balance (stretch) | within ±0.05 dB | +0.020 to +0.056 dB, missed at 3 of 20 points | ss_hot_rclow | -0.020 to +0.041 dB |
+| quad_phase (stretch) | within ±0.4° | -0.46° to +0.48°, missed at 5 of 20 points | tt | -1.20° to +0.29° |
+| quad_balance (stretch) | within ±0.05 dB | +0.007 to +0.050 dB, missed at 1 of 20 points | tt | -0.020 to +0.041 dB |
 | out_offset (stretch) | at most 5 mV | 1.93 mV | ss_hot_rclow | 1.09 mV |
-| area (stretch) | at most 20,000 µm² | 189,860 µm², missed | bounding box | |
+| area (stretch) | at most 20,000 µm² | 188,650 µm², missed | bounding box | |
 
 Every binding row holds on the extracted block. The mismatch rows follow in the
-section Mismatch; four of them are missed after extraction.
+section Mismatch; three of them are missed after extraction.
 
 At the typical corner and at the corner with the least 4f0, the same run reads:
 
 | corner | input | 4f0 | HRR at f0 | HRR at 2f0 | HRR at 3f0 |
 |---|---|---|---|---|---|
-| tt | 100 mV | 48.7 mV | 54.6 dBc | 27.8 dBc | 63.2 dBc |
-| tt | 200 mV | 88.1 mV | 54.9 dBc | 29.4 dBc | 63.5 dBc |
-| tt | 300 mV | 102.2 mV | 51.9 dBc | 28.3 dBc | 62.1 dBc |
-| tt | 400 mV | 110.0 mV | 49.4 dBc | 27.5 dBc | 60.7 dBc |
-| ss_hot_rclow | 100 mV | 28.4 mV | 53.9 dBc | 45.1 dBc | 60.8 dBc |
-| ss_hot_rclow | 200 mV | 61.1 mV | 56.8 dBc | 40.2 dBc | 62.2 dBc |
-| ss_hot_rclow | 300 mV | 73.9 mV | 52.8 dBc | 34.0 dBc | 61.4 dBc |
-| ss_hot_rclow | 400 mV | 80.3 mV | 49.6 dBc | 31.4 dBc | 60.3 dBc |
+| tt | 100 mV | 48.7 mV | 54.6 dBc | 30.2 dBc | 63.2 dBc |
+| tt | 200 mV | 88.1 mV | 54.9 dBc | 31.6 dBc | 63.6 dBc |
+| tt | 300 mV | 102.3 mV | 51.9 dBc | 30.0 dBc | 62.2 dBc |
+| tt | 400 mV | 110.0 mV | 49.4 dBc | 29.0 dBc | 60.8 dBc |
+| ss_hot_rclow | 100 mV | 28.4 mV | 54.0 dBc | 37.6 dBc | 60.9 dBc |
+| ss_hot_rclow | 200 mV | 61.1 mV | 56.8 dBc | 40.0 dBc | 62.3 dBc |
+| ss_hot_rclow | 300 mV | 73.9 mV | 52.8 dBc | 35.9 dBc | 61.5 dBc |
+| ss_hot_rclow | 400 mV | 80.3 mV | 49.6 dBc | 33.0 dBc | 60.4 dBc |
 
 On the first layout, each change of more than 1 dB against the schematic had one
 of three causes.
@@ -504,17 +506,18 @@ extraction.
 
 | row | limit | extracted, worst of 40 | schematic, worst of 40 | plan's budget |
 |---|---|---|---|---|
-| mc_hrr_f0 at tt (specification) | at least 25 dBc | 24.2 dBc, missed (sample 15) | 31.5 dBc | 27 dBc |
-| mc_hrr_f0_ss at ss_hot_rclow | at least 25 dBc | 21.4 dBc, missed (sample 15) | 29.2 dBc | 27 dBc |
-| mc_hrr_2f0_tt | at least 20 dBc | 25.0 dBc (sample 27) | 25.2 dBc | 25 dBc |
-| mc_hrr_2f0_ss | at least 20 dBc | 28.2 dBc (sample 27) | 26.0 dBc | 25 dBc |
-| mc_hrr_3f0_tt | at least 30 dBc | 28.5 dBc, missed (sample 15) | 34.1 dBc | 32 dBc |
-| mc_hrr_3f0_ss | at least 30 dBc | 27.3 dBc, missed (sample 15) | 32.8 dBc | 32 dBc |
+| mc_hrr_f0 at tt (specification) | at least 25 dBc | 23.7 dBc, missed (sample 6) | 31.5 dBc | 27 dBc |
+| mc_hrr_f0_ss at ss_hot_rclow | at least 25 dBc | 21.0 dBc, missed (sample 6) | 29.2 dBc | 27 dBc |
+| mc_hrr_2f0_tt | at least 20 dBc | 25.6 dBc (sample 7) | 25.2 dBc | 25 dBc |
+| mc_hrr_2f0_ss | at least 20 dBc | 26.8 dBc (sample 1) | 26.0 dBc | 25 dBc |
+| mc_hrr_3f0_tt | at least 30 dBc | 31.0 dBc (sample 32) | 34.1 dBc | 32 dBc |
+| mc_hrr_3f0_ss | at least 30 dBc | 29.5 dBc, missed (sample 32) | 32.8 dBc | 32 dBc |
 
 The extracted column is settled: every one of the 80 samples passed the settling
-check. Four rows are missed, by 0.8 to 3.6 dB, with 1 to 5 of 160 points
+check. Three rows are missed, by 0.5 to 4.0 dB, with 1 to 3 of 160 points
 outside. They stay in `signoff/pending` with these figures. The worst points lie
-at 100 mV, where the 4f0 is least. The rows at 2f0 hold. The mismatch-margin
+at 100 mV, where the 4f0 is least. The rows at 2f0 hold, and so does mc_hrr_3f0_tt on
+this draw. The mismatch-margin
 sizing that follows this work is to close the rest.
 
 The samples are fixed seeds, but a seed draws each device's mismatch in the
@@ -529,6 +532,7 @@ follows on the runs of this work.
 | commit f1af905, 288 fingers, windows of 4 periods, tolerance 1e-3 | 22.1 dBc (29), 8 outside | 26.6 dBc (24), 5 outside | 19.8 dBc (29), 22 outside | 25.3 dBc (24), 5 outside |
 | commit 60976e6, 202 fingers, windows of 4 periods, tolerance 1e-4 | 21.2 dBc (4), 3 outside | 26.3 dBc (40), 5 outside | 18.8 dBc (4), 12 outside | 25.0 dBc (40), 7 outside |
 | commit f871121, the compact floorplan, otherwise as 60976e6 | 24.2 dBc (15), 1 outside | 28.5 dBc (15), 1 outside | 21.4 dBc (15), 5 outside | 27.3 dBc (15), 1 outside |
+| commit ed505f5, the network 2.7 µm further left | 23.7 dBc (6), 1 outside | 31.0 dBc (32), met | 21.0 dBc (6), 3 outside | 29.5 dBc (32), 1 outside |
 
 The worst of 40 moves by 1 to 3 dB from one draw to the next, so the margin that
 the mismatch-margin work is to win must cover that spread as well. On the first
@@ -852,7 +856,7 @@ The gates settle with a time constant of 75 to 79 ns at tt, so every settled
 `hrr` run holds 2.04 µs of simulation, and each windowed bench rests on its
 settling check (section Settling). The settling times were chosen on the first
 layout and not chosen again for the compact floorplan; with them, every run of the
-sign-off at commit f871121 passed the settling check, at the five corners, the four
+sign-off at commits f871121 and ed505f5 passed the settling check, at the five corners, the four
 amplitudes and the 80 mismatch samples.
 
 The settling check works close to the simulation's own resolution. At a largest
@@ -902,9 +906,10 @@ would cross the budget.
 
 The network's own output wiring differs between its paths, 8.2 fF on each I
 output and 16.0 fF on each Q output, and its I outputs lie closer together than
-its Q outputs. The routes from the network to the buffers match on average
-only, and the quadrature stretch rows stay missed at some corners (section
-Results).
+its Q outputs, so the `in` and `qn` routes differ by 9.2 µm. The quadrature
+error spans about 0.95° over the corners and amplitudes, more than the stretch
+rows' window of 0.8°, so no placement of the network holds them everywhere
+(section Results).
 
 The lattice's p and n legs sit in separate arrays placed as mirror images side by
 side, not interdigitated in common arrays. The lattice matching rows hold without
@@ -916,5 +921,5 @@ up to 15 µm from a device instead of 6 µm. The first layout carried it. This
 block is under 500 µm wide, and its GDS holds none; a larger block would carry
 it again.
 
-The block is 189,860 µm², 9.5 times the `area` stretch row. The network takes
+The block is 188,650 µm², 9.4 times the `area` stretch row. The network takes
 96,360 µm² of it, and its lattice arrays keep their rings of dummy MIM units.
