@@ -155,8 +155,9 @@ layouts` draws them into `build/gds/`, and Magic's rule check must find no error
 
 Each half of the core is a row and each buffer's four gates a column. Half A's
 row lies above the block's middle line and half B's, its point image, below it:
-a turn of 180° about the centre maps half A onto half B and the I path onto the
-Q path.
+a turn of 180° about the centre maps half A onto half B and the I column onto
+the Q column. The drive's Q path is the mirror image of its I path about the
+block's axis, so that both buffers take their inputs from the network above.
 
 | | left column, I buffer | right column, Q buffer |
 |---|---|---|
@@ -233,14 +234,15 @@ quadrupler` at commit ed505f5, summed over the C cards of the top cell.
 
 Both halves carry the same figures within 0.3 fF. Most of a gate's wiring now
 lies inside its pair: 7.5 to 11.2 fF to the tail node, 4.8 to 6.7 fF to its twin
-and, on a top-pair gate, 14.5 fF to `outp`. Another 12.6 to 14.8 fF goes to ground. Most of a
-buffer output's lies in its two arrays' bottom plates, 43 fF to ground.
+and, on a top-pair gate, 14.5 fF to `outp`. Another 12.6 to 14.8 fF goes to
+ground. Most of a buffer output's lies in its two arrays' bottom plates, 43 fF to
+ground.
 
 The network's outputs load the buffers' inputs as follows. The drive's input
 tracks carry 23.1 to 23.3 fF on each of the four inputs, and the routes across
-the channel 1.9 fF on `ip` and `qp`, 3.3 fF on `in` and 4.0 fF on `qn`. The network's own wiring differs between its paths:
-8.2 fF on each I output and 16.0 fF on each Q output, from `signoff extract
-signoff/quadrupler.toml qaf`. In all, `ip` and `in` carry 33.4 and 34.7 fF and
+the channel 1.9 fF on `ip` and `qp`, 3.3 fF on `in` and 4.0 fF on `qn`. The
+network's own wiring differs between its paths, 8.2 fF on each I output and
+16.0 fF on each Q output, from `signoff extract signoff/quadrupler.toml qaf`. In all, `ip` and `in` carry 33.4 and 34.7 fF and
 `qp` and `qn` 41.0 and 43.1 fF.
 
 ### Twins
