@@ -36,13 +36,16 @@ checks: layout-check
 	$(PYTHON) -m ottprim.analysis.mim --run $(BUILD)/signoff/primitives
 	$(PYTHON) -m ottprim.analysis.fourier --runs $(BUILD)/signoff/quadrupler/spec/hrr
 	$(PYTHON) -m ottprim.analysis.sink_match --values $(BUILD)/signoff/quadrupler/spec/values.csv --netlist $(BUILD)/spice/quadrupler_core.spice
+	signoff extract signoff/quadrupler.toml quadrupler
+	$(PYTHON) -m ottprim.checks.wiring --netlist build/extracted/quadrupler.spice
+	$(PYTHON) -m ottprim.checks.junctions --schematic $(BUILD)/spice/quadrupler.spice --extracted build/extracted/quadrupler.spice quadrupler
 
 # Check the rings and dummies of every pair, mirror and resistor array, alone and placed in each block
 layout-check:
 	$(PYTHON) -m ottprim.checks.layout --gds $(BUILD)/gds $(LAYOUTS) $(addprefix --block ,$(BLOCKS))
 
-# Extract the quadrupler and judge its gates' and buffer outputs' wiring into doc/wiring.md
-# It stays out of checks while the layout misses the wiring budgets. Run make layouts first.
+# Extract the quadrupler and write its gates' and buffer outputs' wiring into doc/wiring.md
+# make checks judges the same budgets without writing the page. Run make layouts first.
 wiring:
 	signoff extract signoff/quadrupler.toml quadrupler
 	$(PYTHON) -m ottprim.checks.wiring --netlist build/extracted/quadrupler.spice --table doc/wiring.md \

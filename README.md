@@ -98,6 +98,8 @@ The project's own checks run after sign-off, through `make checks`.
 | `python3 -m ottprim.analysis.mim` | the MIM array's simulated unit lies within 0.95 to 1.25 times the kit's model worked out by hand, at every corner |
 | `python3 -m ottprim.analysis.fourier` | every `hrr` run's FFT figures agree with ngspice's own Fourier analysis of the same run, within 5 % at 4f0 and 1 dB at each spur above 1 % of it |
 | `python3 -m ottprim.analysis.sink_match` | the tail sinks' simulated mismatch spread lies within 0.6 to 1.4 times the Pelgrom value of the mirror's units |
+| `python3 -m ottprim.checks.wiring` | each core gate carries at most 70 fF of wiring and each buffer output at most 60 fF on `signoff extract`'s netlist of the block, counted without the capacitance across the coupling capacitors, and twin nets agree within 2.4 fF |
+| `python3 -m ottprim.checks.junctions` | the schematic twin's drain and source areas and perimeters agree with Magic's extraction on every net of the block |
 
 The fault `deleted_guard_ring` in `tests/faults/` removes the ring from the
 resistor array. Sign-off plants it in a copy and expects the layout check to
