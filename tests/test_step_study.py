@@ -98,7 +98,7 @@ def record(amplitudes, settled=True, step_ps=200.0, options=()) -> dict:
     entries = []
     for index, (output, *spurs) in enumerate(amplitudes):
         values = dict(out_4f0_mv=output, **dict(zip(step_study.HRRS, spurs)))
-        entries.append(dict(amplitude_mv=100.0 * (index + 1), late=values, early=dict(values), trace=[values, values]))
+        entries.append(dict(amplitude_mv=100.0 * (index + 1), late=values, early=dict(values), trace=[dict(values, start_ns=440.0), dict(values, start_ns=460.0)]))
     return dict(title="ss_hot_rclow", seed="", step_ps=step_ps, options=list(options), commit="abc1234",
                 core_seconds=20.0, settled=settled, message="", amplitudes=entries)
 
@@ -285,3 +285,25 @@ def test_compare_prints_a_table_and_fails_on_a_bad_reference(tmp_path, capsys):
     assert "misses on hrr_3f0_db +0.90 dB" in printed.out
     assert "some runs miss" in printed.err
     assert step_study.main(["compare", str(tmp_path / "none.json"), str(tmp_path / "run.json")]) == 1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_step_that_only_the_run_took_stands_out_of_a_shared_decay(order):
+    # Both runs decay alike; the run's f0 HRR also steps by 0.6 dB between the second and third window
+    decay = [0.8 * 0.77 ** index for index in range(6)]
+    starts = [440.0 + 20.0 * index for index in range(6)][::order]
+
+    def trace(kick):
+        return [dict(start_ns=start, out_4f0_mv=50.0, hrr_f0_db=40.0 - value + (kick if index >= 2 else 0.0),
+                     hrr_2f0_db=35.0 + value, hrr_3f0_db=40.0) for index, (start, value) in enumerate(zip(starts, decay))]
+
+    reference, run = record([(50.0, 40.0, 35.0, 40.0)]), record([(50.0, 40.0, 35.0, 40.0)])
+    reference["amplitudes"][0]["trace"], run["amplitudes"][0]["trace"] = trace(0.0), trace(0.6)
+    steps = step_study.kicks(reference, run)
+    assert steps["hrr_f0_db"] == pytest.approx(0.6)
+    assert steps["hrr_2f0_db"] == pytest.approx(0.0)
+    print("windows that start elsewhere are refused")
+    for window in run["amplitudes"][0]["trace"]:
+        window["start_ns"] += 5.0
+    with pytest.raises(StudyError, match="do not start"):
+        step_study.kicks(reference, run)

@@ -381,7 +381,10 @@ def load(path) -> dict:
             for window in ("late", "early"):
                 for name in SETTLED:
                     float(amplitude[window][name])
-            amplitude["amplitude_mv"], amplitude["trace"]
+            float(amplitude["amplitude_mv"])
+            for window in amplitude["trace"]:
+                for name in ("start_ns", *SETTLED):
+                    float(window[name])
     except (KeyError, TypeError, ValueError) as problem:
         raise StudyError(f"{path} is not a study record: {problem!r} is missing or not a number") from None
     return record
@@ -405,6 +408,27 @@ def deviations(reference: dict, record: dict) -> dict:
             if abs(value) > abs(worst[name][0]):
                 worst[name] = (value, ours["amplitude_mv"])
     return worst
+
+
+def kicks(reference: dict, record: dict) -> dict:
+    """The largest step of each HRR's difference from the reference between neighbouring windows, in dB.
+
+    A decay that both runs share cancels in the difference, so what remains is a step that only
+    one of them took, such as a timestep cut that left charge on a coupling capacitor.
+    """
+    deviations(reference, record)
+    largest = {name: 0.0 for name in HRRS}
+    for ours, theirs in zip(record["amplitudes"], reference["amplitudes"]):
+        base = {round(window["start_ns"], 3): window for window in theirs["trace"]}
+        shared = [(window, base[round(window["start_ns"], 3)]) for window in ours["trace"]
+                  if round(window["start_ns"], 3) in base]
+        if len(shared) < min(len(ours["trace"]), len(theirs["trace"])):
+            raise StudyError(f"at {ours['amplitude_mv']:g} mV the run's windows do not start where the reference's do")
+        for name in HRRS:
+            difference = [window[name] - other[name] for window, other in shared]
+            for before, after in zip(difference, difference[1:]):
+                largest[name] = max(largest[name], abs(after - before))
+    return largest
 
 
 def verdict(record: dict, worst: dict) -> list:
@@ -466,14 +490,16 @@ def figure_lines(record: dict) -> list:
 def comparison_lines(reference: dict, records: list) -> list:
     """A Markdown table of each run against the reference, with its verdict."""
     lines = ["| run | 4f0, 100 to 400 mV | HRR at f0 | HRR at 2f0 | HRR at 3f0 | change between windows | "
-             "change within a segment | settling check | core-seconds | against the reference |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+             "change within a segment | step against the reference | settling check | core-seconds | against the reference |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for record in [reference, *records]:
         late = [amplitude["late"] for amplitude in record["amplitudes"]]
         totals = summary(record)
         if record is reference:
-            against = "reference"
+            against, stepped = "reference", "-"
         else:
+            step = kicks(reference, record)
+            stepped = f"f0 {step['hrr_f0_db']:.2f}, 2f0 {step['hrr_2f0_db']:.2f}, 3f0 {step['hrr_3f0_db']:.2f} dB"
             worst = deviations(reference, record)
             problems = verdict(record, worst)
             against = (f"4f0 {worst['out_4f0_mv'][0]:+.2f} %, f0 {worst['hrr_f0_db'][0]:+.2f} dB, "
@@ -482,7 +508,7 @@ def comparison_lines(reference: dict, records: list) -> list:
         lines.append(f"| {describe(record)} | " + ", ".join(f"{values['out_4f0_mv']:.2f}" for values in late) + " mV | "
                      + " | ".join(", ".join(f"{values[name]:.2f}" for values in late) + " dBc" for name in HRRS)
                      + f" | {totals['window_output_pct']:+.2f} %, {totals['window_hrr_db']:+.2f} dB"
-                     + f" | {totals['segment_output_pct']:.2f} %, {totals['segment_hrr_db']:.2f} dB"
+                     + f" | {totals['segment_output_pct']:.2f} %, {totals['segment_hrr_db']:.2f} dB | {stepped}"
                      + f" | {'passed' if record['settled'] else 'failed'} | {record['core_seconds']:.1f} | {against} |")
     return lines
 
