@@ -256,9 +256,21 @@ def test_jumps_of_a_trace_in_both_orders():
         assert largest["out_4f0_mv"] == pytest.approx(1.0, rel=0.02)
 
 
-def test_runs_at_other_amplitudes_are_refused():
+def test_runs_at_other_amplitudes_or_of_another_sample_are_refused():
     with pytest.raises(StudyError, match="amplitudes"):
         step_study.deviations(REFERENCE, record([(50.0, 40.0, 35.0, 40.0)]))
+    with pytest.raises(StudyError, match="sample"):
+        step_study.deviations(REFERENCE, dict(REFERENCE, seed="8"))
+
+
+@pytest.mark.parametrize("seed, level, judged", [("", 44.9, True), ("", 45.1, False), ("8", 39.9, True), ("8", 40.1, False)])
+def test_an_hrr_far_above_its_row_is_left_out(seed, level, judged):
+    # The f0 row is 30 dBc on a nominal run and 25 dBc on a sample, each judged up to 15 dB above
+    reference = dict(record([(50.0, level, 35.0, 40.0)]), seed=seed)
+    run = dict(record([(50.0, level + 2.0, 35.0, 40.0)]), seed=seed)
+    worst = step_study.deviations(reference, run)
+    assert worst["hrr_f0_db"][0] == pytest.approx(2.0 if judged else 0.0)
+    assert bool(step_study.verdict(run, worst)) is judged
 
 
 def test_missing_or_garbled_records_fail(tmp_path):

@@ -19,7 +19,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import hrr
+from . import hrr, settling
 from .fourier import FourierError, figure_blocks
 from .spectrum import SpectrumError, resample, segments, time_step
 
@@ -210,7 +210,7 @@ def post_options(arguments: list) -> dict:
     parser.add_argument("--periods", type=int, default=5)
     parser.add_argument("--settle", type=float, default=800e-9)
     parser.add_argument("--resettle", type=float, default=400e-9)
-    parser.add_argument("--spacing", type=float, default=hrr.settling.TIME_CONSTANT)
+    parser.add_argument("--spacing", type=float, default=settling.TIME_CONSTANT)
     parser.add_argument("--grid", type=float)
     known, unknown = parser.parse_known_args(arguments)
     if unknown or known.grid is None:
@@ -393,8 +393,12 @@ def load(path) -> dict:
 def deviations(reference: dict, record: dict) -> dict:
     """The largest departure of a run's later windows from the reference's, and where each lies.
 
-    4f0 is in percent, each HRR in dB, signed as the run reads against the reference.
+    4f0 is in percent, each HRR in dB, signed as the run reads against the reference. As in the
+    settling check, an HRR that the reference reads more than 15 dB above its row is left out.
     """
+    rows = settling.rows_of_run(reference["seed"])
+    if record["seed"] != reference["seed"]:
+        raise StudyError(f"the run is sample {record['seed'] or 'nominal'}, the reference {reference['seed'] or 'nominal'}")
     wanted = [amplitude["amplitude_mv"] for amplitude in reference["amplitudes"]]
     found = [amplitude["amplitude_mv"] for amplitude in record["amplitudes"]]
     if wanted != found:
@@ -403,7 +407,8 @@ def deviations(reference: dict, record: dict) -> dict:
     for ours, theirs in zip(record["amplitudes"], reference["amplitudes"]):
         late, base = ours["late"], theirs["late"]
         differences = {"out_4f0_mv": (late["out_4f0_mv"] / base["out_4f0_mv"] - 1) * 100}
-        differences.update({name: late[name] - base[name] for name in HRRS})
+        differences.update({name: late[name] - base[name] for name in HRRS
+                            if base[name] < rows[name] + settling.REACH_DB})
         for name, value in differences.items():
             if abs(value) > abs(worst[name][0]):
                 worst[name] = (value, ours["amplitude_mv"])
