@@ -19,6 +19,13 @@
 * within a window; at 1e-4 twin gates stay within 6 uV
 .option reltol=1e-4
 
+* Keep trapezoidal integration and ngspice's charge and truncation tolerances, under which every
+* step of the extracted block stays at the largest step and the integration error falls on the
+* harmonics of f0. A charge tolerance of 1e-16 C let the error control shorten steps unevenly and
+* moved an HRR at f0 by 0.7 dB between windows; gear and xmu=0.45 read the 4f0 2.3 to 3.0 % low.
+* doc/quadrupler.md, section Settling, gives the runs.
+.option method=trap chgtol=1e-14 trtol=7
+
 .param f0=50e6 vcm=1.2 iref=10u ramp=40n
 .param a1=0.1 a2=0.2 a3=0.3 a4=0.4
 .param w1=440n w2=340n w3=280n w4=260n pair=180n
