@@ -100,7 +100,7 @@ def record(amplitudes, settled=True, step_ps=200.0, options=()) -> dict:
         values = dict(out_4f0_mv=output, **dict(zip(step_study.HRRS, spurs)))
         entries.append(dict(amplitude_mv=100.0 * (index + 1), late=values, early=dict(values), trace=[dict(values, start_ns=440.0), dict(values, start_ns=460.0)]))
     return dict(title="ss_hot_rclow", seed="", step_ps=step_ps, options=list(options), commit="abc1234",
-                core_seconds=20.0, settled=settled, message="", amplitudes=entries)
+                core_seconds=20.0, settled=settled, message="", short_steps=47, amplitudes=entries)
 
 
 REFERENCE = record([(50.0, 40.0, 35.0, 40.0), (70.0, 38.0, 33.0, 42.0)])
@@ -193,6 +193,7 @@ def test_a_settled_run_end_to_end(tmp_path, monkeypatch):
     assert low["late"]["hrr_f0_db"] == pytest.approx(20 * math.log10(30 / 0.6), abs=1e-3)
     assert high["early"]["out_4f0_mv"] == pytest.approx(30.0, rel=1e-4)
     assert step_study.summary(result)["segment_hrr_db"] < 0.01
+    assert result["short_steps"] == 0
     assert step_study.load(tmp_path / "study")["amplitudes"] == result["amplitudes"]
 
 
@@ -319,3 +320,10 @@ def test_a_step_that_only_the_run_took_stands_out_of_a_shared_decay(order):
         window["start_ns"] += 5.0
     with pytest.raises(StudyError, match="do not start"):
         step_study.kicks(reference, run)
+
+
+def test_shortened_steps_are_counted_and_repeated_points_left_out():
+    time = [0.0, 1e-12, 1e-12, 21e-12, 221e-12, 421e-12, 611e-12, 811e-12]
+    assert step_study.short_steps(time) == 3
+    with pytest.raises(StudyError, match="no step"):
+        step_study.short_steps([1e-9, 1e-9])

@@ -19,6 +19,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import hrr, settling
 from .fourier import FourierError, figure_blocks
 from .spectrum import SpectrumError, resample, segments, time_step
@@ -45,6 +47,9 @@ REPRODUCE_FRACTION = 1e-5
 # Lines of an ngspice log that void a run
 LOG_ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|"
                        r"interrupted due to error|unable to open input file|no such command", re.I | re.M)
+
+# A step below this fraction of the largest counts as shortened
+SHORT_STEP = 0.99
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 OPTION = re.compile(r"[a-z][a-z0-9_]*(=[0-9a-z.+\-]+)?")
@@ -218,17 +223,29 @@ def post_options(arguments: list) -> dict:
     return vars(known)
 
 
-def measure(path: Path, arguments: list) -> list:
-    """Both windows' figures and the largest change within each segment, whether or not the run settled.
+def measure(path: Path, arguments: list) -> tuple:
+    """Both windows' figures with a trace of each segment, and the count of shortened steps.
 
     The trace slides a window of the post script's length through each segment one period at a time,
-    from the segment's settling time to its end, and keeps the largest change between neighbours.
+    from the segment's settling time to its end. A shortened step is one of the simulator's own
+    steps below the run's largest; the envelope's corners account for some in every run, and a
+    timestep cut adds more.
     """
     settings = post_options(arguments)
     try:
-        return windows_and_traces(resample(hrr.read(path), settings["grid"], held=("amp",)), settings)
+        table = hrr.read(path)
+        return windows_and_traces(resample(table, settings["grid"], held=("amp",)), settings), short_steps(table["time"])
     except (hrr.HrrError, SpectrumError, hrr.SettlingError) as problem:
         raise StudyError(f"{path}: {problem}") from None
+
+
+def short_steps(time) -> int:
+    """The simulator's steps shorter than its largest, repeated time points left out."""
+    steps = np.diff(np.asarray(time, dtype=float))
+    steps = steps[steps > 0]
+    if not len(steps):
+        raise StudyError("the data holds no step")
+    return int(np.count_nonzero(steps < SHORT_STEP * steps.max()))
 
 
 def windows_and_traces(table: dict, settings: dict) -> list:
@@ -338,14 +355,15 @@ def run(folder, out, step: float, options: list, init=None, log=None) -> dict:
     core_seconds = simulate(out, log)
     settled, message, printed = post(out, source["post"], source["seed"])
     log(f"step_study: settling check {'passed' if settled else 'failed: ' + message}")
-    measured = measure(out / "hrr.txt", source["post"])
+    measured, shortened = measure(out / "hrr.txt", source["post"])
+    log(f"step_study: {shortened} steps shorter than {picoseconds(step)}s")
     if settled:
         check_agreement(measured, printed)
 
     # Compare an unchanged rerun with sign-off's own figures
     record = dict(folder=source["folder"], title=source["title"], seed=source["seed"], step_ps=step * 1e12,
                   options=options, commit=commit(), core_seconds=core_seconds, settled=settled, message=message,
-                  amplitudes=measured)
+                  short_steps=shortened, amplitudes=measured)
     signed = Path(source["folder"]) / "post.log"
     if not options and math.isclose(step, source["step"]) and signed.is_file():
         try:
@@ -373,7 +391,7 @@ def load(path) -> dict:
     except ValueError as problem:
         raise StudyError(f"{path} is not JSON: {problem}") from None
     try:
-        for field in ("title", "seed", "step_ps", "options", "commit", "core_seconds", "settled"):
+        for field in ("title", "seed", "step_ps", "options", "commit", "core_seconds", "settled", "short_steps"):
             record[field]
         if not record["amplitudes"]:
             raise StudyError(f"{path} holds no amplitudes")
@@ -487,6 +505,7 @@ def figure_lines(record: dict) -> list:
     lines += [f"largest change between windows: 4f0 {totals['window_output_pct']:+.2f} %, HRR {totals['window_hrr_db']:+.2f} dB",
               f"largest change from one period to the next: 4f0 {totals['segment_output_pct']:.2f} %, "
               f"HRR {totals['segment_hrr_db']:.2f} dB",
+              f"shortened steps: {record['short_steps']}",
               f"settling check: {'passed' if record['settled'] else 'failed, ' + record['message']}",
               f"core-seconds: {record['core_seconds']:.1f}"]
     return lines
@@ -495,8 +514,9 @@ def figure_lines(record: dict) -> list:
 def comparison_lines(reference: dict, records: list) -> list:
     """A Markdown table of each run against the reference, with its verdict."""
     lines = ["| run | 4f0, 100 to 400 mV | HRR at f0 | HRR at 2f0 | HRR at 3f0 | change between windows | "
-             "change within a segment | step against the reference | settling check | core-seconds | against the reference |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+             "change within a segment | step against the reference | shortened steps | settling check | core-seconds | "
+             "against the reference |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for record in [reference, *records]:
         late = [amplitude["late"] for amplitude in record["amplitudes"]]
         totals = summary(record)
@@ -513,7 +533,7 @@ def comparison_lines(reference: dict, records: list) -> list:
         lines.append(f"| {describe(record)} | " + ", ".join(f"{values['out_4f0_mv']:.2f}" for values in late) + " mV | "
                      + " | ".join(", ".join(f"{values[name]:.2f}" for values in late) + " dBc" for name in HRRS)
                      + f" | {totals['window_output_pct']:+.2f} %, {totals['window_hrr_db']:+.2f} dB"
-                     + f" | {totals['segment_output_pct']:.2f} %, {totals['segment_hrr_db']:.2f} dB | {stepped}"
+                     + f" | {totals['segment_output_pct']:.2f} %, {totals['segment_hrr_db']:.2f} dB | {stepped} | {record['short_steps']}"
                      + f" | {'passed' if record['settled'] else 'failed'} | {record['core_seconds']:.1f} | {against} |")
     return lines
 
@@ -525,14 +545,15 @@ def scan_lines(folders: list, log=None) -> list:
     for folder in folders:
         source = read_folder(folder)
         log(f"step_study: reading {Path(folder) / 'hrr.txt'}")
+        measured, shortened = measure(Path(folder) / "hrr.txt", source["post"])
         record = dict(title=source["title"], seed=source["seed"], step_ps=source["step"] * 1e12, options=[],
-                      amplitudes=measure(Path(folder) / "hrr.txt", source["post"]))
+                      short_steps=shortened, amplitudes=measured)
         rows.append((summary(record), record))
     rows.sort(key=lambda row: -max(abs(row[0]["window_hrr_db"]), row[0]["segment_hrr_db"]))
-    lines = ["| run | change between windows | change within a segment |", "|---|---|---|"]
+    lines = ["| run | change between windows | change within a segment | shortened steps |", "|---|---|---|---|"]
     for totals, record in rows:
         lines.append(f"| {describe(record)} | {totals['window_output_pct']:+.2f} %, {totals['window_hrr_db']:+.2f} dB | "
-                     f"{totals['segment_output_pct']:.2f} %, {totals['segment_hrr_db']:.2f} dB |")
+                     f"{totals['segment_output_pct']:.2f} %, {totals['segment_hrr_db']:.2f} dB | {record['short_steps']} |")
     return lines
 
 
