@@ -19,12 +19,14 @@
 * within a window; at 1e-4 twin gates stay within 6 uV
 .option reltol=1e-4
 
-* Keep trapezoidal integration and ngspice's charge and truncation tolerances, under which every
-* step of the extracted block stays at the largest step and the integration error falls on the
-* harmonics of f0. A charge tolerance of 1e-16 C let the error control shorten steps unevenly and
-* moved an HRR at f0 by 0.7 dB between windows; gear and xmu=0.45 read the 4f0 2.3 to 3.0 % low.
-* doc/quadrupler.md, section Settling, gives the runs.
-.option method=trap chgtol=1e-14 trtol=7
+* Newton's default absolute voltage tolerance of 1 uV moved the 4f0 by up to 1.2 % and the HRR at
+* 2f0 by up to 3.8 dB from a 50 ps run at 0.01 uV, by amounts that changed with the step; at 0.1 uV
+* a 200 ps run reads within 0.4 % and 0.12 dB of it at no measurable cost. Trapezoidal integration
+* with ngspice's charge and truncation tolerances keeps every step at the largest step, so the
+* integration error falls on the harmonics of f0. A charge tolerance of 1e-16 C shortened steps
+* unevenly and moved an HRR at f0 by 0.7 dB between windows; gear and xmu=0.45 read the 4f0 2.3
+* to 3.0 % low. doc/quadrupler.md, section Settling, gives the runs.
+.option vntol=1e-7 method=trap chgtol=1e-14 trtol=7
 
 .param f0=50e6 vcm=1.2 iref=10u ramp=40n
 .param a1=0.1 a2=0.2 a3=0.3 a4=0.4
