@@ -721,6 +721,164 @@ against 28.2 dBc.
 | ss_hot_rclow | 200 ps | 22.93, 50.97, 63.64, 70.90 mV | 33.33, 35.13, 35.10, 34.76 dBc | 35.43, 41.85, 36.55, 33.04 dBc | 37.57, 40.48, 42.04, 42.95 dBc |
 | ss_hot_rclow | 50 ps | 22.74, 51.29, 64.13, 71.63 mV | 33.24, 35.23, 35.18, 34.85 dBc | 33.92, 39.02, 33.13, 32.27 dBc | 37.53, 40.47, 42.03, 42.97 dBc |
 
+### Charge tolerance and integration
+
+The `hrr` and `direct` decks set Newton's absolute voltage tolerance `vntol`
+to 0.1 µV, ten times below ngspice's default. They also name the trapezoidal
+rule, a charge tolerance of 1e-14 C and a truncation tolerance of 7, which are
+ngspice's defaults. Under these the error control never shortens a step of the
+extracted block. Each run holds the time points of a fixed 200 ps step, apart
+from 47 steps at the envelope's corners, where the step falls to 20 ps and
+doubles back. Every period therefore holds the same time points, and the
+integration error falls on the harmonics of f0.
+
+A draft layout met charge kicks at 200 ps (section Known weaknesses). This
+layout meets none. Each of 85 `signoff sim` runs of `hrr` on the layout of
+commit c806c2f shortened only those 47 steps: 41 at tt and 41 at ss_hot_rclow
+(nominal and samples 1 to 40), and the nominal ss_hot_rchigh, ff_cold_rclow and
+ff_cold_rchigh. With Newton's iteration limit `itl4` cut from 10 to 4, the
+nominal tt and ss_hot_rchigh, tt sample 40 and ss_hot_rclow sample 8 still
+shortened no other step.
+
+#### The study
+
+`ottprim/analysis/step_study.py` reruns one folder that sign-off wrote for the
+`hrr` bench at another largest step and with more options, runs
+`benches/hrr_post.py` on the result, and prints both windows' figures at each
+amplitude with the core-seconds and the count of shortened steps. It takes the
+deck, the netlist and the post script's arguments from the folder, and the
+start-up file from the job's `spice/.spiceinit`, which must set
+`ngbehavior=hsa` and one thread. A rerun at the folder's own step and options
+must give sign-off's figures, or the study fails.
+
+    python3 -m ottprim.analysis.step_study run build/signoff/quadrupler/spec/hrr/tt_sample_40 \
+        --step 50p --option vntol=1e-8 --out build/step_study/tt_s40/50p_vntol-1e-8
+    python3 -m ottprim.analysis.step_study compare REFERENCE RUN ...
+    python3 -m ottprim.analysis.step_study scan build/signoff/quadrupler/spec/hrr/*
+
+`compare` prints each run against a reference run. Besides the departures of
+the later windows, it gives the largest step of each HRR's difference from the
+reference between windows one period apart. A settling decay that both runs
+share cancels in that difference, so a kick that only one run took stands out.
+`scan` ranks sign-off's folders by their changes and shortened steps without
+rerunning them. `pytest -k step_study` runs the study's tests.
+
+#### Runs
+
+Eight decks came from `signoff sim signoff/quadrupler.toml hrr` on the layout of
+commit c806c2f, with the decks' options of that commit (`reltol=1e-4` and
+ngspice's defaults). They are the nominal ss_hot_rchigh, ss_hot_rclow and tt,
+ss_hot_rclow samples 4, 8 and 40, and tt samples 23 and 40, which moved most
+between windows at tt. Each was rerun at 50 ps with the decks' options, at 50 ps
+with `vntol` at 0.01 µV, at 200 ps with the decks' options, and at 200 ps with
+each candidate. The core-seconds are ngspice's processor time while other jobs
+shared the machine.
+
+| commit | corner | sample | largest step and options | 4f0 at 100 to 400 mV (mV) | HRR at f0 (dBc) | HRR at 2f0 (dBc) | HRR at 3f0 (dBc) | largest change between windows | settling check | core-seconds |
+|---|---|---|---|---|---|---|---|---|---|---|
+| c806c2f | ss_hot_rchigh | nominal | 50 ps, decks' options | 25.08, 57.27, 71.76, 81.14 | 32.40, 33.94, 33.37, 33.46 | 30.00, 28.50, 27.94, 28.07 | 36.15, 38.38, 39.40, 40.43 | 0.06 %, 0.05 dB | passed | 48 |
+| c806c2f | ss_hot_rchigh | nominal | 50 ps, vntol=1e-8 | 25.06, 57.03, 71.12, 80.20 | 32.33, 33.88, 33.65, 33.35 | 30.01, 28.46, 27.96, 28.15 | 36.17, 38.40, 39.61, 40.41 | 0.08 %, 0.05 dB | passed | 68 |
+| c806c2f | ss_hot_rchigh | nominal | 200 ps, decks' options | 25.33, 56.81, 70.85, 79.90 | 32.56, 33.85, 33.63, 33.33 | 29.22, 28.42, 27.91, 28.12 | 36.17, 38.38, 39.59, 40.40 | 0.08 %, 0.05 dB | passed | 16 |
+| c806c2f | ss_hot_rchigh | nominal | 200 ps, vntol=1e-7 | 24.96, 56.82, 70.86, 79.90 | 32.31, 33.85, 33.63, 33.33 | 29.97, 28.42, 27.91, 28.12 | 36.15, 38.39, 39.59, 40.40 | 0.08 %, 0.05 dB | passed | 18 |
+| c806c2f | ss_hot_rclow | nominal | 50 ps, decks' options | 22.74, 51.29, 64.13, 71.63 | 33.24, 35.23, 35.18, 34.85 | 33.92, 39.02, 33.13, 32.27 | 37.53, 40.47, 42.03, 42.97 | 0.08 %, 0.03 dB | passed | 47 |
+| c806c2f | ss_hot_rclow | nominal | 50 ps, vntol=1e-8 | 22.72, 51.16, 63.89, 71.20 | 33.18, 35.16, 35.13, 34.79 | 33.40, 41.85, 36.64, 33.10 | 37.55, 40.50, 42.06, 42.97 | 0.08 %, 0.03 dB | passed | 70 |
+| c806c2f | ss_hot_rclow | nominal | 200 ps, decks' options | 22.93, 50.97, 63.64, 70.90 | 33.33, 35.13, 35.10, 34.76 | 35.43, 41.85, 36.55, 33.04 | 37.57, 40.48, 42.04, 42.95 | 0.08 %, 0.03 dB | passed | 16 |
+| c806c2f | ss_hot_rclow | nominal | 200 ps, vntol=1e-7 | 22.63, 50.97, 63.64, 70.90 | 33.15, 35.14, 35.10, 34.76 | 33.42, 41.85, 36.55, 33.04 | 37.53, 40.48, 42.04, 42.95 | 0.08 %, 0.03 dB | passed | 17 |
+| c806c2f | ss_hot_rclow | 4 | 50 ps, decks' options | 22.64, 51.18, 64.01, 71.50 | 18.91, 23.27, 24.81, 25.54 | 32.10, 39.06, 33.90, 33.21 | 37.77, 43.86, 44.54, 43.65 | 0.08 %, 0.10 dB | passed | 50 |
+| c806c2f | ss_hot_rclow | 4 | 50 ps, vntol=1e-8 | 22.61, 51.03, 63.73, 71.00 | 18.85, 23.17, 24.71, 25.49 | 31.73, 40.16, 37.71, 33.99 | 37.79, 44.01, 44.70, 43.62 | 0.08 %, 0.10 dB | passed | 67 |
+| c806c2f | ss_hot_rclow | 4 | 200 ps, decks' options | 22.84, 50.83, 63.48, 70.71 | 18.80, 23.14, 24.68, 25.46 | 33.28, 40.19, 37.62, 33.92 | 38.15, 43.97, 44.66, 43.58 | 0.08 %, 0.10 dB | passed | 19 |
+| c806c2f | ss_hot_rclow | 4 | 200 ps, vntol=1e-7 | 22.53, 50.84, 63.48, 70.71 | 18.82, 23.14, 24.68, 25.46 | 31.75, 40.19, 37.62, 33.92 | 37.77, 43.98, 44.66, 43.58 | 0.08 %, 0.10 dB | passed | 17 |
+| c806c2f | ss_hot_rclow | 8 | 50 ps, decks' options | 22.47, 50.73, 63.47, 70.93 | 22.65, 27.32, 28.32, 28.66 | 37.95, 31.44, 28.31, 27.98 | 33.95, 37.19, 38.24, 38.75 | 0.07 %, 0.01 dB | passed | 51 |
+| c806c2f | ss_hot_rclow | 8 | 50 ps, vntol=1e-8 | 22.44, 50.61, 63.26, 70.54 | 22.59, 27.25, 28.24, 28.55 | 38.59, 33.71, 30.09, 28.34 | 33.94, 37.19, 38.24, 38.77 | 0.08 %, 0.01 dB | passed | 67 |
+| c806c2f | ss_hot_rclow | 8 | 200 ps, decks' options | 22.66, 50.42, 63.01, 70.25 | 22.74, 27.21, 28.21, 28.52 | 36.07, 33.63, 30.03, 28.29 | 33.97, 37.16, 38.21, 38.75 | 0.08 %, 0.01 dB | passed | 16 |
+| c806c2f | ss_hot_rclow | 8 | 200 ps, vntol=1e-7 | 22.36, 50.42, 63.01, 70.25 | 22.56, 27.22, 28.21, 28.52 | 38.47, 33.64, 30.03, 28.29 | 33.92, 37.16, 38.21, 38.75 | 0.08 %, 0.01 dB | passed | 20 |
+| c806c2f | ss_hot_rclow | 40 | 50 ps, decks' options | 23.07, 52.03, 65.01, 72.59 | 27.31, 34.66, 33.70, 32.24 | 32.36, 33.14, 31.20, 30.99 | 25.03, 27.85, 29.73, 31.02 | 0.08 %, 0.12 dB | passed | 55 |
+| c806c2f | ss_hot_rclow | 40 | 50 ps, vntol=1e-8 | 23.05, 51.89, 64.75, 72.13 | 27.26, 34.59, 33.66, 32.23 | 32.26, 34.26, 33.53, 31.77 | 25.02, 27.83, 29.70, 30.99 | 0.08 %, 0.12 dB | passed | 71 |
+| c806c2f | ss_hot_rclow | 40 | 200 ps, decks' options | 23.26, 51.69, 64.50, 71.84 | 26.92, 34.56, 33.63, 32.20 | 33.52, 34.24, 33.47, 31.72 | 24.99, 27.81, 29.68, 30.97 | 0.08 %, 0.12 dB | passed | 17 |
+| c806c2f | ss_hot_rclow | 40 | 200 ps, vntol=1e-7 | 22.96, 51.69, 64.50, 71.84 | 27.23, 34.56, 33.63, 32.20 | 32.28, 34.24, 33.47, 31.72 | 25.01, 27.81, 29.68, 30.97 | 0.08 %, 0.12 dB | passed | 16 |
+| c806c2f | tt | nominal | 50 ps, decks' options | 40.14, 74.87, 89.24, 97.90 | 35.07, 35.88, 35.40, 35.10 | 31.71, 32.32, 28.95, 28.17 | 38.22, 40.25, 41.27, 42.03 | 0.06 %, 0.04 dB | passed | 50 |
+| c806c2f | tt | nominal | 50 ps, vntol=1e-8 | 40.09, 74.66, 88.75, 97.23 | 35.00, 35.85, 35.49, 35.05 | 31.70, 32.88, 30.24, 28.83 | 38.24, 40.29, 41.40, 42.03 | 0.07 %, 0.04 dB | passed | 73 |
+| c806c2f | tt | nominal | 200 ps, decks' options | 40.12, 74.42, 88.46, 96.90 | 35.03, 35.83, 35.47, 35.03 | 31.69, 32.85, 30.20, 28.80 | 38.22, 40.27, 41.38, 42.01 | 0.07 %, 0.04 dB | passed | 18 |
+| c806c2f | tt | nominal | 200 ps, vntol=1e-7 | 39.97, 74.42, 88.46, 96.90 | 34.98, 35.83, 35.47, 35.03 | 31.67, 32.85, 30.20, 28.80 | 38.22, 40.27, 41.38, 42.01 | 0.07 %, 0.04 dB | passed | 16 |
+| c806c2f | tt | 23 | 50 ps, decks' options | 37.30, 69.94, 83.72, 92.07 | 23.69, 26.31, 27.72, 28.44 | 30.58, 33.36, 29.85, 28.94 | 51.08, 52.44, 48.07, 46.18 | 0.06 %, 0.67 dB | passed | 56 |
+| c806c2f | tt | 23 | 50 ps, vntol=1e-8 | 37.26, 69.76, 83.31, 91.49 | 23.62, 26.22, 27.67, 28.42 | 30.48, 33.70, 31.08, 29.55 | 51.10, 52.47, 48.22, 46.23 | 0.07 %, 0.66 dB | passed | 74 |
+| c806c2f | tt | 23 | 200 ps, decks' options | 37.34, 69.53, 83.03, 91.17 | 23.40, 26.20, 27.64, 28.39 | 30.29, 33.67, 31.05, 29.52 | 52.48, 52.44, 48.18, 46.19 | 0.07 %, 0.67 dB | passed | 20 |
+| c806c2f | tt | 23 | 200 ps, vntol=1e-7 | 37.14, 69.53, 83.03, 91.17 | 23.59, 26.20, 27.64, 28.39 | 30.46, 33.67, 31.05, 29.52 | 51.05, 52.43, 48.18, 46.19 | 0.07 %, 0.66 dB | passed | 16 |
+| c806c2f | tt | 40 | 50 ps, decks' options | 40.77, 76.02, 90.54, 99.29 | 30.73, 36.76, 35.45, 33.53 | 33.28, 32.87, 29.31, 28.45 | 26.27, 28.36, 29.97, 31.10 | 0.06 %, 0.41 dB | passed | 51 |
+| c806c2f | tt | 40 | 50 ps, vntol=1e-8 | 40.72, 75.80, 90.03, 98.58 | 30.65, 36.46, 35.35, 33.58 | 33.38, 33.56, 30.73, 29.25 | 26.26, 28.37, 29.95, 31.08 | 0.07 %, 0.40 dB | passed | 68 |
+| c806c2f | tt | 40 | 200 ps, decks' options | 40.75, 75.55, 89.73, 98.25 | 30.64, 36.44, 35.33, 33.55 | 33.36, 33.52, 30.70, 29.22 | 26.26, 28.36, 29.93, 31.06 | 0.07 %, 0.40 dB | passed | 18 |
+| c806c2f | tt | 40 | 200 ps, vntol=1e-7 | 40.59, 75.55, 89.73, 98.25 | 30.62, 36.44, 35.33, 33.55 | 33.35, 33.52, 30.70, 29.22 | 26.25, 28.36, 29.93, 31.06 | 0.07 %, 0.40 dB | passed | 17 |
+
+The changes of 0.66 to 0.67 dB in tt sample 23 are on its HRR at 3f0 near 52
+dBc, beyond the settling check's reach, and every run reads them alike.
+
+The next table gives each run's worst departure from a reference over the eight
+decks, with the deck where it lies. As in the settling check, an HRR that the
+reference reads more than 15 dB above its row is left out. The largest step
+against the reference is that of the difference between neighbouring windows.
+
+| commit | reference | run | 4f0 | HRR at f0 | HRR at 3f0 | HRR at 2f0, apart | largest step against the reference | shortened steps | settling checks failed | core-seconds |
+|---|---|---|---|---|---|---|---|---|---|---|
+| c806c2f | 50 ps, decks' options | 200 ps, decks' options | -1.53 % (ss_hot_rchigh) | -0.39 dB (ss_hot_rclow, sample 40) | +0.38 dB (ss_hot_rclow, sample 4) | +3.73 dB (ss_hot_rclow, sample 4) | 0.02 dB (3f0, tt, sample 23) | 47 | none | 16 to 20 |
+| c806c2f | 50 ps, decks' options | 200 ps, vntol=1e-7 | -1.53 % (ss_hot_rchigh) | -0.32 dB (tt, sample 40) | +0.19 dB (ss_hot_rchigh) | +3.73 dB (ss_hot_rclow, sample 4) | 0.02 dB (2f0, ss_hot_rclow, sample 4) | 47 | none | 16 to 20 |
+| c806c2f | 50 ps, vntol=1e-8 | 50 ps, decks' options | +1.17 % (ss_hot_rchigh) | +0.29 dB (tt, sample 40) | -0.21 dB (ss_hot_rchigh) | -2.33 dB (ss_hot_rclow, sample 40) | 0.02 dB (2f0, ss_hot_rclow, sample 4) | 45 | none | 47 to 56 |
+| c806c2f | 50 ps, vntol=1e-8 | 200 ps, decks' options | +1.10 % (ss_hot_rchigh) | -0.34 dB (ss_hot_rclow, sample 40) | +0.36 dB (ss_hot_rclow, sample 4) | +2.03 dB (ss_hot_rclow) | 0.02 dB (3f0, tt, sample 23) | 47 | none | 16 to 20 |
+| c806c2f | 50 ps, vntol=1e-8 | 200 ps, vntol=1e-7 | -0.41 % (ss_hot_rclow, sample 8) | -0.03 dB (ss_hot_rclow, sample 8) | -0.04 dB (ss_hot_rclow, sample 4) | -0.07 dB (ss_hot_rclow, sample 8) | 0.00 dB (3f0, tt, sample 23) | 47 | none | 16 to 20 |
+| c806c2f | 50 ps, vntol=1e-8 | 200 ps, chgtol=1e-15 | +1.10 % (ss_hot_rchigh) | -0.34 dB (ss_hot_rclow, sample 40) | +0.36 dB (ss_hot_rclow, sample 4) | +2.03 dB (ss_hot_rclow) | 0.02 dB (3f0, tt, sample 23) | 47 | none | 18 to 21 |
+| c806c2f | 50 ps, vntol=1e-8 | 200 ps, trtol=1 | +1.10 % (ss_hot_rchigh) | -0.34 dB (ss_hot_rclow, sample 40) | +0.36 dB (ss_hot_rclow, sample 4) | +2.03 dB (ss_hot_rclow) | 0.02 dB (3f0, tt, sample 23) | 47 | none | 17 to 29 |
+| c806c2f | 50 ps, vntol=1e-8 | 200 ps, chgtol=1e-16 | +1.10 % (ss_hot_rchigh) | -0.49 dB (tt, sample 40) | +0.36 dB (ss_hot_rclow, sample 4) | +2.03 dB (ss_hot_rclow) | 0.77 dB (3f0, tt, sample 23) | 47 to 2866 | tt, sample 40 | 17 to 21 |
+| c806c2f | 50 ps, vntol=1e-8 | 200 ps, method=gear | -1.99 % (ss_hot_rclow, sample 8) | -0.33 dB (ss_hot_rclow, sample 40) | -0.17 dB (ss_hot_rclow, sample 4) | -1.16 dB (ss_hot_rchigh) | 0.01 dB (3f0, tt, sample 23) | 47 | none | 18 to 24 |
+| c806c2f | 50 ps, vntol=1e-8 | 200 ps, xmu=0.45 | -1.98 % (ss_hot_rclow, sample 8) | +0.45 dB (ss_hot_rchigh) | -0.25 dB (ss_hot_rchigh) | +1.25 dB (ss_hot_rclow, sample 4) | 0.01 dB (3f0, tt, sample 23) | 47 | none | 17 to 24 |
+| c806c2f | 50 ps, vntol=1e-8 | 100 ps, decks' options | +1.51 % (ss_hot_rchigh) | +0.43 dB (ss_hot_rclow, sample 40) | -0.30 dB (ss_hot_rclow, sample 8) | -3.02 dB (tt, sample 40) | 0.14 dB (f0, ss_hot_rclow) | 46 | none | 28 to 33 |
+
+#### Newton's voltage tolerance
+
+The decks' own 50 ps runs were no fit reference. At ngspice's `vntol` of 1 µV,
+both steps stray from a 50 ps run at 0.01 µV by amounts that change with the
+step. Counting every figure, the 4f0 moves by up to 1.2 % and the 2f0 by up to
+3.8 dB. That, rather than the step, is why 200 ps had read the nominal 2f0 1 to
+3 dB away from 50 ps (section Time step). At 0.1 µV a 200 ps run reads every
+figure of every deck within 0.41 % (4f0), 0.05 dB (HRRs at f0 and 3f0) and 0.12
+dB (2f0) of the 50 ps run at 0.01 µV, with no HRR left out, and costs no
+measurable time. At ss_hot_rclow, 0.01 µV and an absolute current tolerance of
+0.1 pA gave the same 200 ps figures as 0.1 µV alone. At 200 ps the tolerance
+moved only the 100 mV step, whose 4f0 fell by 0.4 to 1.5 %.
+
+#### Integration
+
+A charge tolerance of 1e-15 C or a truncation tolerance of 1 left every step
+at 200 ps and gave exactly the decks' own figures, so their core-seconds differ
+only by the machine's load. Gear and `xmu` at 0.45 damp the output and read the
+4f0 up to 2.0 % low. A step of 100 ps with the decks' options reads the 4f0 and
+the 2f0 further from the reference than 200 ps, and costs 1.6 to 1.9 times as
+much.
+
+A charge tolerance of 1e-16 C is the one setting that showed the hazard on this
+layout. The error control then shortened steps to between 127 and 198 ps, 2194
+steps in all in tt sample 40, and the HRR at f0 of that sample's 100 mV step
+fell from 30.84 to 30.16 dBc between the windows, which voided the run. The same
+sample at 50 ps with the same tolerance shortened no more steps than the
+reference and gave its figures. In tt sample 23 the HRR at 3f0 of the 100 mV
+step, near 51 dBc, stepped by 0.77 dB. With gear or `xmu` at 0.45 added to that
+tolerance, the step of tt sample 40 against the reference fell only from 0.26 to
+0.20 and 0.21 dB. The kicks came only where the error control shortened steps.
+
+#### Choice
+
+The decks run at 200 ps with `vntol=1e-7` and name the trapezoidal rule and both
+tolerances, so that a change of ngspice's defaults or of sign-off's header
+cannot shorten the steps unseen. A run costs 16 to 20 core-seconds, as before.
+With them, `signoff sim signoff/quadrupler.toml hrr --corner tt,ss_hot_rclow
+--samples 0` gave the study's figures and passed both settling checks, and
+`signoff sim signoff/quadrupler.toml direct --corner tt --samples 0` passed with
+the figures that it gave at ngspice's default. Against the decks' own 50 ps
+runs, as first planned, the 4f0 of ss_hot_rchigh at 400 mV still reads 1.53 %
+low, because that reference reads it 1.17 % high.
+
+A later layout needs `scan` over its sign-off folders. Where a run shortens
+more steps than the envelope's corners, rerun its deck at 50 ps with
+`vntol=1e-8` and compare.
+
 ## Measurement
 
 The `hrr` bench (`benches/hrr.sp`) drives each leg of `inp`/`inn` at A peak
