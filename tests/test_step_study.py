@@ -327,3 +327,19 @@ def test_shortened_steps_are_counted_and_repeated_points_left_out():
     assert step_study.short_steps(time) == 3
     with pytest.raises(StudyError, match="no step"):
         step_study.short_steps([1e-9, 1e-9])
+
+
+def test_an_unchanged_rerun_of_a_voided_run_must_fail_alike(tmp_path, monkeypatch):
+    print("sign-off's run failed its settling check; the rerun's kick must void it too")
+    fake_ngspice(tmp_path, monkeypatch, data(kick_db=1.0, kick_at=SEGMENT + 300e-9))
+    run = folder(tmp_path / "job")
+    first = step_study.run(run, tmp_path / "study", 200e-12, [])
+    (run / "post.log").write_text("hrr: read 4001 samples, 2 segments\n")
+    with pytest.raises(StudyError, match="no figures"):
+        step_study.run(run, tmp_path / "study", 200e-12, [])
+    (run / "post.log").write_text("hrr: " + first["message"] + "\n")
+    assert step_study.run(run, tmp_path / "study", 200e-12, [])["reproduces"]
+    print("a rerun that settles where sign-off's did not")
+    fake_ngspice(tmp_path / "smooth", monkeypatch, data())
+    with pytest.raises(StudyError, match="did not fail alike"):
+        step_study.run(run, tmp_path / "study", 200e-12, [])

@@ -3,10 +3,12 @@
 # Reruns one run folder that sign-off wrote for the hrr bench (run.sp, cells.spice, post.log.cmd,
 # and the job's spice/.spiceinit) at another largest step and with more simulator options, runs
 # benches/hrr_post.py on the result, and prints both windows' figures at each amplitude with the
-# core-seconds. A second command compares such runs with a reference run.
+# core-seconds. A second command compares such runs with a reference run, and a third ranks
+# sign-off's own folders without rerunning them.
 #
 #   python3 -m ottprim.analysis.step_study run FOLDER --step 50p --out DIR [--option chgtol=1e-15 ...]
 #   python3 -m ottprim.analysis.step_study compare REFERENCE RUN ...
+#   python3 -m ottprim.analysis.step_study scan FOLDER ...
 
 import argparse
 import json
@@ -366,17 +368,29 @@ def run(folder, out, step: float, options: list, init=None, log=None) -> dict:
                   short_steps=shortened, amplitudes=measured)
     signed = Path(source["folder"]) / "post.log"
     if not options and math.isclose(step, source["step"]) and signed.is_file():
-        try:
-            hrr_db, output = reproduces(measured, figure_blocks(signed.read_text()))
-        except FourierError as problem:
-            raise StudyError(f"{signed}: {problem}") from None
-        log(f"step_study: differs from sign-off's figures by up to {hrr_db:.2g} dB and {output * 100:.2g} % of 4f0")
-        if hrr_db > REPRODUCE_DB or output > REPRODUCE_FRACTION:
-            raise StudyError(f"the rerun differs from sign-off's figures by up to {hrr_db:.3g} dB and {output * 100:.3g} % "
-                             "of 4f0, so its start-up file or deck is not sign-off's")
-        record["reproduces"] = True
+        check_reproduction(record, signed.read_text(), log)
     (out / "study.json").write_text(json.dumps(record, indent=1) + "\n")
     return record
+
+
+def check_reproduction(record: dict, signed: str, log):
+    """Refuse an unchanged rerun whose figures or verdict differ from those in sign-off's post.log."""
+    if "not settled at" in signed:
+        if record["settled"] or record["message"] not in signed:
+            raise StudyError("sign-off's run failed its settling check and the rerun did not fail alike, "
+                             "so its start-up file or deck is not sign-off's")
+        log("step_study: failed its settling check as sign-off's run did")
+        record["reproduces"] = True
+        return
+    try:
+        hrr_db, output = reproduces(record["amplitudes"], figure_blocks(signed))
+    except FourierError as problem:
+        raise StudyError(f"sign-off's post.log: {problem}") from None
+    log(f"step_study: differs from sign-off's figures by up to {hrr_db:.2g} dB and {output * 100:.2g} % of 4f0")
+    if hrr_db > REPRODUCE_DB or output > REPRODUCE_FRACTION:
+        raise StudyError(f"the rerun differs from sign-off's figures by up to {hrr_db:.3g} dB and {output * 100:.3g} % "
+                         "of 4f0, so its start-up file or deck is not sign-off's")
+    record["reproduces"] = True
 
 
 def load(path) -> dict:
