@@ -868,12 +868,17 @@ tolerance, the step of tt sample 40 against the reference fell only from 0.26 to
 The decks run at 200 ps with `vntol=1e-7` and name the trapezoidal rule and both
 tolerances, so that a change of ngspice's defaults or of sign-off's header
 cannot shorten the steps unseen. A run costs 16 to 20 core-seconds, as before.
-With them, `signoff sim signoff/quadrupler.toml hrr --corner tt,ss_hot_rclow
---samples 0` gave the study's figures and passed both settling checks, and
-`signoff sim signoff/quadrupler.toml direct --corner tt --samples 0` passed with
-the figures that it gave at ngspice's default. Against the decks' own 50 ps
-runs, as first planned, the 4f0 of ss_hot_rchigh at 400 mV still reads 1.53 %
-low, because that reference reads it 1.17 % high.
+With them, at commit 20a065e on the same layout, `signoff sim
+signoff/quadrupler.toml hrr --corner tt,ss_hot_rclow --samples 0` gave the
+study's figures and passed both settling checks, and `signoff sim
+signoff/quadrupler.toml direct --corner tt --samples 0` passed with the figures
+that it gave at ngspice's default. The same `hrr` run with `--samples 40` at
+each corner passed all 82 settling checks, and each run shortened only the 47
+steps. Its worst sample for `mc_hrr_2f0_ss` moved from 21.21 to 20.72 dBc
+(ss_hot_rclow sample 37), and for `mc_hrr_f0` at tt from 21.15 to 21.30 dBc (tt
+sample 4). Against the decks' own 50 ps runs, as first planned, the 4f0 of
+ss_hot_rchigh at 400 mV still reads 1.53 % low, because that reference reads it
+1.17 % high.
 
 A later layout needs `scan` over its sign-off folders. Where a run shortens
 more steps than the envelope's corners, rerun its deck at 50 ps with
