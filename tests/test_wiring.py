@@ -46,13 +46,16 @@ def test_map_covers_every_gate_once():
 
 
 def test_map_matches_the_drive_schematic():
-    print("each buffer output's coupling array in the drive schematic feeds the gates the map gives it")
+    print("each gate's coupling array in the drive schematic hangs on the buffer output that the map gives it")
     body = quadrupler.netlist("drive").split("\n.subckt drive ", 1)[1].split("\n.ends drive")[0].splitlines()
     calls = {line.split()[0]: line.split()[1:] for line in body if line.startswith("X")}
-    half = quadrupler.DRIVE.coupling.units // 2
-    for buffer, (first, second) in DRIVEN.items():
+    units = quadrupler.DRIVE.coupling.units
+    arrays = {name for name in calls if name.startswith("Xcoupling_")}
+    assert arrays == {f"Xcoupling_{gate}" for gate in DRIVER}
+    for buffer, gates in DRIVEN.items():
         output = buffer.removeprefix(f"{DRIVE}_")
-        assert calls[f"Xcoupling_{output}"][:2 * half + 1] == [first] * half + [second] * half + [output]
+        for gate in gates:
+            assert calls[f"Xcoupling_{gate}"][:units + 1] == [gate] * units + [output]
 
 
 def test_clean_netlist_passes_and_sums_match_a_hand_calculation(capsys):
