@@ -482,10 +482,17 @@ so it changed no architecture and had no review of its own.
        150 fF a buffer output give about 35 mV at ss_hot_rclow.
      - high
      - At most 50 fF of wiring a gate and 70 fF a buffer output, and the
-       40 mV shown on the extracted layout before the sizing is frozen.
-     - Not yet. The compact drive that follows this work is to meet it. The
-       halved coupling capacitors took the 4f0 at ss_hot_rclow and 100 mV
-       from 21.4 to 22.8 mV, settled, against the 40 mV budget.
+       40 mV shown on the extracted layout before the sizing is frozen. The
+       review of the mismatch and PTAT plan found those budgets wrong, since
+       they counted the capacitance across the coupling capacitors, and the
+       plan now asks 70 fF a gate and 60 fF a buffer output, counted without
+       it, and 25 mV.
+     - The compact floorplan: each gate carries 34.8 to 43.9 fF and each
+       buffer output 57.4 to 57.8 fF, twins within 0.5 fF, judged by
+       ``python3 -m ottprim.checks.wiring`` in ``make checks``
+       (``doc/wiring.md``). The 4f0 at ss_hot_rclow and 100 mV is 28.2 mV in
+       the sign-off at commit 99219a0, against the 25 mV budget and the 20 mV
+       row.
    * - E3
      - The settling check bounded the change between windows, not the error
        left: windows 100 ns apart at a 150 ns time constant accept about
@@ -568,7 +575,8 @@ quadrupler plan, section Review of the mismatch and PTAT plan.
        ``mc_hrr_f0_ss``, ``mc_hrr_3f0_tt`` and ``mc_hrr_3f0_ss`` stay in
        ``signoff/pending`` with their figures. The compact floorplan
        supplies its first term, the 4f0 at ss_hot_rclow and 100 mV on the
-       extracted block (``doc/quadrupler.md``, section Layout).
+       extracted block, 28.2 mV in the sign-off at commit 99219a0
+       (``doc/quadrupler.md``, section Results).
    * - M3
      - The buffer's input capacitance changes from 73 fF at 100 mV to 50 fF
        at 400 mV against a 4 fF budget, and four times the input area for

@@ -330,6 +330,17 @@ These nets are the eight gates, the four buffer outputs, the network's four
 outputs, `outp`, `outn` and each half's tail node and `d`. Each kept its
 capacitors to the other 21 and had the rest lumped to ground.
 
+On the compact floorplan the gap is smaller, because the gates and buffer
+outputs carry less wiring. The twin's runs come from `signoff sim
+signoff/quadrupler.toml hrr --corner tt,ss_hot_rclow --schematic --samples 0`
+and the extracted ones from `signoff run signoff/quadrupler.toml`, both at commit
+99219a0.
+
+| corner | twin, 100 to 400 mV | extracted, 100 to 400 mV | twin over extracted |
+|---|---|---|---|
+| tt | 87.3, 134.7, 149.2, 156.4 mV | 48.7, 88.1, 102.3, 110.0 mV | 5.1, 3.7, 3.3, 3.1 dB |
+| ss_hot_rclow | 53.2, 95.9, 108.9, 114.9 mV | 28.2, 61.1, 73.9, 80.3 mV | 5.5, 3.9, 3.4, 3.1 dB |
+
 The layout check, `python3 -m ottprim.checks.layout --block NAME`, finds every
 pair, mirror and resistor array of a block in its GDS and judges its ring and
 dummies; `make layout-check` runs it on the four library cells and the four
@@ -848,7 +859,12 @@ nominal runs of this layout (4-period windows, later window). The 2f0 spur, whic
 the network's quadrature error sets, is the most sensitive: 200 ps reads it up to
 1.3 dB high at tt and up to 3.4 dB high at ss_hot_rclow, where it lies 32 to 39
 dBc down. At the worst nominal point of `hrr_2f0`, tt and 400 mV, it reads 28.8
-against 28.2 dBc.
+against 28.2 dBc. Those differences came from Newton's voltage tolerance, not
+from the step. At ngspice's default of 1 µV the 50 ps run is itself off by up
+to 3.8 dB at 2f0, and with `vntol` at 0.1 µV, which the decks now set, 200 ps
+reads every HRR within 0.12 dB of a 50 ps run at 0.01 µV (subsection Charge
+tolerance and integration). The table below is the first layout's at the
+default tolerance.
 
 | corner | largest step | 4f0, 100 to 400 mV | HRR at f0 | HRR at 2f0 | HRR at 3f0 |
 |---|---|---|---|---|---|
@@ -1020,6 +1036,24 @@ A later layout needs `scan` over its sign-off folders. Where a run shortens
 more steps than the envelope's corners, rerun its deck at 50 ps with
 `vntol=1e-8` and compare.
 
+#### The compact floorplan
+
+The study was rerun on the compact floorplan at commit 99219a0. `scan` over the
+85 folders of that commit's sign-off found 47 shortened steps in every run, the
+envelope's corners only. One nominal deck and two mismatch decks were rerun at
+50 ps with `vntol=1e-8` and at 200 ps with the decks' own options, and `compare`
+held each 200 ps run to its 50 ps reference.
+
+| corner, sample | 4f0 at 100 to 400 mV, 50 ps | 4f0, 200 ps against 50 ps | HRRs, 200 ps against 50 ps | kick against the reference | settling check | core-seconds, 50 ps and 200 ps |
+|---|---|---|---|---|---|---|
+| ss_hot_rclow, nominal | 28.26, 61.32, 74.19, 80.65 mV | -0.42 % | within 0.05 dB | 0.00 dB | passed | 63, 18 |
+| ss_hot_rclow, sample 6 | 27.98, 60.81, 73.61, 80.04 mV | -0.42 % | within 0.03 dB | 0.00 dB | passed | 61, 21 |
+| tt, sample 40 | 48.00, 86.88, 101.02, 108.75 mV | -0.36 % | within 0.03 dB | 0.00 dB | passed | 63, 19 |
+
+Sample 6 is the worst sample of `mc_hrr_f0_ss` and `mc_hrr_f0`, and tt sample 40
+moved most between windows on the earlier layout. No run of the compact
+floorplan met a charge kick, so the settings stay as chosen above.
+
 ## Measurement
 
 The `hrr` bench (`benches/hrr.sp`) drives each leg of `inp`/`inn` at A peak
@@ -1079,16 +1113,17 @@ amplitudes and the 80 mismatch samples.
 
 The settling check works close to the simulation's own resolution. At a largest
 step of 100 ps it failed a run of the planted fault `half_width_top_pair` on a
-numerical step of 0.7 dB (section Settling, Time step). At 200 ps the runs of this
-layout pass, but a layout that draws other samples can meet the same hazard. A
-draft with bare coupling and bypass arrays, not merged, showed it twice at 200 ps
-and Newton's tolerance of 1e-4. On ss_hot_rclow sample 8 at 100 mV the HRR at f0
-stepped from 30.3 to 31.1 dBc in mid-segment, where a run at 50 ps settles
-smoothly to 30.27 dBc. With ngspice's `xmu` at 0.45 that sample settled smoothly,
-reading the 4f0 1.4 % to 2.5 % and the HRR 0.2 to 0.4 dB low, but the nominal run
-at ss_hot_rchigh then showed a one-period step of 1.2 dB at 100 mV. Each time the
-check failed the run, so the hazard costs a sign-off, never a wrong figure. No
-setting that removes it within the run time has been found yet.
+numerical step of 0.7 dB (section Settling, Time step), and a draft of the
+compact floorplan met charge kicks of up to 1.2 dB at 200 ps. The decks now hold
+Newton's voltage tolerance at 0.1 µV, under which the error control shortens no
+step of the compact floorplan's runs beyond the 47 at the envelope's corners, and
+every run of the sign-off at commit 99219a0 passed the check (section Settling,
+Charge tolerance and integration). No setting was found that removes a kick once
+the error control starts to shorten steps. A charge tolerance of 1e-16 C brought
+one back, and Gear integration and `xmu` only reduced it. A layout that makes the
+error control shorten steps can therefore void a sign-off again, though never
+report a wrong figure. `python3 -m ottprim.analysis.step_study scan` counts the
+shortened steps of a sign-off's runs, and a count above 47 is the warning.
 
 The `ibias` branch reads 10.06 to 10.20 µA in the supply-current windows of the
 schematic instead of 10 µA; with reltol at 1e-5 a scratch run read 10.02 to
@@ -1099,9 +1134,11 @@ The sink limit of the matching rows is looser than the review asked, for the
 reason given in the derivation, and the hand rotation of the `phase_error`
 bench misses by a factor of 2, as above.
 
-After extraction the 4f0 is 9 dB below the schematic's, and four rows of HRR
-under mismatch are missed (section Mismatch). The schematic twin left out the
-junction and wiring capacitance, and the sizing study ran on it.
+The schematic twin holds every finger's junctions but no wiring, so it reads the
+4f0 3.1 to 5.5 dB above the extracted compact floorplan at tt and ss_hot_rclow
+(section Layout), not within the 1 dB that the plan asks. The sizing study ran on
+an earlier twin without junctions. Three rows of HRR under mismatch are missed
+after extraction (section Mismatch).
 
 The block, the core and the drive are simulated with their wiring capacitance
 only. The bias mirror's ground straps hold its legs' copy with the core's wiring
