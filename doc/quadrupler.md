@@ -350,7 +350,7 @@ dummies sit on `vdd`.
 ## Results
 
 The extracted figures come from `signoff run signoff/quadrupler.toml` at commit
-ed505f5, the compact floorplan, which simulates Magic's extraction of
+99219a0, the compact floorplan with the decks' voltage tolerance of 0.1 µV, which simulates Magic's extraction of
 `quadrupler` at the five corners of the specification and the four input amplitudes of the `hrr` bench, on windows
 that the settling check accepted. The schematic figures come from `signoff sim
 signoff/quadrupler.toml hrr --schematic --samples 0` with the first layout's
@@ -359,7 +359,7 @@ points.
 
 | row | limit | extracted | where | schematic |
 |---|---|---|---|---|
-| out_4f0 | at least 20 mV | 28.4 mV | ss_hot_rclow, 100 mV | 66.4 mV |
+| out_4f0 | at least 20 mV | 28.2 mV | ss_hot_rclow, 100 mV | 66.4 mV |
 | hrr_f0 | at least 30 dBc | 46.2 dBc | ss_hot_rchigh | 62.4 dBc |
 | hrr_2f0 | at least 20 dBc | 29.0 dBc | tt | 22.4 dBc |
 | hrr_3f0 | at least 30 dBc | 58.1 dBc | ss_hot_rchigh | 67.8 dBc |
@@ -367,7 +367,7 @@ points.
 | d_margin (project row) | at least 0.40 V | 0.462 V | ff_cold_rclow | 0.470 V |
 | quad_phase (stretch) | within ±0.4° | -0.46° to +0.48°, missed at 5 of 20 points | tt | -1.20° to +0.29° |
 | quad_balance (stretch) | within ±0.05 dB | +0.007 to +0.050 dB, missed at 1 of 20 points | tt | -0.020 to +0.041 dB |
-| out_offset (stretch) | at most 5 mV | 1.93 mV | ss_hot_rclow | 1.09 mV |
+| out_offset (stretch) | at most 5 mV | 1.97 mV | ss_hot_rclow | 1.09 mV |
 | area (stretch) | at most 20,000 µm² | 188,650 µm², missed | bounding box | |
 
 Every binding row holds on the extracted block. The mismatch rows follow in the
@@ -377,14 +377,14 @@ At the typical corner and at the corner with the least 4f0, the same run reads:
 
 | corner | input | 4f0 | HRR at f0 | HRR at 2f0 | HRR at 3f0 |
 |---|---|---|---|---|---|
-| tt | 100 mV | 48.7 mV | 54.6 dBc | 30.2 dBc | 63.2 dBc |
+| tt | 100 mV | 48.7 mV | 54.8 dBc | 30.2 dBc | 63.2 dBc |
 | tt | 200 mV | 88.1 mV | 54.9 dBc | 31.6 dBc | 63.6 dBc |
 | tt | 300 mV | 102.3 mV | 51.9 dBc | 30.0 dBc | 62.2 dBc |
 | tt | 400 mV | 110.0 mV | 49.4 dBc | 29.0 dBc | 60.8 dBc |
-| ss_hot_rclow | 100 mV | 28.4 mV | 54.0 dBc | 37.6 dBc | 60.9 dBc |
-| ss_hot_rclow | 200 mV | 61.1 mV | 56.8 dBc | 40.0 dBc | 62.3 dBc |
+| ss_hot_rclow | 100 mV | 28.2 mV | 54.1 dBc | 37.4 dBc | 60.9 dBc |
+| ss_hot_rclow | 200 mV | 61.1 mV | 57.0 dBc | 39.9 dBc | 62.2 dBc |
 | ss_hot_rclow | 300 mV | 73.9 mV | 52.8 dBc | 35.9 dBc | 61.5 dBc |
-| ss_hot_rclow | 400 mV | 80.3 mV | 49.6 dBc | 33.0 dBc | 60.4 dBc |
+| ss_hot_rclow | 400 mV | 80.3 mV | 49.6 dBc | 33.0 dBc | 60.3 dBc |
 
 On the first layout, each change of more than 1 dB against the schematic had one
 of three causes.
@@ -405,7 +405,7 @@ of three causes.
   sits up to 1.2° low, which costs 2f0 at ss_hot_rclow.
 
 The plan's budget for 4f0 on the extracted block, 25 mV at ss_hot_rclow and
-100 mV, holds at 28.4 mV; the first layout read 22.9 mV. The current budget,
+100 mV, holds at 28.2 mV; the first layout read 22.9 mV. The current budget,
 480 µA, holds at 443.1 µA; the gate bias follower added about 13 µA. Sign-off keeps a figure that one run prints
 twice only once, so a row can list fewer values than points: in the run at commit
 f1af905, ff_cold_rclow read 0.0399 dB of quad_balance at both 200 and 400 mV, and
@@ -565,7 +565,7 @@ index reads as 6.02 dB.
 
 ## Mismatch
 
-The same sign-off run holds the project's rows over 40 fixed-seed samples of the
+The sign-off run at commit 99219a0 holds the project's rows over 40 fixed-seed samples of the
 kit's device, resistor and capacitor mismatch. The schematic column is the run
 of the issue that sized the block, before the network was centred on the
 extraction.
@@ -573,14 +573,14 @@ extraction.
 | row | limit | extracted, worst of 40 | schematic, worst of 40 | plan's budget |
 |---|---|---|---|---|
 | mc_hrr_f0 at tt (specification) | at least 25 dBc | 23.7 dBc, missed (sample 6) | 31.5 dBc | 27 dBc |
-| mc_hrr_f0_ss at ss_hot_rclow | at least 25 dBc | 21.0 dBc, missed (sample 6) | 29.2 dBc | 27 dBc |
+| mc_hrr_f0_ss at ss_hot_rclow | at least 25 dBc | 20.8 dBc, missed (sample 6) | 29.2 dBc | 27 dBc |
 | mc_hrr_2f0_tt | at least 20 dBc | 25.6 dBc (sample 7) | 25.2 dBc | 25 dBc |
-| mc_hrr_2f0_ss | at least 20 dBc | 26.8 dBc (sample 1) | 26.0 dBc | 25 dBc |
+| mc_hrr_2f0_ss | at least 20 dBc | 26.7 dBc (sample 1) | 26.0 dBc | 25 dBc |
 | mc_hrr_3f0_tt | at least 30 dBc | 31.0 dBc (sample 32) | 34.1 dBc | 32 dBc |
-| mc_hrr_3f0_ss | at least 30 dBc | 29.5 dBc, missed (sample 32) | 32.8 dBc | 32 dBc |
+| mc_hrr_3f0_ss | at least 30 dBc | 29.6 dBc, missed (sample 32) | 32.8 dBc | 32 dBc |
 
 The extracted column is settled: every one of the 80 samples passed the settling
-check. Three rows are missed, by 0.5 to 4.0 dB, with 1 to 3 of 160 points
+check. Three rows are missed, by 0.4 to 4.2 dB, with 1 to 5 of 160 points
 outside. They stay in `signoff/pending` with these figures. The worst points lie
 at 100 mV, where the 4f0 is least. The rows at 2f0 hold, and so does mc_hrr_3f0_tt on
 this draw. The mismatch-margin
@@ -599,6 +599,7 @@ follows on the runs of this work.
 | commit 60976e6, 202 fingers, windows of 4 periods, tolerance 1e-4 | 21.2 dBc (4), 3 outside | 26.3 dBc (40), 5 outside | 18.8 dBc (4), 12 outside | 25.0 dBc (40), 7 outside |
 | commit f871121, the compact floorplan, otherwise as 60976e6 | 24.2 dBc (15), 1 outside | 28.5 dBc (15), 1 outside | 21.4 dBc (15), 5 outside | 27.3 dBc (15), 1 outside |
 | commit ed505f5, the network 2.7 µm further left | 23.7 dBc (6), 1 outside | 31.0 dBc (32), met | 21.0 dBc (6), 3 outside | 29.5 dBc (32), 1 outside |
+| commit 99219a0, the mirror's ground straps and `vntol` at 0.1 µV | 23.7 dBc (6), 1 outside | 31.0 dBc (32), met | 20.8 dBc (6), 5 outside | 29.6 dBc (32), 1 outside |
 
 The worst of 40 moves by 1 to 3 dB from one draw to the next, so the margin that
 the mismatch-margin work is to win must cover that spread as well. On the first
@@ -1108,7 +1109,7 @@ The gates settle with a time constant of 75 to 79 ns at tt, so every settled
 `hrr` run holds 2.04 µs of simulation, and each windowed bench rests on its
 settling check (section Settling). The settling times were chosen on the first
 layout and not chosen again for the compact floorplan; with them, every run of the
-sign-off at commits f871121 and ed505f5 passed the settling check, at the five corners, the four
+sign-off at commits f871121, ed505f5 and 99219a0 passed the settling check, at the five corners, the four
 amplitudes and the 80 mismatch samples.
 
 The settling check works close to the simulation's own resolution. At a largest
