@@ -419,29 +419,30 @@ The configuration holds the cold slow and hot fast corners at 1.71 V with both
 passive corners (second review, case R2), the skewed processes with both
 passive corners at 27 °C and 1.8 V, and tt at 1.62 V and 1.98 V as
 characterisation points. Each figure is the worst over the four amplitudes,
-from the run in `build/signoff/crossings.sim.hrr/spec`. The table is the first
-layout's, on its unsettled windows; the crossings were not rerun after the
-follower, the halved coupling and the settling check.
+from the run in `build/signoff/crossings.sim.hrr/spec`, on the compact floorplan
+at commit 800d475 with the decks of the sign-off at 99219a0.
 
 | corner | out_4f0 | hrr_f0 | hrr_2f0 | hrr_3f0 | core current | lowest `d` |
 |---|---|---|---|---|---|---|
-| ss, -40 °C, 1.71 V, low passives | 54.1 mV | 37.0 dBc | 33.4 dBc | 39.9 dBc | 440.6 µA | 0.440 V |
-| ss, -40 °C, 1.71 V, high passives | 59.4 mV | 35.3 dBc | 37.1 dBc | 38.6 dBc | 438.7 µA | 0.587 V |
-| ff, 85 °C, 1.71 V, low passives | 23.5 mV | 34.3 dBc | 35.3 dBc | 36.9 dBc | 437.4 µA | 0.491 V |
-| ff, 85 °C, 1.71 V, high passives | 24.6 mV | 33.2 dBc | 30.3 dBc | 35.7 dBc | 436.6 µA | 0.648 V |
-| sf, 27 °C, 1.8 V, low passives | 38.2 mV | 36.0 dBc | 34.7 dBc | 38.4 dBc | 438.4 µA | 0.469 V |
-| sf, 27 °C, 1.8 V, high passives | 41.7 mV | 34.7 dBc | 35.2 dBc | 37.2 dBc | 436.9 µA | 0.620 V |
-| fs, 27 °C, 1.8 V, low passives | 34.2 mV | 35.6 dBc | 34.2 dBc | 38.4 dBc | 439.0 µA | 0.461 V |
-| fs, 27 °C, 1.8 V, high passives | 37.2 mV | 33.8 dBc | 33.8 dBc | 37.2 dBc | 437.7 µA | 0.612 V |
-| tt, 27 °C, 1.62 V | 37.1 mV | 34.9 dBc | 28.8 dBc | 37.5 dBc | 438.1 µA | 0.541 V |
-| tt, 27 °C, 1.98 V | 39.1 mV | 34.8 dBc | 28.8 dBc | 37.6 dBc | 437.9 µA | 0.542 V |
+| ss, -40 °C, 1.71 V, low passives | 63.3 mV | 51.0 dBc | 34.0 dBc | 63.2 dBc | 443.0 µA | 0.437 V |
+| ss, -40 °C, 1.71 V, high passives | 73.1 mV | 47.8 dBc | 36.3 dBc | 60.9 dBc | 443.1 µA | 0.582 V |
+| ff, 85 °C, 1.71 V, low passives | 30.4 mV | 50.7 dBc | 33.4 dBc | 60.9 dBc | 443.0 µA | 0.496 V |
+| ff, 85 °C, 1.71 V, high passives | 34.1 mV | 47.7 dBc | 32.7 dBc | 58.2 dBc | 443.0 µA | 0.650 V |
+| sf, 27 °C, 1.8 V, low passives | 46.8 mV | 51.6 dBc | 34.8 dBc | 62.8 dBc | 443.1 µA | 0.469 V |
+| sf, 27 °C, 1.8 V, high passives | 54.4 mV | 48.6 dBc | 36.2 dBc | 60.5 dBc | 443.1 µA | 0.619 V |
+| fs, 27 °C, 1.8 V, low passives | 42.2 mV | 50.1 dBc | 34.1 dBc | 61.5 dBc | 443.0 µA | 0.464 V |
+| fs, 27 °C, 1.8 V, high passives | 48.7 mV | 46.7 dBc | 35.5 dBc | 59.5 dBc | 443.1 µA | 0.614 V |
+| tt, 27 °C, 1.62 V | 47.2 mV | 49.3 dBc | 29.1 dBc | 60.5 dBc | 443.0 µA | 0.540 V |
+| tt, 27 °C, 1.98 V | 49.8 mV | 49.4 dBc | 29.1 dBc | 60.9 dBc | 443.1 µA | 0.546 V |
 
 Every binding row and the `d` margin hold at every crossing, so no case became a
 row of the project's configuration. The hot fast corners lose 4f0 as the hot
-slow ones do, and keep 1.8 mV more than ss_hot_rclow. The lowest `d`, 0.440 V at
-ss cold with low passives, sits 21 mV above the schematic operating point's
-0.419 V there. The supply hardly moves any figure, because the bias and the gate
-bias come from the 10 µA reference and not from VDD.
+slow ones do, and keep 2.2 mV more than ss_hot_rclow. The lowest `d`, 0.437 V at
+ss cold with low passives, sits 37 mV above the `d_margin` row. The supply hardly
+moves any figure, because the bias and the gate bias come from the 10 µA
+reference and not from VDD. The stretch rows `quad_phase` and `quad_balance` are
+missed at 13 and 2 of the 60 points, at tt and its two supplies as at the
+specification's corners.
 
 ### Dynamic range
 
