@@ -420,7 +420,7 @@ passive corners (second review, case R2), the skewed processes with both
 passive corners at 27 °C and 1.8 V, and tt at 1.62 V and 1.98 V as
 characterisation points. Each figure is the worst over the four amplitudes,
 from the run in `build/signoff/crossings.sim.hrr/spec`, on the compact floorplan
-at commit 800d475 with the decks of the sign-off at 99219a0.
+at commit d8781ff, whose layout and decks are those of the sign-off at 99219a0.
 
 | corner | out_4f0 | hrr_f0 | hrr_2f0 | hrr_3f0 | core current | lowest `d` |
 |---|---|---|---|---|---|---|
