@@ -135,7 +135,7 @@ specification's five.
 The gate bias moves with the resistor corner, because a fixed 10 µA flows
 through the replica resistor. It is set 60 mV above the plan's 1.2 V, so that
 `d` sits at 0.419 V at ss, -40 °C with low passives, where it is lowest. The
-`hrr` bench on the extracted block gives 0.440 V there at its lowest (section
+`hrr` bench on the extracted compact floorplan gives 0.437 V there at its lowest (section
 Corner crossings). This table is a schematic table, from the sizes before the
 layout.
 
