@@ -42,7 +42,7 @@ specification that is not built or not met yet, each with its reason.
 | cell | contents | ports |
 |---|---|---|
 | `nfet_pair` | common-centroid nfet_01v8 pair in two rows, ABBA over BAAB, a one-finger dummy at each row end, inside a p-tap ring | `ga gb da db s vss` |
-| `mirror` | low-voltage cascode nfet mirror of one- or two-finger units, mirror devices below and cascodes above, the input unit at the centroid of its outputs, a res_xhigh_po bias resistor, dummies and a p-tap ring, with a tap strip between rows too wide for the ring to reach | `iref out vss` |
+| `mirror` | low-voltage cascode nfet mirror of one- or two-finger units, mirror devices below and cascodes above, the input unit at the centroid of its outputs, a res_xhigh_po bias resistor, dummies and a p-tap ring, with a tap strip between rows too wide for the ring to reach, and every grounded source strapped in metal 1 to the ring and the strip | `iref out vss` |
 | `res_array` | row of res_high_po units with a dummy at each end, in series or in parallel, inside a p-tap ring | `a b vss` |
 | `cap_array` | cap_mim_m3_1 units in one or two rows inside a ring of dummy units, or bare without them (`dummies=False`), bottom plates joined in one metal 3 sheet, each top plate strapped out alone on metal 5, inside a p-tap ring | `t1 ... tN b vss` |
 | `pnp_array` | 1:8 pnp_05v5 array, 3 by 3 with the single unit in the middle of the eight, bases joined, collectors in the substrate, inside a p-tap ring | `e1 e8 b vss` |
@@ -163,6 +163,8 @@ generator, and sign-off expects LVS of the core to fail.
 | `python3 -m ottprim.blocks.qaf` | prints the network's phase, balance, gain and input impedance from its model; `--verify` runs ngspice, `--design` reruns the optimisation |
 | `python3 -m ottprim.blocks.quadrupler --count` | counts the devices that Magic extracts |
 | `make floorplan` | draws `doc/quadrupler_floorplan.png` from the block's GDS with the klayout module |
+| `signoff sim signoff/sinks_rc.toml sinks` | runs the `sinks` bench on the core extracted with its wiring resistance, outside CI |
+| `python3 -m ottprim.analysis.step_study scan build/signoff/quadrupler/spec/hrr/*` | counts the time steps that the error control shortened in each `hrr` run of a sign-off; `run` reruns one at another step and options, `compare` holds runs to a reference |
 | `make wiring` | extracts the block and writes `doc/wiring.md`, the wiring on each core gate and buffer output, counted as the plan counts it and judged against its budget and its twin |
 | `make crossings` | runs the `hrr` bench on the extracted block at the specification's corners and ten crossings, outside CI (`signoff/crossings.toml`) |
 | `python3 -m ottprim.analysis.supply_current --report doc/supply_current.md` | reads every leg of the bias mirror over amplitude at the five corners, on the schematic |
