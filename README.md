@@ -163,7 +163,7 @@ generator, and sign-off expects LVS of the core to fail.
 | `python3 -m ottprim.blocks.qaf` | prints the network's phase, balance, gain and input impedance from its model; `--verify` runs ngspice, `--design` reruns the optimisation |
 | `python3 -m ottprim.blocks.quadrupler --count` | counts the devices that Magic extracts |
 | `make floorplan` | draws `doc/quadrupler_floorplan.png` from the block's GDS with the klayout module |
-| `signoff sim signoff/sinks_rc.toml sinks` | runs the `sinks` bench on the core extracted with its wiring resistance, outside CI |
+| `signoff sim signoff/sinks_rc.toml sinks --corner tt` | runs the `sinks` bench on the core extracted with its wiring resistance, outside CI |
 | `python3 -m ottprim.analysis.step_study scan build/signoff/quadrupler/spec/hrr/*` | counts the time steps that the error control shortened in each `hrr` run of a sign-off; `run` reruns one at another step and options, `compare` holds runs to a reference |
 | `make wiring` | extracts the block and writes `doc/wiring.md`, the wiring on each core gate and buffer output, counted as the plan counts it and judged against its budget and its twin |
 | `make crossings` | runs the `hrr` bench on the extracted block at the specification's corners and ten crossings, outside CI (`signoff/crossings.toml`) |

@@ -282,7 +282,7 @@ with 198,710 resistors ran one `hrr` run to 81 ns of its 1600 ns in 94 minutes o
 one core, and one run of the `direct` bench, which holds two cores, ran for over
 13 minutes at tt before it was stopped. You can run the `sinks` bench on the core
 with R and C through `signoff/sinks_rc.toml`, which CI does not run. The table
-gives it at tt for the layouts before and after the straps. The nominal columns
+gives it at tt for the layouts before and after the straps, and for the core of the compact floorplan. The nominal columns
 are single runs, and the matching columns give the end of mean ± 3 sigma over 40
 samples that lies farther from zero.
 
@@ -291,6 +291,7 @@ samples that lies farther from zero.
 | C, c806c2f and 2ed778b | 119.93 µA, 119.93 µA | 79.955 µA, 79.955 µA | 0.000 % | 0.000 % | 1.126 % | -1.417 % |
 | R and C, c806c2f | 122.41 µA, 122.34 µA | 81.562 µA, 81.517 µA | 0.053 % | 0.055 % | 1.162 % | 1.417 % |
 | R and C, 2ed778b | 120.06 µA, 120.04 µA | 80.056 µA, 80.049 µA | 0.013 % | 0.009 % | 1.134 % | -1.404 % |
+| R and C, d8781ff, the compact floorplan | 120.07 µA, 120.06 µA | 80.066 µA, 80.059 µA | 0.011 % | 0.008 % | 1.301 % | -1.382 % |
 
 The schematic twin gives each pair and mirror device the drain and source
 junctions of its drawn diffusion. `ottprim/primitives/junctions.py` takes the
