@@ -887,8 +887,8 @@ from 47 steps at the envelope's corners, where the step falls to 20 ps and
 doubles back. Every period therefore holds the same time points, and the
 integration error falls on the harmonics of f0.
 
-A draft layout met charge kicks at 200 ps (section Known weaknesses). This
-layout meets none. Each of 85 `signoff sim` runs of `hrr` on the layout of
+A draft layout met charge kicks at 200 ps (section Known weaknesses). Its
+decks were not kept, so the study could not rerun them. This layout meets none. Each of 85 `signoff sim` runs of `hrr` on the layout of
 commit c806c2f shortened only those 47 steps: 41 at tt and 41 at ss_hot_rclow
 (nominal and samples 1 to 40), and the nominal ss_hot_rchigh, ff_cold_rclow and
 ff_cold_rchigh. With Newton's iteration limit `itl4` cut from 10 to 4, the
