@@ -1092,8 +1092,10 @@ of each other wherever the HRR was under 50 dBc.
 | the same with 288 fingers (two-finger mirror units), default tolerance | 35.9, 43.1 and 42.1 s |
 | the same with 324 fingers (two-finger dummies), 2.12 µs, default tolerance | 43.1, 41.1 and 41.9 s |
 | the planted fault's deck of the table in section Settling at 100 ps, 2.12 µs, with five other runs on the machine | 107 s |
-| devices that Magic extracts from `quadrupler` | 202 MOS fingers, 102 resistors and 212 MIM units, 516 in all |
-| `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), commit 74380ef | 2318 s (38.6 min), green; the quadrupler's spec check took 1747 s of it |
+| one settled `hrr` run of the compact floorplan at 200 ps and `vntol=1e-7`, rerun by the step study at commit 99219a0 with other jobs on the machine | 17.6 to 21.2 s of processor time over three decks |
+| devices that Magic extracts from `quadrupler`, compact floorplan | 202 MOS fingers, 102 resistors and 130 MIM units, 434 in all |
+| `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), commit d8781ff, the compact floorplan, with other jobs on the other cores | 1383 s (23.0 min), green; the quadrupler's spec check took 997 s and its faults 137 s |
+| the same at commit 74380ef, the first layout's settled block, 516 devices | 2318 s (38.6 min), green; the quadrupler's spec check took 1747 s of it |
 | the first layout's `.ci/run`, pinned to 2 cores, commit 6151e8f | 2196 s (36.6 min) |
 
 The times of one run vary by up to a fifth from run to run on this machine, so
