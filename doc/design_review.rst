@@ -474,7 +474,9 @@ so it changed no architecture and had no review of its own.
        MOS fingers (one-finger dummies and one-finger bias mirror units, from
        324). It takes 29.2 to 34.9 s on one idle core at Newton's tolerance
        of 1e-4 (``doc/quadrupler.md``, section Measurement), and a whole
-       2-core CI took 2318 s (38.6 minutes) at commit 74380ef. The halved
+       2-core CI took 2318 s (38.6 minutes) at commit 74380ef. On the compact
+       floorplan a run takes 17.6 to 21.2 s, and a whole 2-core CI took
+       1383 s (23.0 minutes) at commit d8781ff. The halved
        coupling capacitors took the gates' time constant from 136 to 146 ns
        to 75 to 79 ns at tt.
    * - E2
