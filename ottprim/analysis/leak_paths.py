@@ -11,12 +11,14 @@
 # devices' small-signal parameters saved (the probe) and twice per group with an ideal offset of
 # plus and minus one Pelgrom sigma in series with the pair's gates, in scratch copies under DIR.
 #
-# The prediction linearises the block about its driven operating point. Every device's gm, gds and
-# gmbs are taken as waveforms over one period of the probe, and the offset is a small current source
-# in the pair that carries it. In a core half the doubler's drain and the top pair's source meet at
-# node s, whose capacitance is left out, and node d is held by its bypass alone, whose admittance
-# the probe gives, so the sink holds the half's mean current. The output and the buffer's load each
-# take one pole, fitted to the probe's own ratio of voltage to current.
+# The prediction linearises the block about its driven operating point. Each pair's gm, gds and
+# gmbs come from the probe as waveforms over one period, and the offset becomes a small current in
+# the pair that carries it. A core half is then two nodes, s and d, with their capacitances, which
+# the probe also gives; the sink holds the half's mean current. An offset in the I buffer moves its
+# outputs apart at 2f0 and, through its tail's capacitance, together at f0, and both reach the core
+# gates through the buffer's load. The output and the buffer's load each take one pole, fitted to
+# the probe's own ratio of voltage to current. The core gates' own swing, which the offset also
+# moves, is left out.
 
 import argparse
 import cmath
@@ -41,13 +43,13 @@ STOP = 620e-9
 WINDOW = 540e-9
 PERIODS = 4
 
-# Harmonics kept in the periodic solve of node d
+# Harmonics kept in the periodic solves
 HARMONICS = 60
 
 # A prediction must meet its run within this factor either way
 AGREEMENT = 1.5
 
-# Where a doubler's source and drain swap, its small-signal parameters change frame
+# The simulator reports a device's parameters from its higher terminal, so node s must stay above d
 DOUBLER_HEADROOM = 0.0
 
 DEVICE = "sky130_fd_pr__nfet_01v8"
@@ -133,7 +135,10 @@ def with_offset(netlist: str, group: Group, offset: float) -> str:
         name, drain, gate, source, bulk, rest = match.groups()
         return f"{name} {drain} {moved.get(gate, gate)} {source} {bulk} {DEVICE} {rest}"
 
-    text, count = FINGER.subn(rewire, netlist)
+    for gate in moved:
+        if not any(match[2] == gate for match in FINGER.findall(netlist)):
+            raise PathError(f"the netlist has no finger on gate {gate}")
+    text = FINGER.sub(rewire, netlist)
     ends = re.findall(r"^\.ends\b.*$", text, re.M)
     if len(ends) != 1:
         raise PathError(f"the netlist holds {len(ends)} .ends lines, not one")
@@ -254,12 +259,6 @@ def pole_response(gain: float, tau: float, harmonics: np.ndarray, blocked_dc: bo
     return response
 
 
-def pair_current(gm_p, gm_n, conductance_p, conductance_n, gate_p, gate_n):
-    """Difference of the two drain currents for small gate steps, the common source floating on a fixed tail."""
-    source = (gm_p * gate_p + gm_n * gate_n) / (conductance_p + conductance_n)
-    return (gm_p * gate_p - conductance_p * source) - (gm_n * gate_n - conductance_n * source)
-
-
 def solve_half(top, drain, source, node_s, node_d, top_current, doubler_current, harmonics=HARMONICS) -> dict:
     """Two-sided coefficients of a half's output current for small currents injected in its pairs.
 
@@ -336,31 +335,14 @@ def read_probe(period: dict) -> Probe:
     current = phasor(sum(column(period, f"id_{gate}") for half in HALVES for gate in half.top), 4)
     output_gain, output_tau = one_pole(-output / current, 4)
 
-    # Read each bypass from its 2f0
+    # Read nodes d and s of each half and the I buffer's tail at 2f0
     bypass, node_s = {}, {}
     for half in HALVES:
-        current = phasor(sum(column(period, f"id_{gate}") for gate in half.doubler), 2)
-        admittance = current / phasor(column(period, f"v_{half.d}"), 2)
-        if not math.pi / 4 < cmath.phase(admittance) < 3 * math.pi / 4:
-            raise PathError(f"node d of half {half.name.upper()} reads at {math.degrees(cmath.phase(admittance)):.0f} "
-                            "degrees, not as a capacitance")
-        bypass[half.name] = admittance.imag / (4 * math.pi * F0)
-
-        # Read node s from the top pair's current less the doubler's
-        current = phasor(sum(column(period, f"id_{gate}") for gate in half.top), 2) - current
-        admittance = current / phasor(column(period, f"v_{half.s}"), 2)
-        if not math.pi / 4 < cmath.phase(admittance) < 3 * math.pi / 4:
-            raise PathError(f"node s of half {half.name.upper()} reads at {math.degrees(cmath.phase(admittance)):.0f} "
-                            "degrees, not as a capacitance")
-        node_s[half.name] = admittance.imag / (4 * math.pi * F0)
-
-    # Read the I buffer's tail from its 2f0
-    current = phasor(column(period, "id_ip") + column(period, "id_in"), 2)
-    admittance = current / phasor(column(period, "v_tail_i"), 2)
-    if not math.pi / 4 < cmath.phase(admittance) < 3 * math.pi / 4:
-        raise PathError(f"the I buffer's tail reads at {math.degrees(cmath.phase(admittance)):.0f} degrees, "
-                        "not as a capacitance")
-    tail = admittance.imag / (4 * math.pi * F0)
+        doubler = sum(column(period, f"id_{gate}") for gate in half.doubler)
+        top = sum(column(period, f"id_{gate}") for gate in half.top)
+        bypass[half.name] = capacitance(doubler, column(period, f"v_{half.d}"), f"node d of half {half.name.upper()}")
+        node_s[half.name] = capacitance(top - doubler, column(period, f"v_{half.s}"), f"node s of half {half.name.upper()}")
+    tail = capacitance(column(period, "id_ip") + column(period, "id_in"), column(period, "v_tail_i"), "the I buffer's tail")
 
     # Fit the buffer's load to each pair of gates at f0
     difference = column(period, "id_ip") - column(period, "id_in")
@@ -369,6 +351,14 @@ def read_probe(period: dict) -> Probe:
         gates = column(period, f"v_{positive}") - column(period, f"v_{negative}")
         buffer_gain[half], buffer_tau[half] = one_pole(phasor(gates, 1) / phasor(difference, 1), 1, signed=True)
     return Probe(period, output_gain, output_tau, node_s, bypass, tail, buffer_gain, buffer_tau)
+
+
+def capacitance(current: np.ndarray, voltage: np.ndarray, where: str) -> float:
+    """A node's capacitance from the current into it and its voltage at 2f0."""
+    admittance = phasor(current, 2) / phasor(voltage, 2)
+    if not math.pi / 4 < cmath.phase(admittance) < 3 * math.pi / 4:
+        raise PathError(f"{where} reads at {math.degrees(cmath.phase(admittance)):.0f} degrees, not as a capacitance")
+    return admittance.imag / (4 * math.pi * F0)
 
 
 def half_parameters(probe: Probe, half: Half) -> tuple:
