@@ -461,6 +461,11 @@ def measured(plus: dict, minus: dict) -> dict:
     for half, _, (p, n) in BUFFER_LOADS:
         common = [(column(run, f"v_{p}") + column(run, f"v_{n}")) / 2 for run in (plus, minus)]
         inner[f"gate_common_f0_{half}_mv"] = abs(phasor(common[0] - common[1], 1)) / 2 * 1e3
+
+    # Read the common-mode f0 on every pair of core gates, which the model leaves out in the core
+    for p, n in (gates for half in HALVES for gates in (half.top, half.doubler)):
+        common = [(column(run, f"v_{p}") + column(run, f"v_{n}")) / 2 for run in (plus, minus)]
+        inner[f"common_f0_{p}_{n}_mv"] = abs(phasor(common[0] - common[1], 1)) / 2 * 1e3
     inner["tail_f0_mv"] = abs(phasor(column(plus, "v_tail_i") - column(minus, "v_tail_i"), 1)) / 2 * 1e3
     for half in HALVES:
         for node, name in (("s", half.s), ("d", half.d)):
@@ -554,17 +559,17 @@ def analyse(folder: Path, out: Path, log, init=None) -> dict:
                        predicted_3f0_mv=abs(predicted[3]) * 1e3, simulated_3f0_mv=abs(simulated[3]) * 1e3,
                        phase_difference_deg=math.degrees(cmath.phase(simulated[1] / predicted[1])),
                        ratio=ratio, ratio_3f0=abs(simulated[3]) / abs(predicted[3]),
-                       predicted_inner=predicted["inner"], simulated_inner={
-                           key: value for key, value in simulated["inner"].items() if key in predicted["inner"]})
+                       predicted_inner=predicted["inner"], simulated_inner=simulated["inner"])
         record["groups"][group.name] = figures
         log(f"leak_paths: {group.name} f0 predicted {figures['predicted_f0_mv'] / figures['offset_mv']:.3f} mV per mV, "
             f"run {figures['simulated_f0_mv'] / figures['offset_mv']:.3f} mV per mV, ratio {ratio:.3f}, "
             f"phase {figures['phase_difference_deg']:+.0f} degrees, {'within' if within else 'outside'} {AGREEMENT}")
         log(f"leak_paths: {group.name} 3f0 predicted {figures['predicted_3f0_mv'] / figures['offset_mv']:.3f} mV per mV, "
             f"run {figures['simulated_3f0_mv'] / figures['offset_mv']:.3f} mV per mV")
-        for key, value in figures["predicted_inner"].items():
-            seen = figures["simulated_inner"].get(key)
-            log(f"leak_paths: {group.name} {key} predicted {value:.4f}" + (f", run {seen:.4f}" if seen is not None else ""))
+        for key in dict.fromkeys([*figures["predicted_inner"], *figures["simulated_inner"]]):
+            predicted_value, seen = figures["predicted_inner"].get(key), figures["simulated_inner"].get(key)
+            log(f"leak_paths: {group.name} {key}" + (f" predicted {predicted_value:.4f}" if predicted_value is not None else "")
+                + (f" run {seen:.4f}" if seen is not None else ""))
     return record
 
 
