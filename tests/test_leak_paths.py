@@ -237,21 +237,24 @@ def test_probe_without_a_column_fails(tmp_path):
         read_probe(period)
 
 
-# The recorded run at tt, 100 mV
+# The recorded runs at tt and ss_hot_rclow, 100 mV
 
-def recorded():
-    return json.loads((CASES / "tt.json").read_text())
+def recorded(corner):
+    return json.loads((CASES / f"{corner}.json").read_text())
 
 
-def test_recorded_f0_within_the_factor():
-    for name, figures in recorded()["groups"].items():
-        print(f"{name}: f0 ratio {figures['ratio']:.3f}", flush=True)
+@pytest.mark.parametrize("corner", ["tt", "ss_hot_rclow"])
+def test_recorded_f0_within_the_factor(corner):
+    for name, figures in recorded(corner)["groups"].items():
+        print(f"{corner} {name}: f0 ratio {figures['ratio']:.3f}", flush=True)
         assert 1 / AGREEMENT <= figures["ratio"] <= AGREEMENT
 
 
-@pytest.mark.xfail(reason="the 3f0 predictions of the buffer and doubler paths read 1.5 and 1.8 times their runs; "
-                          "the core gates' own swing is left out and the output's pole is fitted at 4f0", strict=True)
-def test_recorded_3f0_within_the_factor():
-    for name, figures in recorded()["groups"].items():
-        print(f"{name}: 3f0 ratio {figures['ratio_3f0']:.3f}", flush=True)
+@pytest.mark.xfail(reason="the doubler path's 3f0 prediction reads 1.8 times its run at tt and 1.7 times at ss_hot_rclow, "
+                          "and the buffer path's 1.5 times at tt; the core gates' own swing is left out and the "
+                          "output's pole is fitted at 4f0", strict=True)
+@pytest.mark.parametrize("corner", ["tt", "ss_hot_rclow"])
+def test_recorded_3f0_within_the_factor(corner):
+    for name, figures in recorded(corner)["groups"].items():
+        print(f"{corner} {name}: 3f0 ratio {figures['ratio_3f0']:.3f}", flush=True)
         assert 1 / AGREEMENT <= figures["ratio_3f0"] <= AGREEMENT

@@ -627,6 +627,133 @@ the matching rows below.
 | buffer pair, 1 mV of offset | 0.004 mV | 0.268 mV | 0.213 mV | 1.55 mV | |
 | quadrature, 1° (phase_error bench) | 4.71 mV | | | 0.082° in the network, 0.032° in the buffers | 0.39 and 0.15 mV |
 
+### Paths to the output
+
+This subsection derives how a threshold offset ΔV between the two devices of one
+pair becomes f0 and 3f0 at the output, for the three groups that lead the
+mismatch rows, and checks each derivation against a run with an explicit offset.
+You run both with `python3 -m ottprim.analysis.leak_paths FOLDER --out DIR
+--record FILE`, where FOLDER is a nominal run folder of the `hrr` bench. It
+reruns the folder's first amplitude, 100 mV, with the window from 540 ns. One run
+saves every pair's gm, gds and gmbs (the probe). Two runs per group put an ideal
+DC source in series with each gate of the pair, -ΔV/2 on the positive gate and
++ΔV/2 on the negative, in scratch copies of the deck and the extracted netlist.
+ΔV is one sigma of the pair's offset from the kit's Pelgrom figures, and the
+response is half the difference of the two runs' output phasors. The check fails
+when a predicted output f0 and its run differ by more than 1.5 times either way.
+
+Every figure in this subsection comes from that command at commit 59c48c9, on the
+extracted block and decks of the sign-off at 99219a0, with nominal devices at 100
+mV, at tt and at ss_hot_rclow. `tests/cases/leak_paths/` keeps both records.
+
+#### The linear model
+
+An offset of one sigma is small, so the derivation linearises the block about its
+driven operating point. The probe gives each pair's small-signal parameters as
+waveforms over one period, and the mixing lies in those waveforms, not in their
+means. An offset ΔV in a pair whose devices have transconductances g_p(t) and
+g_n(t) adds a current (ΔV/2)(g_n - g_p) between the pair's drains and its common
+source. In a push-push pair each device's gm follows its own gate, so this
+current is odd in the drive and holds f0 and 3f0.
+
+A core half then has two nodes, `s` and `d`. Let g_T be the top pair's gm + gds +
+gmbs, g_ds the doubler's gds and g_D its gm + gds + gmbs, and i_T and i_D the
+currents that an offset injects in the top pair and in the doubler. Then
+
+    C_s dv_s/dt = -(g_T + g_ds) v_s + g_D v_d + i_T - i_D
+    C_d dv_d/dt = g_ds v_s - g_D v_d + i_D
+
+and the half draws i_T - g_T v_s from the output, whose load Z_out turns the sum of
+both halves into the output voltage. The analysis solves these equations
+harmonic by harmonic with 60 harmonics. Node `d` has no DC path but its bypass, so
+the sink holds each half's mean current, as it does in the block.
+
+The probe also gives the lumped figures that the model needs, each read from a
+ratio of the probe's own currents and voltages.
+
+| figure | read from | tt | ss_hot_rclow |
+|---|---|---|---|
+| Z_out, one pole | `outp` - `outn` over the top pairs' current, at 4f0 | 2328 Ω, 1.56 ns | 2047 Ω, 1.44 ns |
+| C_d, each half | the doubler's current over v_d, at 2f0 | 5.53 pF | 4.99 pF |
+| C_s, each half | the top pair's current less the doubler's over v_s, at 2f0 | 0.95 pF | 1.03 pF |
+| C_t, the I buffer's tail | the pair's current over the tail's voltage, at 2f0 | 337 fF | 342 fF |
+| I buffer's load to half A's doubler gates, one pole | the gates' difference over the pair's current difference, at f0 | 5296 Ω, 4.00 ns | 4588 Ω, 3.38 ns |
+| I buffer's load to half B's top-pair gates, one pole | as above | 4963 Ω, 4.06 ns | 4258 Ω, 3.45 ns |
+
+At the DC operating point at tt each buffer device carries 40.0 µA with a gm of
+0.647 mS, each top-pair device 60.0 µA with 1.43 mS, and each doubler device 60.0
+µA with 1.22 mS and a gds of 0.68 mS. Driven at 100 mV, the doubler's gds averages
+1.32 mS, because the doubler works in triode.
+
+#### Top pair
+
+An offset in the top pair of half A injects i_T = (ΔV/2)(g_tan - g_tap). The pair
+holds `s` through about 1/(g_T + g_ds), so most of the offset appears on `s` as
+f0, 0.318 mV predicted against 0.336 mV in the run at 1 sigma at tt. The output
+then carries the current that the doubler and C_s draw from `s`.
+
+#### Doubler
+
+An offset in the doubler of half A injects i_D = (ΔV/2)(g_dan - g_dap) between `s`
+and `d`. At f0 node `d` has only its bypass, so the current moves `d` (0.175 mV
+predicted, 0.136 mV in the run at 1 sigma at tt). What the doubler draws from `s`
+comes through the top pair from the output, apart from what C_s gives. The run's 0.50 mV of output f0 per mV of offset at tt
+matches the plan's figure for the doubler trim at tt.
+
+#### Buffer pair
+
+An offset in the I buffer's input pair changes the two drain currents against a
+tail that floats on its mirror leg. With G the gm + gds + gmbs of each device,
+the tail moves as
+
+    C_t dv_t/dt = -(G_p + G_n) v_t - (ΔV/2) g_p + (ΔV/2) g_n
+
+Two currents leave the pair. Their difference is even in the drive and carries
+2f0, which the load turns into a differential 2f0 at the gates. Their sum, which
+C_t takes, carries f0, which the same load at half its differential gain turns
+into a common-mode f0 at the gates. The gates' 2f0 mixes with the core pairs' odd
+gm into f0, as the plan describes. The common mode moves the current of half A's
+doubler and node `s` of half B directly.
+
+| figure, 1 sigma at tt | predicted | run |
+|---|---|---|
+| tail swing at f0 | 0.516 mV | 0.541 mV |
+| differential 2f0 at half A's doubler gates | 0.636 mV | 0.600 mV |
+| common-mode f0 at half A's doubler gates | 0.090 mV | 0.098 mV |
+| differential 2f0 at half B's top-pair gates | 0.588 mV | 0.562 mV |
+| common-mode f0 at half B's top-pair gates | 0.084 mV | 0.084 mV |
+
+The two paths are of one size. At tt each gives 0.348 mV of output f0 at 1
+sigma, and at ss_hot_rclow the gates' 2f0 gives 0.181 mV and the tail 0.247 mV.
+An ideal tail current source leaves the tail's capacitance in place, so the plan's
+run with ideal 80 µA tails did not remove the tail's path.
+
+#### Comparison
+
+Each figure is the output f0 or 3f0 per mV of offset. The phase is the run's
+against the prediction's.
+
+| corner | group | ΔV, 1 sigma | f0 predicted | f0 run | ratio | phase | 3f0 predicted | 3f0 run |
+|---|---|---|---|---|---|---|---|---|
+| tt | buffer pair | 1.553 mV | 0.447 mV | 0.436 mV | 0.97 | -33° | 0.266 mV | 0.174 mV |
+| tt | top pair | 0.660 mV | 0.688 mV | 0.850 mV | 1.24 | -22° | 0.522 mV | 0.413 mV |
+| tt | doubler | 0.933 mV | 0.683 mV | 0.502 mV | 0.74 | -38° | 0.587 mV | 0.319 mV |
+| ss_hot_rclow | buffer pair | 1.553 mV | 0.268 mV | 0.293 mV | 1.09 | -32° | 0.171 mV | 0.119 mV |
+| ss_hot_rclow | top pair | 0.660 mV | 0.547 mV | 0.752 mV | 1.37 | -18° | 0.330 mV | 0.284 mV |
+| ss_hot_rclow | doubler | 0.933 mV | 0.533 mV | 0.433 mV | 0.81 | -33° | 0.359 mV | 0.208 mV |
+
+Every f0 prediction lies within 1.5 times its run. The runs at ss_hot_rclow read
+within 12 % of the f0 column of the table in Sensitivities, which shifted the
+gates through their bias resistors instead.
+
+The model leaves out the swing that the core puts back on its own gates. The
+top-pair and doubler runs show 0.03 to 0.09 mV of common-mode f0 on every pair of
+core gates at 1 sigma, and 0.04 to 0.07 mV at node `s` of the other half, where
+the model has none. That omission may account for the runs' lag of 18° to 38°. The 3f0
+predictions of the doubler read 1.8 times their run at tt and 1.7 times at
+ss_hot_rclow, and that of the buffer pair 1.5 times at tt, so
+`tests/test_leak_paths.py` keeps the 3f0 comparison as an xfail.
+
 ### Derivation of the matching limits
 
 The 2f0 under mismatch is the nominal 2f0, which the network's phase error leaves,
