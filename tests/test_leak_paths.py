@@ -143,6 +143,13 @@ def test_buffer_tail_and_gates_match_the_phasors():
     assert phasor(differential, 2) == pytest.approx(load[1] * -swing * tail_phasor, rel=1e-6)
 
 
+def test_buffer_common_mode_keeps_its_sign_with_crossed_outputs():
+    straight, _ = gate_swing(buffer_probe(), 1e-3)
+    crossed, _ = gate_swing(buffer_probe(gain=-5000.0), 1e-3)
+    assert phasor(crossed["a"][1], 1) == pytest.approx(phasor(straight["a"][1], 1), rel=1e-9)
+    assert phasor(crossed["a"][0], 2) == pytest.approx(-phasor(straight["a"][0], 2), rel=1e-9)
+
+
 def test_buffer_without_a_tail_capacitance_leaves_no_common_mode():
     swings, _ = gate_swing(buffer_probe(tail=0.0), 1e-3)
     assert abs(phasor(swings["b"][1], 1)) < 1e-15

@@ -391,12 +391,14 @@ def gate_swing(probe: Probe, offset: float) -> tuple:
     difference = (coefficients(gm["ip"] * step["ip"] - gm["in"] * step["in"])[order % samples]
                   - mixing(conductance["ip"] - conductance["in"]) @ tail)
 
-    # Carry both through the buffer's load, half the differential one for the common mode
+    # Carry both through the buffer's load. A common current pulls both outputs down whichever
+    # output drives which gate, so the common mode takes half the load's magnitude with a minus sign.
     swings = {}
     for half, _, _ in BUFFER_LOADS:
         load = pole_response(probe.buffer_gain[half], probe.buffer_tau[half], order, blocked_dc=True)
         swings[half] = (time_wave(dict(zip(order.tolist(), load * difference)), samples),
-                        time_wave(dict(zip(order.tolist(), -load / 2 * common)), samples))
+                        time_wave(dict(zip(order.tolist(), -np.sign(probe.buffer_gain[half]) * load / 2 * common)),
+                                  samples))
     return swings, time_wave(dict(zip(order.tolist(), tail)), samples)
 
 
