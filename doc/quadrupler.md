@@ -682,14 +682,14 @@ ratio of the probe's own currents and voltages.
 
 At the DC operating point at tt each buffer device carries 40.0 µA with a gm of
 0.647 mS, each top-pair device 60.0 µA with 1.43 mS, and each doubler device 60.0
-µA with 1.22 mS and a gds of 0.68 mS. Driven at 100 mV, the doubler's gds averages
-1.32 mS, because the doubler works in triode.
+µA with 1.22 mS and a gds of 0.68 mS. Driven at 100 mV, the doubler, which works
+in triode, averages a gds of 1.32 mS.
 
 #### Top pair
 
 An offset in the top pair of half A injects i_T = (ΔV/2)(g_tan - g_tap). The pair
-holds `s` through about 1/(g_T + g_ds), so most of the offset appears on `s` as
-f0, 0.318 mV predicted against 0.336 mV in the run at 1 sigma at tt. The output
+holds `s` through about 1/(g_T + g_ds), so about half the offset appears on `s`
+as f0, 0.318 mV predicted against 0.336 mV in the run at 1 sigma at tt. The output
 then carries the current that the doubler and C_s draw from `s`.
 
 #### Doubler
@@ -697,8 +697,9 @@ then carries the current that the doubler and C_s draw from `s`.
 An offset in the doubler of half A injects i_D = (ΔV/2)(g_dan - g_dap) between `s`
 and `d`. At f0 node `d` has only its bypass, so the current moves `d` (0.175 mV
 predicted, 0.136 mV in the run at 1 sigma at tt). What the doubler draws from `s`
-comes through the top pair from the output, apart from what C_s gives. The run's 0.50 mV of output f0 per mV of offset at tt
-matches the plan's figure for the doubler trim at tt.
+comes through the top pair from the output, apart from what C_s gives. The run's
+0.50 mV of output f0 per mV of offset at tt matches the plan's figure for the
+doubler trim at tt.
 
 #### Buffer pair
 
@@ -723,10 +724,11 @@ doubler and node `s` of half B directly.
 | differential 2f0 at half B's top-pair gates | 0.588 mV | 0.562 mV |
 | common-mode f0 at half B's top-pair gates | 0.084 mV | 0.084 mV |
 
-The two paths are of one size. At tt each gives 0.348 mV of output f0 at 1
-sigma, and at ss_hot_rclow the gates' 2f0 gives 0.181 mV and the tail 0.247 mV.
-An ideal tail current source leaves the tail's capacitance in place, so the plan's
-run with ideal 80 µA tails did not remove the tail's path.
+At tt each path gives 0.348 mV of output f0 at 1 sigma. At ss_hot_rclow the
+gates' 2f0 gives 0.181 mV and the tail 0.247 mV. An ideal tail current source
+leaves the tail's capacitance in place and so keeps the tail's path, which fits
+the plan's finding that ideal 80 µA tails cut the buffers' share only from 1.96
+to 1.73 mV.
 
 #### Comparison
 
@@ -743,16 +745,16 @@ against the prediction's.
 | ss_hot_rclow | doubler | 0.933 mV | 0.533 mV | 0.433 mV | 0.81 | -33° | 0.359 mV | 0.208 mV |
 
 Every f0 prediction lies within 1.5 times its run. The runs at ss_hot_rclow read
-within 12 % of the f0 column of the table in Sensitivities, which shifted the
-gates through their bias resistors instead.
+within 13 % of the f0 column of the table in Sensitivities, which applied each
+offset in another way.
 
 The model leaves out the swing that the core puts back on its own gates. The
 top-pair and doubler runs show 0.03 to 0.09 mV of common-mode f0 on every pair of
 core gates at 1 sigma, and 0.04 to 0.07 mV at node `s` of the other half, where
-the model has none. That omission may account for the runs' lag of 18° to 38°. The 3f0
-predictions of the doubler read 1.8 times their run at tt and 1.7 times at
-ss_hot_rclow, and that of the buffer pair 1.5 times at tt, so
-`tests/test_leak_paths.py` keeps the 3f0 comparison as an xfail.
+the model has none. That omission may account for the runs' lag of 18° to 38°.
+The doubler's 3f0 prediction reads 1.8 times its run at tt and 1.7 times at
+ss_hot_rclow, and the buffer pair's 1.5 times at tt, so `tests/test_leak_paths.py`
+keeps the 3f0 comparison as an xfail.
 
 ### Derivation of the matching limits
 
