@@ -155,6 +155,31 @@ def test_buffer_without_a_tail_capacitance_leaves_no_common_mode():
     assert abs(phasor(swings["b"][1], 1)) < 1e-15
 
 
+def core_probe(swinging, swing=0.1e-3):
+    constant = np.ones(SAMPLES)
+    period = {"outp": 0 * constant}
+    for gate, mean in (("tap", 1.5e-3), ("tan", 1.5e-3), ("tbp", 1.5e-3), ("tbn", 1.5e-3),
+                       ("dap", 0.5e-3), ("dan", 0.5e-3), ("dbp", 0.5e-3), ("dbn", 0.5e-3)):
+        sense = {swinging[0]: 1, swinging[1]: -1}.get(gate, 0)
+        period[f"gm_{gate}"] = mean * constant + sense * swing * np.cos(OMEGA * TIME)
+        period[f"gds_{gate}"] = (0.5e-3 if gate[0] == "d" else 0.0) * constant
+        period[f"gmbs_{gate}"] = 0 * constant
+    stiff = {"a": 1.0, "b": 1.0}
+    return Probe(period, 2000.0, 0.0, {"a": 0.0, "b": 0.0}, stiff, 0.0, {}, {})
+
+
+@pytest.mark.parametrize("group, share", [("top", 0.25), ("doubler", 0.75)])
+def test_core_paths_match_the_hand_value(group, share):
+    # With node d held and no C_s, the output takes gds_D / (g_T + gds_D) of a top pair's offset
+    # current and g_T / (g_T + gds_D) of a doubler's, here 1 and 3 mS
+    offset, swing = 1e-3, 0.1e-3
+    chosen = next(entry for entry in GROUPS if entry.name == group)
+    predicted = leak_paths.predict(core_probe((chosen.positive, chosen.negative), swing), chosen, offset)
+    print(f"{group}: output f0 {abs(predicted[1]) * 1e3:.4f} mV", flush=True)
+    assert predicted[1] == pytest.approx(share * 2000.0 * offset * swing, rel=1e-6)
+    assert abs(predicted[3]) < 1e-12
+
+
 # The verdict
 
 @pytest.mark.parametrize("simulated, within", [(1.51, False), (1.49, True), (1 / 1.51, False), (1 / 1.49, True)])
