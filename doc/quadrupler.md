@@ -724,8 +724,10 @@ doubler and node `s` of half B directly.
 | differential 2f0 at half B's top-pair gates | 0.588 mV | 0.562 mV |
 | common-mode f0 at half B's top-pair gates | 0.084 mV | 0.084 mV |
 
-At tt each path gives 0.348 mV of output f0 at 1 sigma. At ss_hot_rclow the
-gates' 2f0 gives 0.181 mV and the tail 0.247 mV. An ideal tail current source
+At tt each path gives 0.348 mV of output f0 at 1 sigma. For the gates' 2f0 that
+is about 0.55 mV of output f0 per mV of 2f0 at the two pairs of gates together,
+where the plan, which took the buffers' whole share as this path, estimated 1.5
+to 2. At ss_hot_rclow the gates' 2f0 gives 0.181 mV and the tail 0.247 mV. An ideal tail current source
 leaves the tail's capacitance in place and so keeps the tail's path, which fits
 the plan's finding that ideal 80 µA tails cut the buffers' share only from 1.96
 to 1.73 mV.
