@@ -290,3 +290,27 @@ def test_recorded_3f0_within_the_factor(corner):
     for name, figures in recorded(corner)["groups"].items():
         print(f"{corner} {name}: 3f0 ratio {figures['ratio_3f0']:.3f}", flush=True)
         assert 1 / AGREEMENT <= figures["ratio_3f0"] <= AGREEMENT
+
+
+def run_folder(tmp_path, amplitude="0.1", mismatch="0"):
+    folder = tmp_path / "tt"
+    folder.mkdir()
+    (folder / "run.sp").write_text(f".param MC_MM_SWITCH={mismatch}\n.option seed=1\n.include cells.spice\n"
+                                   f".param a1={amplitude} a2=0.2\n.control\ntran 25p 2u 0 200p\n.endc\n.end\n")
+    (folder / "cells.spice").write_text(netlist())
+    (folder / "post.log.cmd").write_text("cd /x && bash -e -o pipefail -c 'python3 benches/hrr_post.py --grid 25e-12'\n")
+    init = tmp_path / "spiceinit"
+    init.write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    return folder, init
+
+
+def test_other_amplitude_fails(tmp_path):
+    folder, init = run_folder(tmp_path, amplitude="0.2")
+    with pytest.raises(PathError, match="not 100 mV"):
+        leak_paths.analyse(folder, tmp_path / "out", print, init)
+
+
+def test_mismatch_sample_fails(tmp_path):
+    folder, init = run_folder(tmp_path, mismatch="1")
+    with pytest.raises(PathError, match="mismatch sample"):
+        leak_paths.analyse(folder, tmp_path / "out", print, init)

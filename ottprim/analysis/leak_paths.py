@@ -526,15 +526,23 @@ def analyse(folder: Path, out: Path, log, init=None) -> dict:
     netlist = source["netlist"].read_text()
     found = fingers(netlist)
 
+    # Check the first amplitude
+    amplitude = re.findall(r"^\.param\b.*\ba1=(\S+)", source["deck"], re.M)
+    if not amplitude or amplitude[-1] not in ("0.1", "100m"):
+        raise PathError(f"the deck's first amplitude is {amplitude[-1] if amplitude else 'not set'}, not 100 mV")
+
     # Probe the nominal block
     log(f"leak_paths: probe of {source['title']} at 100 mV, nominal devices")
     lay_out(out / "probe", control(source["deck"], *probe_lines(found)), netlist, source["init"])
     probe = read_probe(run(out / "probe", log))
-    log(f"leak_paths: output pole {probe.output_gain:.0f} ohm, {probe.output_tau * 1e12:.0f} ps; bypass "
-        + ", ".join(f"{name.upper()} {value * 1e12:.2f} pF" for name, value in probe.bypass.items())
-        + f"; I buffer's tail {probe.tail * 1e15:.0f} fF; node s " + ", ".join(f"{name.upper()} {value * 1e12:.2f} pF" for name, value in probe.node_s.items())
-        + "; buffer to gates " + ", ".join(f"{name.upper()} {probe.buffer_gain[name]:.0f} ohm, "
-                                           f"{probe.buffer_tau[name] * 1e9:.2f} ns" for name in probe.buffer_gain))
+    log(f"leak_paths: output pole {probe.output_gain:.0f} ohm, {probe.output_tau * 1e12:.0f} ps")
+    for half in HALVES:
+        log(f"leak_paths: half {half.name.upper()}, node d {probe.bypass[half.name] * 1e12:.2f} pF, "
+            f"node s {probe.node_s[half.name] * 1e12:.2f} pF")
+    log(f"leak_paths: I buffer's tail {probe.tail * 1e15:.0f} fF")
+    for name in probe.buffer_gain:
+        log(f"leak_paths: I buffer to half {name.upper()}'s gates {probe.buffer_gain[name]:.0f} ohm, "
+            f"{probe.buffer_tau[name] * 1e9:.2f} ns")
     record = dict(commit=commit(), folder=source["folder"], title=source["title"], amplitude_mv=100,
                   output_ohm=probe.output_gain, output_tau_ps=probe.output_tau * 1e12,
                   bypass_pf={name: value * 1e12 for name, value in probe.bypass.items()},
@@ -560,7 +568,7 @@ def analyse(folder: Path, out: Path, log, init=None) -> dict:
                        predicted_f0_mv=abs(predicted[1]) * 1e3, simulated_f0_mv=abs(simulated[1]) * 1e3,
                        predicted_3f0_mv=abs(predicted[3]) * 1e3, simulated_3f0_mv=abs(simulated[3]) * 1e3,
                        phase_difference_deg=math.degrees(cmath.phase(simulated[1] / predicted[1])),
-                       ratio=ratio, ratio_3f0=abs(simulated[3]) / abs(predicted[3]),
+                       ratio=ratio, ratio_3f0=compare(abs(predicted[3]), abs(simulated[3]))[0],
                        predicted_inner=predicted["inner"], simulated_inner=simulated["inner"])
         record["groups"][group.name] = figures
         log(f"leak_paths: {group.name} f0 predicted {figures['predicted_f0_mv'] / figures['offset_mv']:.3f} mV per mV, "
