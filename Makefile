@@ -7,7 +7,7 @@ BLOCKS := qaf drive quadrupler_core quadrupler
 RINGS := ptap_ring nwell_ring=n
 LAYOUTS := nfet_pair=pair mirror=mirror res_array=res_array pnp_array=pnp_array
 
-.PHONY: all layouts netlists blocks signoff checks layout-check wiring analysis report floorplan crossings test clean
+.PHONY: all layouts netlists blocks signoff checks layout-check wiring analysis report floorplan crossings leak test clean
 
 all: layouts signoff analysis
 
@@ -63,6 +63,16 @@ floorplan: layouts
 # outside CI; the table lands in $(BUILD)/signoff/crossings.sim.hrr/spec
 crossings: layouts
 	signoff sim signoff/crossings.toml hrr --samples 0
+
+# Rerun a sign-off's worst hrr samples with one device group's mismatch at a time, outside CI, and
+# write the tables of the section Leak by device group. Give the sign-off's commit as SIGNOFF_COMMIT.
+LEAK_RUN ?= $(BUILD)/signoff/quadrupler
+LEAK_JOBS ?= 3
+leak:
+	@test -n "$(SIGNOFF_COMMIT)" || { echo "make leak: give SIGNOFF_COMMIT, the commit of the sign-off in $(LEAK_RUN)" >&2; exit 1; }
+	$(PYTHON) -m ottprim.analysis.leak run --runs $(LEAK_RUN)/spec/hrr --values $(LEAK_RUN)/spec/values.csv \
+		--out $(BUILD)/leak -j $(LEAK_JOBS)
+	$(PYTHON) -m ottprim.analysis.leak table $(BUILD)/leak --signoff-commit $(SIGNOFF_COMMIT) --doc doc/quadrupler.md
 
 # Regenerate the committed analysis report and its plot
 report:

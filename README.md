@@ -166,6 +166,7 @@ generator, and sign-off expects LVS of the core to fail.
 | `signoff sim signoff/sinks_rc.toml sinks --corner tt` | runs the `sinks` bench on the core extracted with its wiring resistance, outside CI |
 | `python3 -m ottprim.analysis.step_study scan build/signoff/quadrupler/spec/hrr/*` | counts the time steps that the error control shortened in each `hrr` run of a sign-off; `run` reruns one at another step and options, `compare` holds runs to a reference |
 | `make wiring` | extracts the block and writes `doc/wiring.md`, the wiring on each core gate and buffer output, counted as the plan counts it and judged against its budget and its twin |
+| `make leak SIGNOFF_COMMIT=SHA` | reruns the sign-off's worst `hrr` samples at tt and ss_hot_rclow with one device group's mismatch at a time, outside CI, and writes the tables of the section Leak by device group in `doc/quadrupler.md` |
 | `make crossings` | runs the `hrr` bench on the extracted block at the specification's corners and ten crossings, outside CI (`signoff/crossings.toml`) |
 | `python3 -m ottprim.analysis.supply_current --report doc/supply_current.md` | reads every leg of the bias mirror over amplitude at the five corners, on the schematic |
 | `python3 -m ottprim.analysis.amplitude --plot doc/hrr_amplitude.png --runs DIR` | plots HRR and 4f0 against amplitude from the `amplitude` bench's runs |
