@@ -2,6 +2,7 @@
 
 import json
 import math
+import shutil
 from pathlib import Path
 
 import pytest
@@ -364,22 +365,61 @@ def test_a_rerun_silences_every_other_group_and_sets_hsa(tmp_path, monkeypatch):
     assert leak.rerun(run, "doublers", tmp_path / "out", print)["stamp"] == record["stamp"]
 
 
+def test_the_silenced_rerun_needs_the_corners_nominal_run(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, data())
+    run = signed(folder(tmp_path / "job"))
+    with pytest.raises(LeakError, match="can't be read"):
+        leak.rerun(run, "none", tmp_path / "out", print)
+    print("a nominal run beside the sample that reads as the silenced rerun")
+    (run.parent / "ss_hot_rclow").mkdir()
+    shutil.copyfile(tmp_path / "out" / "post.log", run.parent / "ss_hot_rclow" / "post.log")
+    assert leak.rerun(run, "none", tmp_path / "out", print)["kept"] == 0
+
+
 def test_a_rerun_of_a_nominal_folder_fails(tmp_path):
     run = signed(folder(tmp_path / "job", name="tt", switch=0))
     with pytest.raises(LeakError, match="nominal"):
         leak.rerun(run, "all", tmp_path / "out", print)
 
 
-@pytest.mark.parametrize("offset_db, fails", [(0.0009, False), (0.0011, True)])
-def test_the_unchanged_rerun_must_give_signoffs_figures(tmp_path, offset_db, fails):
-    record = dict(folder="tt_sample_6", settled=True,
-                  amplitudes=[dict(amplitude_mv=100.0, out_4f0_mv=50.0, hrr_f0_db=24.0, hrr_2f0_db=30.0, hrr_3f0_db=31.0)])
-    (tmp_path / "post.log").write_text(f"amplitude_mv = 100\nout_4f0_mv = 50.0\nhrr_f0_db = {24.0 + offset_db}\n"
-                                       "hrr_2f0_db = 30.0\nhrr_3f0_db = 31.0\n")
+def signed_figures(path: Path, f0_db=24.0, output=50.0) -> Path:
+    path.write_text(f"amplitude_mv = 100\nout_4f0_mv = {output}\nhrr_f0_db = {f0_db}\nhrr_2f0_db = 30.0\nhrr_3f0_db = 31.0\n")
+    return path
+
+
+UNCHANGED = dict(folder="tt_sample_6", group="all", settled=True,
+                 amplitudes=[dict(amplitude_mv=100.0, out_4f0_mv=50.0, hrr_f0_db=24.0, hrr_2f0_db=30.0, hrr_3f0_db=31.0)])
+
+
+@pytest.mark.parametrize("offset_db, scale, fails", [(0.0009, 1.0, False), (0.0011, 1.0, True), (-0.0011, 1.0, True),
+                                                     (0.0, 1 + 0.9e-5, False), (0.0, 1 + 1.1e-5, True)])
+def test_the_unchanged_rerun_must_give_signoffs_figures(tmp_path, offset_db, scale, fails):
+    print(f"sign-off's f0 HRR {offset_db:+g} dB and 4f0 times {scale:.7f} from the rerun's")
+    path = signed_figures(tmp_path / "post.log", 24.0 + offset_db, 50.0 * scale)
     if fails:
-        with pytest.raises(LeakError, match="not sign-off's"):
-            leak.check_reproduction(record, tmp_path / "post.log", print)
+        with pytest.raises(LeakError, match="differs from sign-off's sample run"):
+            leak.check_reproduction(UNCHANGED, path, print)
     else:
-        leak.check_reproduction(record, tmp_path / "post.log", print)
+        leak.check_reproduction(UNCHANGED, path, print)
+
+
+@pytest.mark.parametrize("offset_db, fails", [(0.009, False), (0.011, True)])
+def test_the_silenced_run_must_give_the_nominal_runs_figures(tmp_path, offset_db, fails):
+    path = signed_figures(tmp_path / "post.log", 24.0 + offset_db)
+    silenced = dict(UNCHANGED, group="none")
+    if fails:
+        with pytest.raises(LeakError, match="nominal run"):
+            leak.check_reproduction(silenced, path, print, leak.NOMINAL_DB, leak.NOMINAL_FRACTION, "nominal")
+    else:
+        leak.check_reproduction(silenced, path, print, leak.NOMINAL_DB, leak.NOMINAL_FRACTION, "nominal")
+
+
+def test_missing_or_garbled_signoff_figures_fail(tmp_path):
     with pytest.raises(LeakError, match="can't be read"):
-        leak.check_reproduction(record, tmp_path / "none.log", print)
+        leak.check_reproduction(UNCHANGED, tmp_path / "none.log", print)
+    (tmp_path / "post.log").write_text("amplitude_mv = 100\nout_4f0_mv = 50.0\n")
+    with pytest.raises(LeakError, match="holds no hrr_f0_db"):
+        leak.check_reproduction(UNCHANGED, tmp_path / "post.log", print)
+    (tmp_path / "post.log").write_text("amplitude_mv = 100\nout_4f0_mv = fifty\n")
+    with pytest.raises(LeakError, match="can't be read"):
+        leak.check_reproduction(UNCHANGED, tmp_path / "post.log", print)

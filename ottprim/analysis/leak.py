@@ -70,6 +70,11 @@ UNNAMED = re.compile(r"net_[0-9a-z_]+")
 REPRODUCE_DB = 1e-3
 REPRODUCE_FRACTION = 1e-5
 
+# How far the run with every device silenced may read from sign-off's nominal run of the corner,
+# which draws no mismatch at all
+NOMINAL_DB = 0.01
+NOMINAL_FRACTION = 1e-4
+
 # How far a phasor's size may read from the post script's figure
 PHASOR_FRACTION = 1e-3
 
@@ -403,9 +408,7 @@ def rerun(folder, group: str, out, log, keep=True) -> dict:
             record = {}
         if record.get("stamp") == stamp:
             log(f"leak: {source['title']} sample {source['seed']}, {group}: kept from {record_path}")
-            if record["settled"] and "phasors" not in record:
-                record["phasors"] = tones(out / "hrr.txt", source["post"], record["amplitudes"])
-                record_path.write_text(json.dumps(record, indent=1) + "\n")
+            check_references(record, source, log)
             return record
 
     # Lay out the rerun's folder
@@ -430,12 +433,20 @@ def rerun(folder, group: str, out, log, keep=True) -> dict:
     log(f"leak: {source['title']} sample {source['seed']}, {group}: "
         + (", ".join(f"{entry['amplitude_mv']:g} mV f0 {entry['out_f0_mv']:.3f} mV" for entry in record["amplitudes"])
            if settled else f"settling check failed, {message}"))
-    if group == "all":
-        check_reproduction(record, Path(source["folder"]) / "post.log", log)
+    check_references(record, source, log)
     if settled:
         record["phasors"] = tones(out / "hrr.txt", source["post"], record["amplitudes"])
     record_path.write_text(json.dumps(record, indent=1) + "\n")
     return record
+
+
+def check_references(record: dict, source: dict, log):
+    """Hold the unchanged rerun to sign-off's run of the sample, and the silenced one to the corner's nominal run."""
+    if record["group"] == "all":
+        check_reproduction(record, Path(source["folder"]) / "post.log", log)
+    elif record["group"] == "none":
+        nominal = Path(source["folder"]).parent / source["title"] / "post.log"
+        check_reproduction(record, nominal, log, NOMINAL_DB, NOMINAL_FRACTION, "nominal")
 
 
 def figures(blocks: list) -> list:
@@ -482,23 +493,28 @@ def tones(path: Path, arguments: list, amplitudes: list) -> list:
     return entries
 
 
-def check_reproduction(record: dict, signed: Path, log):
-    """Refuse an unchanged rerun that does not give sign-off's own figures."""
+def check_reproduction(record: dict, signed: Path, log, limit_db=REPRODUCE_DB, limit_fraction=REPRODUCE_FRACTION,
+                       against="sample"):
+    """Refuse a run that does not give the figures of sign-off's run of the sample, or of its nominal run."""
     try:
         theirs = figure_blocks(signed.read_text())
     except (OSError, FourierError) as problem:
         raise LeakError(f"sign-off's figures can't be read from {signed}: {problem}") from None
     if not record["settled"] or len(theirs) != len(record["amplitudes"]):
-        raise LeakError(f"the unchanged rerun of {record['folder']} does not match sign-off's run")
+        raise LeakError(f"the {record['group']} run of {record['folder']} does not match sign-off's {against} run")
     worst_db, worst_fraction = 0.0, 0.0
     for mine, block in zip(record["amplitudes"], theirs):
+        missing = [name for name in FIGURES if name not in block]
+        if missing:
+            raise LeakError(f"{signed} holds no {', '.join(missing)}")
         worst_fraction = max(worst_fraction, abs(mine["out_4f0_mv"] / block["out_4f0_mv"] - 1))
         worst_db = max([worst_db] + [abs(mine[name] - block[name]) for name in FIGURES[1:]])
-    log(f"leak: the unchanged rerun differs from sign-off's figures by up to {worst_db:.2g} dB "
+    log(f"leak: the {record['group']} run differs from sign-off's {against} run by up to {worst_db:.2g} dB "
         f"and {worst_fraction * 100:.2g} % of 4f0")
-    if worst_db > REPRODUCE_DB or worst_fraction > REPRODUCE_FRACTION:
-        raise LeakError(f"the unchanged rerun of {record['folder']} differs from sign-off's figures by up to "
-                        f"{worst_db:.3g} dB, so its deck or start-up file is not sign-off's")
+    if worst_db > limit_db or worst_fraction > limit_fraction:
+        raise LeakError(f"the {record['group']} run of {record['folder']} differs from sign-off's {against} run by up to "
+                        f"{worst_db:.3g} dB and {worst_fraction * 100:.3g} % of 4f0, so its deck, start-up file or "
+                        "silencing is not as it should be")
 
 
 def run_all(runs, chosen: list, groups: list, out, jobs: int, log) -> list:
