@@ -253,6 +253,10 @@ def study(tmp_path: Path, leave_out=(), **changed) -> Path:
     return tmp_path
 
 
+def test_decibels_show_no_negative_zero():
+    assert [leak.decibels(value) for value in (-0.04, 0.04, -0.06, 12.27)] == ["+0.0", "+0.0", "-0.1", "+12.3"]
+
+
 def test_a_table_of_each_harmonic_and_the_4f0(tmp_path):
     rows = leak.sample_order(leak.points(leak.load(study(tmp_path))))
     assert [(row["sample"], row["amplitude_mv"]) for row in rows] == [(6, 100.0), (6, 400.0), (25, 100.0), (25, 400.0)]
@@ -295,23 +299,25 @@ DOC = """\
 
 ### Leak by device group
 
-Text.
+| group | devices |
+|---|---|
+| top pairs | 32 |
 
-| a | b |
+| hrr at 99219a0 | b |
 |---|---|
 | 1 | 2 |
 
 More text.
 
-| c |
+| hrr at 99219a0 |
 |---|
 
-| d |
+| hrr at 99219a0 |
 |---|
 
 ### Next
 
-| kept |
+| hrr at kept |
 |---|
 """
 
@@ -319,11 +325,12 @@ More text.
 def test_the_doc_takes_the_tables_in_order(tmp_path):
     path = tmp_path / "doc.md"
     path.write_text(DOC)
-    leak.write_doc(path, [["| x |", "|---|"], ["| y |", "|---|", "| 3 |"], ["| z |"]])
+    leak.write_doc(path, [["| hrr at x |", "|---|"], ["| hrr at y |", "|---|", "| 3 |"], ["| hrr at z |"]])
     text = path.read_text()
-    assert "| x |\n|---|\n\nMore text.\n\n| y |\n|---|\n| 3 |\n\n| z |\n\n### Next\n\n| kept |" in text
+    assert "| top pairs | 32 |\n\n| hrr at x |\n|---|\n\nMore text.\n\n| hrr at y |\n|---|\n| 3 |\n\n| hrr at z |\n\n" \
+           "### Next\n\n| hrr at kept |" in text
     print("a doc without the subsection or with another count of tables fails")
-    path.write_text(DOC.replace("| d |\n|---|\n", ""))
+    path.write_text(DOC.replace("| hrr at 99219a0 |\n|---|\n\n###", "###"))
     with pytest.raises(LeakError, match="2 tables"):
         leak.write_doc(path, [["| x |"], ["| y |"], ["| z |"]])
     path.write_text(DOC.replace("### Leak by device group", "### Leak"))

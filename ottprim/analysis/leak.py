@@ -645,11 +645,17 @@ def sample_order(rows: list, corners=tuple(ROWS)) -> list:
     return sorted(rows, key=lambda row: (rank.get(row["corner"], len(rank)), row["corner"], row["sample"], row["amplitude_mv"]))
 
 
+def decibels(value: float) -> str:
+    """A signed difference in dB to one decimal, with no negative zero."""
+    text = f"{value:+.1f}"
+    return "+0.0" if text == "-0.0" else text
+
+
 def tables(rows: list, signoff_commit: str) -> list:
     """The three tables of the doc's subsection: f0 and 3f0 by group in mV and dBc, and 4f0 by group."""
     names = [*REFERENCES, *GROUPS]
     heads = ["all", "none", *GROUPS.values()]
-    where = f"hrr at {signoff_commit}"
+    where = f"{HEADER[2:]}{signoff_commit}"
     made = []
     for harmonic in ("f0", "3f0"):
         lines = [f"| {where} | " + " | ".join(heads) + " | root sum square | phasor sum | largest |",
@@ -659,8 +665,8 @@ def tables(rows: list, signoff_commit: str) -> list:
             cells = [f"{row['entries'][name][f'out_{harmonic}_mv']:.2f} ({row['entries'][name][f'hrr_{harmonic}_db']:.1f})"
                      for name in names]
             lines.append(f"| {row['corner']} sample {row['sample']}, {row['amplitude_mv']:g} mV | " + " | ".join(cells)
-                         + f" | {summary['rss_mv']:.2f} ({summary['rss_db']:+.1f} dB) | {summary['linear_mv']:.2f} "
-                         f"({summary['linear_db']:+.1f} dB) | {GROUPS[summary['largest']]} |")
+                         + f" | {summary['rss_mv']:.2f} ({decibels(summary['rss_db'])} dB) | {summary['linear_mv']:.2f} "
+                         f"({decibels(summary['linear_db'])} dB) | {GROUPS[summary['largest']]} |")
         made.append(lines)
     lines = [f"| {where} | " + " | ".join(heads) + " |", "|---|" + "---|" * len(heads)]
     for row in rows:
@@ -671,10 +677,11 @@ def tables(rows: list, signoff_commit: str) -> list:
 
 
 SUBSECTION = "### Leak by device group"
+HEADER = "| hrr at "
 
 
 def write_doc(path, made: list):
-    """Replace the tables of the doc's subsection, in order; the subsection must hold as many."""
+    """Replace the study's tables in the doc's subsection, in order: those whose header opens with HEADER."""
     path = Path(path)
     if not path.is_file():
         raise LeakError(f"no doc at {path}")
@@ -684,18 +691,19 @@ def write_doc(path, made: list):
     start = lines.index(SUBSECTION) + 1
     end = next((index for index in range(start, len(lines)) if lines[index].startswith("#")), len(lines))
 
-    # Find the subsection's tables
+    # Find the study's tables
     blocks, index = [], start
     while index < end:
         if lines[index].startswith("|"):
             first = index
             while index < end and lines[index].startswith("|"):
                 index += 1
-            blocks.append((first, index))
+            if lines[first].startswith(HEADER):
+                blocks.append((first, index))
         else:
             index += 1
     if len(blocks) != len(made):
-        raise LeakError(f"{path}: {SUBSECTION!r} holds {len(blocks)} tables, the study writes {len(made)}")
+        raise LeakError(f"{path}: {SUBSECTION!r} holds {len(blocks)} tables of the study, which writes {len(made)}")
     for (first, last), table in reversed(list(zip(blocks, made))):
         lines[first:last] = table
     path.write_text("\n".join(lines) + "\n")
