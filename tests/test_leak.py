@@ -9,7 +9,7 @@ import pytest
 
 from ottprim.analysis import leak
 from ottprim.analysis.leak import LeakError
-from test_step_study import data, fake_ngspice, folder
+from test_step_study import POST, data, fake_ngspice, folder, write
 
 # One device or chain of each group, as Magic writes them
 NETLIST = """\
@@ -381,6 +381,21 @@ def test_the_silenced_rerun_needs_the_corners_nominal_run(tmp_path, monkeypatch)
     (run.parent / "ss_hot_rclow").mkdir()
     shutil.copyfile(tmp_path / "out" / "post.log", run.parent / "ss_hot_rclow" / "post.log")
     assert leak.rerun(run, "none", tmp_path / "out", print)["kept"] == 0
+
+
+@pytest.mark.parametrize("scale, fails", [(1.0009, False), (1.0011, True), (0.9991, False), (0.9989, True)])
+def test_a_phasor_must_read_as_the_post_scripts_figure(tmp_path, scale, fails):
+    print(f"the post script's f0 {scale:g} times the phasor's")
+    path = write(tmp_path / "hrr.txt", data())
+    printed = [dict(out_f0_mv=0.6 * scale, out_3f0_mv=0.4)] * 2
+    if fails:
+        with pytest.raises(LeakError, match="the f0 phasor reads"):
+            leak.tones(path, POST.split(), printed)
+    else:
+        [low, high] = leak.tones(path, POST.split(), printed)
+        assert abs(complex(*high["3f0"])) == pytest.approx(0.4, rel=1e-6)
+    with pytest.raises(LeakError, match="2 amplitudes"):
+        leak.tones(path, POST.split(), printed[:1])
 
 
 def test_a_rerun_of_a_nominal_folder_fails(tmp_path):

@@ -18,7 +18,6 @@ import hashlib
 import json
 import math
 import re
-import shutil
 import sys
 from collections import defaultdict
 from concurrent.futures import ThreadPoolExecutor
@@ -47,7 +46,7 @@ DUMMIES = "dummies"
 # A mult of 1e12 leaves a millionth of each silenced device's mismatch
 SILENT = "1e12"
 
-# Sign-off's rows of the worst samples, by corner: f0 first, then 3f0
+# Sign-off's f0 and 3f0 rows at each corner
 ROWS = {"tt": ("mc_hrr_f0", "mc_hrr_3f0_tt"), "ss_hot_rclow": ("mc_hrr_f0_ss", "mc_hrr_3f0_ss")}
 AMPLITUDES_MV = (100.0, 400.0)
 FIGURES = ("out_4f0_mv", "hrr_f0_db", "hrr_2f0_db", "hrr_3f0_db")
