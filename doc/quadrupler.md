@@ -608,6 +608,145 @@ the mismatch-margin work is to win must cover that spread as well. On the first
 layout, read on unsettled windows, the same four rows gave 20.7, 27.5, 18.3 and
 25.5 dBc.
 
+### Leak by device group
+
+This study splits the output's f0 and 3f0 at the worst samples by device
+group. It reruns the `hrr` bench on the sign-off's own run folders at commit
+99219a0, with the extracted netlist, the deck and the job's start-up file
+unchanged, and keeps the mismatch of one group at a time. The kit divides each
+device's mismatch draw by the square root of its `mult` parameter and uses
+`mult` nowhere else. A copy of the netlist in which every device outside the
+group carries `mult=1e12` therefore silences their mismatch. No device moves
+in the netlist, so the group keeps the draw that sign-off gave it. The decks
+take their models from the kit's `libs.tech/combined`, whose mismatch terms
+stand in `continuous/models_fet.spice` (lines 10041 and 27249),
+`continuous/models_resistors.spice` (lines 183, 184, 231 and 234) and
+`continuous/models_capacitors.spice` (line 106). Before it runs, the script
+reads these files through the deck's includes and fails on any other use of
+`mult`.
+
+You run it with `make leak SIGNOFF_COMMIT=SHA` after a sign-off, or after
+copying a sign-off's `spec/values.csv`, `spice/.spiceinit` and `hrr` folders
+into `build/signoff/quadrupler`. It picks the three worst samples by f0 and the
+worst by 3f0 at tt and at ss_hot_rclow from `values.csv`. It runs each with
+every group and with two references, three runs at once, and writes the
+tables below. One run takes about 16 core-seconds.
+
+| group | devices | terminal nets |
+|---|---|---|
+| buffer input pairs | 16 | gate on `ip`, `in`, `qp` or `qn`, channel from its buffer's tail to its buffer's output |
+| top pairs | 32 | gate on `tap`, `tan`, `tbp` or `tbn`, channel from `outp` to the `s` node of its half |
+| doublers | 16 | gate on `dap`, `dan`, `dbp` or `dbn`, channel from the `s` node to the `d` node of its half |
+| bias devices | 107 | transistors gated by `iref`, `ibias`, `xdrive_gbias`, `xcore_xbias_*` or `xdrive_follower_*` (the mirror, its legs and the follower), and resistor chains that reach only those nets and the supplies (the replica, the mirror's resistor and the follower's tail) |
+| resistors | 49 | every other resistor chain, which covers the network, the buffer loads, the gate bias resistors, `R_L` and the reference leg |
+| MIM capacitors | 46 | every MIM capacitor between two nets |
+| dummies | 168 | devices whose terminals all sit on one net, silenced in every run but 'all' |
+
+A resistor chain is the set of units that Magic's unnamed nets join in series.
+A device that matches no row makes the script fail. The reference 'all' is the
+netlist as signed off and must give the sign-off's figures within 0.001 dB. The
+reference 'none' silences every device and must give the corner's nominal run
+within 0.01 dB. In this run 'all' gave the sign-off's figures exactly and
+'none' gave the nominal runs within 0.0004 dB. The dummies alone gave the
+figures of 'none' at every sample.
+
+Each cell of the first two tables gives the spur at the output in mV and its
+HRR in dBc in brackets, at the sign-off's samples 6, 25 and 16 at tt and 6, 25
+and 12 at ss_hot_rclow (the worst by f0) and 32 at both (the worst by 3f0).
+The root sum square takes each group's leak in power, the square of its run
+less the square of 'none', and adds the floor once. It is given in mV and in dB
+against 'all'. The phasor sum adds the same leaks as phasors, read in the
+later window of each amplitude. The last column names the group whose own run
+reads largest. The first table gives the output's f0 by group.
+
+| hrr at 99219a0 | all | none | buffer input pairs | top pairs | doublers | bias devices | resistors | MIM capacitors | root sum square | phasor sum | largest |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt sample 6, 100 mV | 3.17 (23.7) | 0.09 (54.8) | 1.77 (28.8) | 1.24 (31.9) | 0.53 (39.2) | 0.09 (54.7) | 0.30 (44.1) | 0.08 (55.4) | 2.24 (-3.0 dB) | 3.17 (+0.0 dB) | buffer input pairs |
+| tt sample 6, 400 mV | 3.57 (29.7) | 0.37 (49.4) | 1.90 (35.2) | 1.38 (38.0) | 1.00 (40.8) | 0.38 (49.2) | 0.63 (44.9) | 0.38 (49.3) | 2.55 (-2.9 dB) | 3.58 (+0.0 dB) | buffer input pairs |
+| tt sample 16, 100 mV | 2.03 (27.5) | 0.09 (54.8) | 1.71 (29.1) | 0.25 (45.8) | 0.53 (39.3) | 0.09 (54.6) | 0.14 (50.8) | 0.09 (54.7) | 1.81 (-1.0 dB) | 2.04 (+0.0 dB) | buffer input pairs |
+| tt sample 16, 400 mV | 2.19 (33.9) | 0.37 (49.4) | 1.96 (35.0) | 0.13 (58.9) | 0.89 (41.8) | 0.38 (49.1) | 0.52 (46.5) | 0.36 (49.7) | 2.12 (-0.3 dB) | 2.20 (+0.0 dB) | buffer input pairs |
+| tt sample 25, 100 mV | 2.52 (25.5) | 0.09 (54.8) | 1.28 (31.6) | 0.20 (47.6) | 1.11 (32.8) | 0.09 (54.9) | 0.12 (52.4) | 0.09 (54.8) | 1.71 (-3.4 dB) | 2.53 (+0.0 dB) | buffer input pairs |
+| tt sample 25, 400 mV | 2.34 (33.3) | 0.37 (49.4) | 0.85 (42.2) | 0.36 (49.7) | 1.02 (40.7) | 0.37 (49.4) | 0.32 (50.9) | 0.38 (49.2) | 1.25 (-5.4 dB) | 2.36 (+0.1 dB) | doublers |
+| tt sample 32, 100 mV | 0.92 (34.6) | 0.09 (54.8) | 1.66 (29.3) | 1.60 (29.7) | 0.75 (36.2) | 0.09 (55.0) | 0.23 (46.6) | 0.09 (54.7) | 2.43 (+8.4 dB) | 0.93 (+0.0 dB) | buffer input pairs |
+| tt sample 32, 400 mV | 2.00 (34.9) | 0.37 (49.4) | 1.26 (38.8) | 2.16 (34.1) | 1.30 (38.6) | 0.37 (49.7) | 0.61 (45.1) | 0.36 (49.7) | 2.81 (+2.9 dB) | 2.02 (+0.1 dB) | top pairs |
+| ss_hot_rclow sample 6, 100 mV | 2.53 (20.8) | 0.06 (54.1) | 1.19 (27.5) | 1.14 (27.9) | 0.48 (35.4) | 0.05 (54.3) | 0.22 (42.2) | 0.05 (55.0) | 1.72 (-3.3 dB) | 2.54 (+0.0 dB) | buffer input pairs |
+| ss_hot_rclow sample 6, 400 mV | 2.99 (28.5) | 0.27 (49.6) | 1.42 (35.1) | 1.28 (36.0) | 0.84 (39.7) | 0.27 (49.4) | 0.47 (44.7) | 0.27 (49.6) | 2.08 (-3.1 dB) | 3.00 (+0.0 dB) | buffer input pairs |
+| ss_hot_rclow sample 12, 100 mV | 1.60 (24.9) | 0.06 (54.1) | 0.45 (36.0) | 0.55 (34.2) | 0.68 (32.4) | 0.06 (52.8) | 0.10 (49.0) | 0.05 (54.3) | 0.98 (-4.2 dB) | 1.60 (+0.0 dB) | doublers |
+| ss_hot_rclow sample 12, 400 mV | 1.91 (32.5) | 0.27 (49.6) | 0.75 (40.6) | 0.89 (39.1) | 0.88 (39.2) | 0.24 (50.6) | 0.42 (45.6) | 0.27 (49.5) | 1.45 (-2.4 dB) | 1.91 (+0.0 dB) | top pairs |
+| ss_hot_rclow sample 25, 100 mV | 1.95 (23.0) | 0.06 (54.1) | 0.90 (29.9) | 0.16 (44.8) | 0.98 (29.2) | 0.05 (54.0) | 0.12 (47.4) | 0.05 (54.2) | 1.34 (-3.2 dB) | 1.95 (+0.0 dB) | doublers |
+| ss_hot_rclow sample 25, 400 mV | 1.95 (32.1) | 0.27 (49.6) | 0.67 (41.6) | 0.26 (49.9) | 0.95 (38.6) | 0.26 (49.5) | 0.24 (50.6) | 0.28 (49.3) | 1.12 (-4.8 dB) | 1.96 (+0.0 dB) | doublers |
+| ss_hot_rclow sample 32, 100 mV | 1.16 (27.8) | 0.06 (54.1) | 1.15 (27.8) | 1.39 (26.1) | 0.64 (32.9) | 0.06 (54.0) | 0.16 (44.9) | 0.06 (53.6) | 1.92 (+4.3 dB) | 1.16 (+0.0 dB) | top pairs |
+| ss_hot_rclow sample 32, 400 mV | 2.00 (32.2) | 0.27 (49.6) | 1.00 (38.1) | 1.89 (32.5) | 1.08 (37.4) | 0.26 (49.9) | 0.48 (44.5) | 0.26 (50.0) | 2.40 (+1.6 dB) | 2.00 (+0.0 dB) | top pairs |
+
+The second gives the output's 3f0 by group.
+
+| hrr at 99219a0 | all | none | buffer input pairs | top pairs | doublers | bias devices | resistors | MIM capacitors | root sum square | phasor sum | largest |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt sample 6, 100 mV | 0.58 (38.4) | 0.03 (63.2) | 0.70 (36.8) | 0.67 (37.3) | 0.37 (42.4) | 0.03 (63.2) | 0.05 (59.0) | 0.03 (63.7) | 1.04 (+5.0 dB) | 0.59 (+0.1 dB) | buffer input pairs |
+| tt sample 6, 400 mV | 0.37 (49.5) | 0.10 (60.8) | 0.74 (43.5) | 0.84 (42.4) | 0.47 (47.3) | 0.10 (60.8) | 0.07 (64.3) | 0.09 (61.3) | 1.20 (+10.3 dB) | 0.37 (+0.1 dB) | top pairs |
+| tt sample 16, 100 mV | 0.92 (34.4) | 0.03 (63.2) | 0.68 (37.1) | 0.16 (49.5) | 0.28 (44.9) | 0.03 (63.2) | 0.05 (60.5) | 0.04 (62.3) | 0.75 (-1.8 dB) | 0.93 (+0.0 dB) | buffer input pairs |
+| tt sample 16, 400 mV | 1.00 (40.7) | 0.10 (60.8) | 0.74 (43.4) | 0.25 (53.0) | 0.29 (51.7) | 0.10 (60.8) | 0.09 (61.4) | 0.12 (59.5) | 0.82 (-1.7 dB) | 1.01 (+0.1 dB) | buffer input pairs |
+| tt sample 25, 100 mV | 0.86 (34.9) | 0.03 (63.2) | 0.51 (39.6) | 0.07 (57.5) | 0.74 (36.4) | 0.03 (63.1) | 0.02 (66.0) | 0.03 (63.9) | 0.90 (+0.4 dB) | 0.86 (+0.0 dB) | doublers |
+| tt sample 25, 400 mV | 0.88 (41.7) | 0.10 (60.8) | 0.53 (46.3) | 0.09 (61.5) | 1.00 (40.9) | 0.10 (60.6) | 0.03 (70.3) | 0.09 (61.5) | 1.12 (+2.1 dB) | 0.89 (+0.0 dB) | doublers |
+| tt sample 32, 100 mV | 1.40 (31.0) | 0.03 (63.2) | 0.67 (37.2) | 0.75 (36.2) | 0.47 (40.3) | 0.03 (63.3) | 0.07 (57.1) | 0.04 (62.7) | 1.11 (-2.0 dB) | 1.39 (-0.1 dB) | top pairs |
+| tt sample 32, 400 mV | 1.87 (35.5) | 0.10 (60.8) | 0.78 (43.0) | 0.85 (42.3) | 0.56 (45.9) | 0.10 (60.8) | 0.13 (58.3) | 0.11 (60.1) | 1.27 (-3.3 dB) | 1.85 (-0.1 dB) | top pairs |
+| ss_hot_rclow sample 6, 100 mV | 0.39 (37.0) | 0.03 (60.9) | 0.48 (35.3) | 0.46 (35.7) | 0.24 (41.3) | 0.03 (60.8) | 0.04 (56.4) | 0.02 (61.3) | 0.71 (+5.1 dB) | 0.40 (+0.1 dB) | buffer input pairs |
+| ss_hot_rclow sample 6, 400 mV | 0.23 (50.8) | 0.08 (60.3) | 0.56 (43.1) | 0.67 (41.5) | 0.36 (47.0) | 0.08 (60.3) | 0.06 (63.0) | 0.07 (60.8) | 0.94 (+12.3 dB) | 0.23 (+0.1 dB) | top pairs |
+| ss_hot_rclow sample 12, 100 mV | 0.54 (34.4) | 0.03 (60.9) | 0.19 (43.4) | 0.18 (43.7) | 0.30 (39.4) | 0.03 (60.9) | 0.04 (57.7) | 0.02 (61.2) | 0.40 (-2.6 dB) | 0.53 (+0.0 dB) | doublers |
+| ss_hot_rclow sample 12, 400 mV | 0.64 (42.0) | 0.08 (60.3) | 0.26 (49.8) | 0.22 (51.4) | 0.41 (45.7) | 0.08 (60.3) | 0.07 (61.7) | 0.07 (60.9) | 0.52 (-1.8 dB) | 0.64 (+0.0 dB) | doublers |
+| ss_hot_rclow sample 25, 100 mV | 0.57 (33.8) | 0.03 (60.9) | 0.35 (38.1) | 0.04 (56.1) | 0.49 (35.1) | 0.03 (60.8) | 0.01 (65.6) | 0.02 (61.5) | 0.61 (+0.6 dB) | 0.57 (+0.0 dB) | doublers |
+| ss_hot_rclow sample 25, 400 mV | 0.61 (42.2) | 0.08 (60.3) | 0.39 (46.4) | 0.07 (60.8) | 0.77 (40.4) | 0.08 (60.3) | 0.02 (70.8) | 0.07 (61.3) | 0.85 (+2.8 dB) | 0.62 (+0.0 dB) | doublers |
+| ss_hot_rclow sample 32, 100 mV | 0.94 (29.6) | 0.03 (60.9) | 0.46 (35.8) | 0.52 (34.7) | 0.30 (39.3) | 0.03 (60.9) | 0.05 (54.9) | 0.03 (60.3) | 0.76 (-1.9 dB) | 0.94 (-0.1 dB) | top pairs |
+| ss_hot_rclow sample 32, 400 mV | 1.50 (34.7) | 0.08 (60.3) | 0.57 (43.0) | 0.69 (41.3) | 0.43 (45.5) | 0.08 (60.4) | 0.11 (57.6) | 0.08 (59.6) | 0.99 (-3.6 dB) | 1.49 (-0.1 dB) | top pairs |
+
+The third gives the 4f0 in mV by group.
+
+| hrr at 99219a0 | all | none | buffer input pairs | top pairs | doublers | bias devices | resistors | MIM capacitors |
+|---|---|---|---|---|---|---|---|---|
+| tt sample 6, 100 mV | 48.3 | 48.7 | 48.7 | 48.7 | 48.7 | 48.3 | 48.7 | 48.7 |
+| tt sample 6, 400 mV | 109.2 | 110.0 | 110.0 | 110.0 | 110.0 | 109.3 | 110.0 | 110.0 |
+| tt sample 16, 100 mV | 48.1 | 48.7 | 48.7 | 48.8 | 48.8 | 48.1 | 48.7 | 48.7 |
+| tt sample 16, 400 mV | 108.7 | 110.0 | 110.0 | 110.0 | 110.0 | 108.7 | 110.0 | 110.0 |
+| tt sample 25, 100 mV | 47.6 | 48.7 | 48.7 | 48.8 | 48.7 | 47.5 | 48.8 | 48.7 |
+| tt sample 25, 400 mV | 107.8 | 110.0 | 110.0 | 110.0 | 110.0 | 107.7 | 110.1 | 110.0 |
+| tt sample 32, 100 mV | 49.5 | 48.7 | 48.7 | 48.7 | 48.7 | 49.7 | 48.7 | 48.7 |
+| tt sample 32, 400 mV | 111.8 | 110.0 | 110.0 | 109.9 | 110.0 | 111.9 | 109.9 | 110.0 |
+| ss_hot_rclow sample 6, 100 mV | 27.9 | 28.2 | 28.1 | 28.2 | 28.1 | 27.9 | 28.2 | 28.2 |
+| ss_hot_rclow sample 6, 400 mV | 79.7 | 80.3 | 80.3 | 80.3 | 80.3 | 79.7 | 80.3 | 80.3 |
+| ss_hot_rclow sample 12, 100 mV | 28.2 | 28.2 | 28.2 | 28.2 | 28.2 | 28.2 | 28.2 | 28.2 |
+| ss_hot_rclow sample 12, 400 mV | 80.6 | 80.3 | 80.3 | 80.3 | 80.3 | 80.5 | 80.3 | 80.3 |
+| ss_hot_rclow sample 25, 100 mV | 27.5 | 28.2 | 28.1 | 28.2 | 28.2 | 27.5 | 28.2 | 28.2 |
+| ss_hot_rclow sample 25, 400 mV | 78.8 | 80.3 | 80.3 | 80.3 | 80.3 | 78.7 | 80.4 | 80.3 |
+| ss_hot_rclow sample 32, 100 mV | 28.6 | 28.2 | 28.1 | 28.1 | 28.1 | 28.7 | 28.1 | 28.2 |
+| ss_hot_rclow sample 32, 400 mV | 81.5 | 80.3 | 80.3 | 80.3 | 80.3 | 81.6 | 80.3 | 80.3 |
+
+The leaks add as phasors. Their phasor sum reads within 0.1 dB of 'all' at
+every point, so each group keeps its draw and the block is linear in the
+groups' leaks. The root sum square misses 'all' by more than 2 dB at 13 of the
+16 f0 points and 10 of the 16 3f0 points, because at one sample each leak has a
+fixed phase. At the worst samples the leaks line up. At tt sample 6 and 100 mV
+the buffers, the top pairs and the doublers add nearly in phase, and at tt
+sample 32 the buffers and the top pairs nearly cancel. The root sum square
+describes the spread over many samples and not one sample.
+
+At the missed f0 points, sample 6 at 100 mV at both corners, the buffers' input
+pairs give the largest share and the top pairs the next. The missed 3f0 point,
+ss_hot_rclow sample 32 at 100 mV, splits among the same three groups with the
+top pairs first. Each group alone meets the rows of 25 dBc at f0 and 30 dBc at
+3f0 at every point. The rows are missed only where two or three groups add in
+phase. Read from the same phasors, taking the buffers' leak out of sample 6
+would give 30.1 dBc at tt and 26.1 dBc at ss_hot_rclow, and taking the top
+pairs' out would give 26.6 and 24.9 dBc. The same cut of the buffers would take
+sample 32 from 34.6 to 25.9 dBc at tt and from 27.8 to 22.4 dBc at
+ss_hot_rclow, where the buffers cancel the top pairs. A cure must therefore be
+judged on all 40 samples, not on the worst ones.
+
+The bias devices and the MIM capacitors add nothing above the floor, and the
+resistors add a little. The floor itself lies about 30 dB below 'all' at the
+missed f0 points. The bias devices alone set the spread of the 4f0. Every other group gives the
+nominal 4f0 within 0.1 mV, and 'all' follows the bias devices' run within
+0.2 mV.
+
 ### Sensitivities
 
 Each figure below is the change of one output spur at ss_hot_rclow and 100 mV,
