@@ -630,7 +630,7 @@ copying a sign-off's `spec/values.csv`, `spice/.spiceinit` and `hrr` folders
 into `build/signoff/quadrupler`. It picks the three worst samples by f0 and the
 worst by 3f0 at tt and at ss_hot_rclow from `values.csv`. It runs each with
 every group and with two references, three runs at once, and writes the
-tables below. One run takes about 16 core-seconds.
+tables below.
 
 | group | devices | terminal nets |
 |---|---|---|
@@ -646,9 +646,10 @@ A resistor chain is the set of units that Magic's unnamed nets join in series.
 A device that matches no row makes the script fail. The reference 'all' is the
 netlist as signed off and must give the sign-off's figures within 0.001 dB. The
 reference 'none' silences every device and must give the corner's nominal run
-within 0.01 dB. In this run 'all' gave the sign-off's figures exactly and
-'none' gave the nominal runs within 0.0004 dB. The dummies alone gave the
-figures of 'none' at every sample.
+within 0.01 dB. The tables come from `make leak` at commit 2b3857c, whose 64
+runs took 983 core-seconds. In that run 'all' gave the sign-off's figures
+exactly and 'none' gave the nominal runs within 0.0004 dB. The dummies alone,
+run apart at the same commit, gave the figures of 'none' exactly.
 
 Each cell of the first two tables gives the spur at the output in mV and its
 HRR in dBc in brackets, at the sign-off's samples 6, 25 and 16 at tt and 6, 25
@@ -742,8 +743,8 @@ ss_hot_rclow, where the buffers cancel the top pairs. A cure must therefore be
 judged on all 40 samples, not on the worst ones.
 
 The bias devices and the MIM capacitors add nothing above the floor, and the
-resistors add a little. The floor itself lies about 30 dB below 'all' at the
-missed f0 points. The bias devices alone set the spread of the 4f0. Every other group gives the
+resistors add a little. The floor itself lies more than 30 dB below 'all' at
+the missed f0 points. The bias devices alone set the spread of the 4f0. Every other group gives the
 nominal 4f0 within 0.1 mV, and 'all' follows the bias devices' run within
 0.2 mV.
 
