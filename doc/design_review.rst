@@ -578,7 +578,13 @@ quadrupler plan, section Review of the mismatch and PTAT plan.
        ``signoff/pending`` with their figures. The compact floorplan
        supplies its first term, the 4f0 at ss_hot_rclow and 100 mV on the
        extracted block, 28.2 mV in the sign-off at commit 99219a0
-       (``doc/quadrupler.md``, section Results).
+       (``doc/quadrupler.md``, section Results). The leak table by device group
+       (``python3 -m ottprim.analysis.leak``, ``make leak``) and the hand
+       paths from each group's offset to the output
+       (``python3 -m ottprim.analysis.leak_paths``), both in
+       ``doc/quadrupler.md``, section Mismatch, at commit 99219a0, show that
+       no group alone misses a row and that the worst samples are those
+       where the buffers' and the top pairs' leaks add in phase.
    * - M3
      - The buffer's input capacitance changes from 73 fF at 100 mV to 50 fF
        at 400 mV against a 4 fF budget, and four times the input area for
@@ -589,8 +595,13 @@ quadrupler plan, section Review of the mismatch and PTAT plan.
        4 fF change. The buffers' path to the output, the 2f0 that an offset
        puts on a buffer's differential output, is cut by keeping each buffer
        odd-symmetric.
-     - Not yet. The mismatch-margin issue that follows builds the leak table
-       by group and the symmetric buffers. Today ``quad_phase`` and
+     - Not yet. The leak table by group is built (``doc/quadrupler.md``,
+       section Mismatch, subsection Leak by device group): at the worst
+       sample of each corner the buffers' input pairs give the largest share,
+       1.77 mV of f0 at tt and 1.19 mV at ss_hot_rclow at 100 mV. The hand
+       path of a buffer's offset (subsection Paths to the output) runs through
+       the 2f0 on its output and, about as much, through its tail node. The
+       symmetric buffers are not built. Today ``quad_phase`` and
        ``quad_balance`` at four amplitudes (stretch rows) and ``hrr_2f0``
        show the quadrature, and the input capacitance is unchanged.
    * - M4
