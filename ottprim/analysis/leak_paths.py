@@ -543,7 +543,7 @@ def analyse(folder: Path, out: Path, log, init=None) -> dict:
     for name in probe.buffer_gain:
         log(f"leak_paths: I buffer to half {name.upper()}'s gates {probe.buffer_gain[name]:.0f} ohm, "
             f"{probe.buffer_tau[name] * 1e9:.2f} ns")
-    record = dict(commit=commit(), folder=source["folder"], title=source["title"], amplitude_mv=100,
+    record = dict(commit=commit(), folder=Path(*Path(source["folder"]).parts[-4:]).as_posix(), title=source["title"], amplitude_mv=100,
                   output_ohm=probe.output_gain, output_tau_ps=probe.output_tau * 1e12,
                   bypass_pf={name: value * 1e12 for name, value in probe.bypass.items()},
                   tail_ff=probe.tail * 1e15,
