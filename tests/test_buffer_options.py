@@ -85,18 +85,17 @@ def test_feedback_crosses_each_output_to_the_opposite_input():
     assert last == {"Xsymmetry_i_rbp": "in", "Xsymmetry_i_rbn": "ip"}
 
 
-def test_degeneration_splits_sources_and_tail():
-    print("checking that degeneration moves one side and half the tail to a second source node")
+def test_degeneration_gives_each_side_its_own_source():
+    print("checking that degeneration moves each side's sources to its own node, resistors to the shared tail")
     result = buffer_options.edit(netlist(), "degeneration")
     lines = result.splitlines()
-    assert sum("tail_i_n" in line and "xdrive_i_n" in line for line in lines) == 2
-    assert sum("tail_i_n" in line and "xdrive_i_p" in line for line in lines) == 0
-    moved = [line.split() for line in lines if line.split()[1:2] == ["tail_i_n"] and "iref" in line]
-    assert len(moved) == 1
-    cascode = moved[0][3]
-    assert cascode != "q_i" and sum(line.split()[1:2] == [cascode] for line in lines) == 1
-    resistor = [line.split() for line in added(result) if line.startswith("Xsymmetry_i_r")]
-    assert len(resistor) == Sizes().degeneration_units and all(words[1:3] == ["tail_i", "tail_i_n"] for words in resistor)
+    for side in ("p", "n"):
+        source = f"symmetry_i_source_{side}"
+        assert sum(source in line and f"xdrive_i_{side}" in line for line in lines) == 2
+        assert not any(source in line and f"xdrive_i_{'n' if side == 'p' else 'p'}" in line for line in lines)
+        resistor = [line.split() for line in added(result) if line.startswith(f"Xsymmetry_i_r{side}_")]
+        assert len(resistor) == Sizes().degeneration_units and all(words[1:3] == [source, "tail_i"] for words in resistor)
+    assert sum(line.split()[1:2] == ["tail_i"] and "iref" in line for line in lines) == 2
 
 
 def test_an_edit_that_finds_no_buffer_fails():
@@ -234,3 +233,11 @@ def test_sizes_are_applied():
     print("checking that sizes are applied with their types")
     sizes = buffer_options.sized(["aux_tail_units=2", "sense_l=50"])
     assert sizes.aux_tail_units == 2 and sizes.sense_l == 50.0
+
+
+def test_silenced_sets_mult_on_every_buffer_finger_only():
+    print("checking that the bound silences the buffer fingers and nothing else")
+    lines = buffer_options.edit(netlist(), "silenced").splitlines()
+    marked = [line for line in lines if line.endswith(f"mult={buffer_options.SILENCED_MULT}")]
+    assert len(marked) == 8 and all("xdrive_" in line for line in marked)
+    assert len(lines) == len(netlist().splitlines())

@@ -24,7 +24,11 @@ from . import hrr, settling, step_study
 from .spectrum import SpectrumError, phasor, resample
 from .step_study import StudyError
 
-OPTIONS = ("none", "loop", "feedback", "degeneration")
+OPTIONS = ("none", "loop", "feedback", "degeneration", "silenced")
+
+# A bound, not a circuit: the kit divides each device's mismatch by the square root of its mult
+# parameter and uses mult nowhere else, so this silences the buffer pairs' own mismatch
+SILENCED_MULT = "1e6"
 BUFFERS = ("i", "q")
 MODEL = "sky130_fd_pr__"
 
@@ -61,10 +65,10 @@ class Sizes:
     feedback_l: float = 20.0
     feedback_units: int = 2
 
-    # Degeneration: res_array across the split sources, units in parallel
+    # Degeneration: res_array from each side's source to the tail, units in parallel
     degeneration_w: float = 2.85
     degeneration_l: float = 17.0
-    degeneration_units: int = 2
+    degeneration_units: int = 4
 
 
 # Netlist reading
@@ -227,24 +231,30 @@ def feedback_lines(devices: list, buffer: str, sizes: Sizes) -> list:
 
 
 def degenerate(lines: list, devices: list, buffer: str, sizes: Sizes) -> list:
-    """Split the buffer's sources and tail in two and join the halves through a res_array.
+    """Give each side of the buffer pair its own source node, joined to the shared tail through a res_array.
 
-    Half of the tail's mirror units move to the second source node, each with its own cascode node.
+    The tail and its extracted wiring stay on the shared node, so both sides see the same parasitics.
+    The pair then needs separate source pins, which nfet_pair does not have today.
     """
     found = buffer_fingers(devices, buffer)
-    units = tail_units(devices, buffer)
-    if len(units) % 2:
-        raise OptionError(f"buffer {buffer} has {len(units)} tail units, which don't split in two")
-    tail, split = f"tail_{buffer}", f"tail_{buffer}_n"
-    for device in found["n"]:
-        lines[device.index] = re.sub(rf"(?<=\s){tail}(?=\s)", split, lines[device.index])
-    for top, node, lower in units[len(units) // 2:]:
-        moved = f"{node}_{top.name.lower()}"
-        lines[top.index] = re.sub(rf"^(\S+)\s+{tail}\s+(\S+)\s+{node}\s", rf"\1 {split} \2 {moved} ", lines[top.index])
-        lines[lower.index] = re.sub(rf"^(\S+)\s+{node}\s", rf"\1 {moved} ", lines[lower.index])
-    return [f"* symmetry_{buffer}: degeneration across the split sources",
-            *resistors(f"symmetry_{buffer}_r", tail, split, sizes.degeneration_w, sizes.degeneration_l,
-                       sizes.degeneration_units, "parallel")]
+    tail = f"tail_{buffer}"
+    added = [f"* symmetry_{buffer}: a source resistor on each side"]
+    for side in ("p", "n"):
+        source = f"symmetry_{buffer}_source_{side}"
+        for device in found[side]:
+            lines[device.index] = re.sub(rf"(?<=\s){tail}(?=\s)", source, lines[device.index])
+        added += resistors(f"symmetry_{buffer}_r{side}", source, tail, sizes.degeneration_w, sizes.degeneration_l,
+                           sizes.degeneration_units, "parallel")
+    return added
+
+
+def silence(lines: list, devices: list, buffer: str):
+    """Give each finger of the buffer pair the mult that silences its mismatch."""
+    found = buffer_fingers(devices, buffer)
+    for device in found["p"] + found["n"]:
+        if "mult" in device.parameters:
+            raise OptionError(f"{device.name} already sets mult")
+        lines[device.index] += f" mult={SILENCED_MULT}"
 
 
 def edit(text: str, option: str, sizes: Sizes = Sizes()) -> str:
@@ -262,6 +272,8 @@ def edit(text: str, option: str, sizes: Sizes = Sizes()) -> str:
             added += loop_lines(devices, buffer, sizes)
         elif option == "feedback":
             added += feedback_lines(devices, buffer, sizes)
+        elif option == "silenced":
+            silence(lines, devices, buffer)
         else:
             added += degenerate(lines, devices, buffer, sizes)
     result = lines[:end] + added + lines[end:]
