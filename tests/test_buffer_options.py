@@ -200,8 +200,17 @@ def test_an_unsettled_run_is_counted_and_left_out_of_the_worst():
     print("checking that an unsettled run is counted, shown and never taken as a figure")
     runs = [record("loop", 1, 24.0, 33.0, 26.0, 440.0), record("loop", 2, 10.0, 10.0, 10.0, 999.0, settled=False)]
     lines = buffer_options.table_lines(runs)
-    assert lines[-1].startswith("| loop | 2 | 1 | 26.00 mV (1)")
+    assert lines[-1].startswith("| loop | ss_hot_rclow | 2 | 1 | 26.00 mV (1)")
     assert any("sample 2 | - |" in line and line.endswith("| no |") for line in lines)
+
+
+def test_nominal_runs_and_corners_are_kept_apart():
+    print("checking that a nominal run joins no worst and each corner has its own line")
+    nominal = dict(record("loop", "", 50.0, 60.0, 20.0, 500.0), seed="")
+    other = dict(record("loop", 3, 30.0, 40.0, 45.0, 430.0), title="tt")
+    lines = buffer_options.table_lines([record("loop", 1, 24.0, 33.0, 26.0, 440.0), nominal, other])
+    assert lines[-2].startswith("| loop | ss_hot_rclow | 1 | 0 | 26.00 mV (1) | 24.00 dBc (1)")
+    assert lines[-1].startswith("| loop | tt | 1 | 0 | 45.00 mV (3)")
 
 
 def test_a_missing_amplitude_fails():

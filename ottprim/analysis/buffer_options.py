@@ -50,7 +50,7 @@ class Sizes:
     # Loop: sense resistor units (res_array, 0.35 um wide, in series) and sense cap units (cap_array)
     sense_w: float = 0.35
     sense_l: float = 95.0
-    sense_units: int = 10
+    sense_units: int = 3
     sense_cap_side: float = 20.0
     sense_cap_units: int = 2
 
@@ -387,7 +387,7 @@ def row(record: dict, amplitude_mv: float = 100.0) -> dict:
 
 
 def table_lines(records: list, amplitude_mv: float = 100.0) -> list:
-    """A Markdown table of each run, then each option's worst f0 and 3f0 and least 4f0 over its runs."""
+    """A Markdown table of each run, then each option's worst f0 and 3f0 and least 4f0 over its samples at each corner."""
     def number(value, digits, unit):
         return "-" if value is None else f"{value:.{digits}f} {unit}"
 
@@ -401,7 +401,10 @@ def table_lines(records: list, amplitude_mv: float = 100.0) -> list:
                      f"{number(values['hrr_3f0_db'], 2, 'dBc')} | {number(values['hrr_2f0_db'], 2, 'dBc')} | "
                      f"{number(values['idd_ua'], 1, 'uA')} | {values['gate_2f0_i_mv']:.3f}, {values['gate_2f0_q_mv']:.3f} mV | "
                      f"{values['imbalance_i_mv']:.2f}, {values['imbalance_q_mv']:.2f} mV | {'yes' if record['settled'] else 'no'} |")
-        summary = worst.setdefault(record["option"], dict(runs=0, unsettled=0, f0=None, third=None, output=None, current=None))
+        if not record["seed"]:
+            continue
+        summary = worst.setdefault((record["option"], record["title"]),
+                                   dict(runs=0, unsettled=0, f0=None, third=None, output=None, current=None))
         summary["runs"] += 1
         if not record["settled"]:
             summary["unsettled"] += 1
@@ -410,11 +413,12 @@ def table_lines(records: list, amplitude_mv: float = 100.0) -> list:
         summary["third"] = least(summary["third"], (values["hrr_3f0_db"], record["seed"]))
         summary["output"] = least(summary["output"], (values["out_4f0_mv"], record["seed"]))
         summary["current"] = greatest(summary["current"], (values["idd_ua"], record["seed"]))
-    lines += ["", "| option | runs | unsettled | least 4f0 | worst f0 | worst 3f0 | most current |", "|---|---|---|---|---|---|---|"]
-    for option, summary in worst.items():
+    lines += ["", "| option | corner | samples | unsettled | least 4f0 | worst f0 | worst 3f0 | most current |",
+              "|---|---|---|---|---|---|---|---|"]
+    for (option, corner), summary in worst.items():
         cells = [f"{summary[key][0]:.2f} {unit} ({summary[key][1]})" if summary[key] else "-"
                  for key, unit in (("output", "mV"), ("f0", "dBc"), ("third", "dBc"), ("current", "uA"))]
-        lines.append(f"| {option} | {summary['runs']} | {summary['unsettled']} | " + " | ".join(cells) + " |")
+        lines.append(f"| {option} | {corner} | {summary['runs']} | {summary['unsettled']} | " + " | ".join(cells) + " |")
     return lines
 
 
