@@ -1,5 +1,6 @@
 # Buffer symmetry options
 
+import numpy as np
 import pytest
 
 from ottprim.analysis import buffer_options
@@ -250,3 +251,63 @@ def test_silenced_sets_mult_on_every_buffer_finger_only():
     marked = [line for line in lines if line.endswith(f"mult={buffer_options.SILENCED_MULT}")]
     assert len(marked) == 8 and all("xdrive_" in line for line in marked)
     assert len(lines) == len(netlist().splitlines())
+
+
+STEP_DECK = ".param w1=440n w2=340n w3=280n w4=260n pair=180n\n" + DECK
+
+
+def test_step_deck_lengthens_the_first_step():
+    print("checking that the step deck holds one long first step")
+    deck = buffer_options.step_deck(STEP_DECK, 1400e-9)
+    assert ".param w1=1400n w2=340n" in deck and "tstop={t1 - 20p}" in deck
+
+
+def test_a_step_deck_without_w1_fails():
+    print("checking that a deck without w1 is refused")
+    with pytest.raises(OptionError, match="no w1"):
+        buffer_options.step_deck(DECK, 1400e-9)
+
+
+def test_step_netlist_adds_the_current_inside_the_block():
+    print("checking that the step's current sits inside the block, at the I buffer's p input")
+    lines = buffer_options.step_netlist(netlist(), 0.1e-6, 400e-9).splitlines()
+    assert lines[-2] == "Istep ip vss pwl(0 0 400n 0 401n 1e-07)" and lines[-1] == ".ends quadrupler"
+    with pytest.raises(OptionError, match="no buffer pair i"):
+        buffer_options.step_netlist(netlist(buffers=("q",)), 0.1e-6, 400e-9)
+
+
+def trace(tau, final=-1e-3, size=-3e-3, at=400e-9, end=1500e-9):
+    """Period starts and means of a decay after a step at `at`, flat before it."""
+    starts = np.arange(0, end, 20e-9)
+    means = np.where(starts < at, 0.0, final + size * np.exp(-(starts - at - 100e-9) / tau))
+    return starts, means
+
+
+@pytest.mark.parametrize("tau", [40e-9, 76e-9, 300e-9])
+def test_time_constant_is_recovered(tau):
+    print(f"checking that a decay of {tau * 1e9:g} ns is fitted")
+    fitted = buffer_options.time_constant(*trace(tau), 400e-9)
+    assert fitted["tau_ns"] == pytest.approx(tau * 1e9, rel=1e-3)
+    assert fitted["final_mv"] == pytest.approx(-1.0, abs=1e-3)
+
+
+def test_a_flat_trace_fails():
+    print("checking that an imbalance that never moves is refused")
+    starts = np.arange(0, 1500e-9, 20e-9)
+    with pytest.raises(OptionError, match="does not move"):
+        buffer_options.time_constant(starts, np.zeros_like(starts), 400e-9)
+
+
+def test_a_short_run_fails():
+    print("checking that a run that ends soon after the step is refused")
+    with pytest.raises(OptionError, match="not 8 or more"):
+        buffer_options.time_constant(*trace(76e-9, end=600e-9), 400e-9)
+
+
+def test_period_means_need_whole_periods():
+    print("checking the period means and the refusal of a step that splits a period")
+    time = np.arange(0, 100e-9, 25e-12)
+    starts, means = buffer_options.period_means(time, np.sin(2 * np.pi * 50e6 * time) + 0.5, 50e6)
+    assert len(means) == 5 and np.allclose(means, 0.5)
+    with pytest.raises(OptionError, match="not a whole number"):
+        buffer_options.period_means(np.arange(0, 100e-9, 30e-12), np.zeros(3334), 50e6)

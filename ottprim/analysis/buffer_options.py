@@ -8,6 +8,7 @@
 # the block's own devices so that every device of the block keeps its own mismatch draw.
 #
 #   python3 -m ottprim.analysis.buffer_options run FOLDER --option loop --out DIR [--amplitudes 1]
+#   python3 -m ottprim.analysis.buffer_options step FOLDER --option loop --out DIR
 #   python3 -m ottprim.analysis.buffer_options table DIR ...
 
 import argparse
@@ -361,6 +362,107 @@ def run(folder, out, option: str, amplitudes: int = 1, sizes: Sizes = Sizes(), l
     return record
 
 
+# Loop time constant
+
+# A step of input offset for the time constant: an ideal current into the I buffer's p input,
+# in a characterisation run only, never in what is signed off
+STEP_CURRENT = 0.1e-6
+STEP_AT = 400e-9
+STEP_SEGMENT = 1400e-9
+
+# The fit starts this long after the step, past the network's own response
+FIT_DELAY = 100e-9
+
+
+def step_deck(deck: str, segment: float) -> str:
+    """The bench's deck cut to one 100 mV step of `segment` seconds before its ramp."""
+    deck, count = re.subn(r"(?m)^(\.param\s+w1=)\S+", rf"\g<1>{segment * 1e9:g}n", deck)
+    if count != 1:
+        raise OptionError("the deck sets no w1, the length of the first step")
+    return deck_for(deck, 1)
+
+
+def step_netlist(text: str, current: float, at: float) -> str:
+    """The netlist with an ideal current step drawn out of the I buffer's p input."""
+    lines, devices, end = parse(text)
+    buffer_fingers(devices, "i")
+    lines.insert(end, f"Istep ip vss pwl(0 0 {at * 1e9:g}n 0 {at * 1e9 + 1:g}n {current:g})")
+    return "\n".join(lines) + "\n"
+
+
+def period_means(time, values, f0: float) -> tuple:
+    """The mean of `values` over each whole period of f0, with each period's start."""
+    step = float(np.median(np.diff(time)))
+    per_period = 1 / (f0 * step)
+    if abs(per_period - round(per_period)) > 1e-3:
+        raise OptionError(f"a period holds {per_period:.4f} samples, not a whole number")
+    count = round(per_period)
+    periods = len(values) // count
+    if periods < 2:
+        raise OptionError("the data holds fewer than two periods")
+    means = np.asarray(values[:periods * count]).reshape(periods, count).mean(axis=1)
+    return np.asarray(time[:periods * count:count]), means
+
+
+def time_constant(starts, means, at: float, delay: float = FIT_DELAY) -> dict:
+    """Fit a + b exp(-t / tau) to the period means from `delay` after the step at `at`."""
+    from scipy.optimize import curve_fit
+
+    starts, means = np.asarray(starts), np.asarray(means)
+    chosen = starts >= at + delay - 1e-12
+    if np.count_nonzero(chosen) < 8:
+        raise OptionError(f"the run holds {np.count_nonzero(chosen)} periods after the fit's start, not 8 or more")
+    x, y = starts[chosen] - at - delay, means[chosen]
+    if np.ptp(y) <= 1e-9 * max(1.0, float(np.max(np.abs(y)))):
+        raise OptionError("the imbalance does not move after the step, so no time constant can be fitted")
+
+    def decay(t, final, size, tau):
+        return final + size * np.exp(-t / tau)
+
+    try:
+        (final, size, tau), _ = curve_fit(decay, x, y, p0=(y[-1], y[0] - y[-1], (x[-1] - x[0]) / 5))
+    except (RuntimeError, ValueError) as problem:
+        raise OptionError(f"the decay can't be fitted: {problem}") from None
+    if not 0 < tau < 10 * x[-1]:
+        raise OptionError(f"the fitted time constant of {tau * 1e9:.3g} ns lies outside the run")
+    residual = float(np.max(np.abs(decay(x, final, size, tau) - y)))
+    before = means[(starts < at) & (starts >= at - 100e-9)]
+    if not len(before):
+        raise OptionError("the run holds no period in the 100 ns before the step")
+    return dict(tau_ns=tau * 1e9, final_mv=(final - float(np.mean(before))) * 1e3, residual_mv=residual * 1e3)
+
+
+def step(folder, out, option: str, sizes: Sizes = Sizes(), current: float = STEP_CURRENT, log=None) -> dict:
+    """The I buffer's output imbalance after a step of input current, with the option drawn in."""
+    log = log or (lambda line: None)
+    source = step_study.read_folder(folder)
+    out = Path(out)
+    if out.resolve() == Path(source["folder"]):
+        raise OptionError("the study's folder must differ from sign-off's")
+    out.mkdir(parents=True, exist_ok=True)
+    for name in ("hrr.txt", "run.log", "step.json"):
+        (out / name).unlink(missing_ok=True)
+    (out / "run.sp").write_text(step_deck(source["deck"], STEP_SEGMENT))
+    (out / "cells.spice").write_text(step_netlist(edit(source["netlist"].read_text(), option, sizes), current, STEP_AT))
+    (out / ".spiceinit").write_text(source["init"])
+
+    # Simulate and fit
+    log(f"buffer_options: {source['title']}, option {option}, {current * 1e6:g} uA step at {STEP_AT * 1e9:g} ns")
+    step_study.simulate(out, log)
+    try:
+        table = resample(hrr.read(out / "hrr.txt"), step_study.post_options(source["post"])["grid"], held=("amp",))
+    except (hrr.HrrError, SpectrumError) as problem:
+        raise OptionError(f"{out / 'hrr.txt'}: {problem}") from None
+    starts, means = period_means(table["time"], table["bip"] - table["bin"], step_study.post_options(source["post"])["f0"])
+    fitted = time_constant(starts, means, STEP_AT)
+    record = dict(folder=source["folder"], title=source["title"], seed=source["seed"], option=option,
+                  commit=step_study.commit(), current_ua=current * 1e6, **fitted)
+    (out / "step.json").write_text(json.dumps(record, indent=1) + "\n")
+    log(f"buffer_options: time constant {fitted['tau_ns']:.0f} ns, imbalance settles {fitted['final_mv']:+.3f} mV from "
+        f"before the step, fit within {fitted['residual_mv']:.3f} mV")
+    return record
+
+
 def load(path) -> dict:
     path = Path(path)
     if path.is_dir():
@@ -457,6 +559,11 @@ def main(argv=None) -> int:
     rerun.add_argument("--out", required=True, help="folder that takes one subfolder per run")
     rerun.add_argument("--amplitudes", type=int, default=4, help="amplitude steps to run, from 100 mV (1 to 4)")
     rerun.add_argument("--size", action="append", default=[], help="a size of the option as NAME=VALUE, repeatable")
+    settle = commands.add_parser("step", help="fit the I buffer's loop time constant after a step of input current")
+    settle.add_argument("folder", help="sign-off's run folder of the hrr bench, usually a nominal one")
+    settle.add_argument("--option", required=True, choices=OPTIONS)
+    settle.add_argument("--out", required=True, help="folder for the run")
+    settle.add_argument("--size", action="append", default=[], help="a size of the option as NAME=VALUE, repeatable")
     summary = commands.add_parser("table", help="tabulate runs at one amplitude")
     summary.add_argument("runs", nargs="+", help="run folders or their option.json")
     summary.add_argument("--amplitude", type=float, default=100.0, help="amplitude in mV")
@@ -471,6 +578,9 @@ def main(argv=None) -> int:
             for folder in args.folders:
                 record = run(folder, Path(args.out) / Path(folder).name, args.option, args.amplitudes, sizes, log)
                 print("\n".join(table_lines([record])[:3]), flush=True)
+        elif args.command == "step":
+            record = step(args.folder, args.out, args.option, sized(args.size), log=log)
+            print(f"{record['option']}: time constant {record['tau_ns']:.1f} ns, settled imbalance {record['final_mv']:+.3f} mV")
         else:
             print("\n".join(table_lines([load(path) for path in args.runs], args.amplitude)))
     except (OptionError, StudyError) as problem:
