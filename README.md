@@ -165,6 +165,7 @@ generator, and sign-off expects LVS of the core to fail.
 | `make floorplan` | draws `doc/quadrupler_floorplan.png` from the block's GDS with the klayout module |
 | `signoff sim signoff/sinks_rc.toml sinks --corner tt` | runs the `sinks` bench on the core extracted with its wiring resistance, outside CI |
 | `python3 -m ottprim.analysis.step_study scan build/signoff/quadrupler/spec/hrr/*` | counts the time steps that the error control shortened in each `hrr` run of a sign-off; `run` reruns one at another step and options, `compare` holds runs to a reference |
+| `python3 -m ottprim.analysis.buffer_options run FOLDER ... --option loop --out DIR` | reruns sign-off's `hrr` folders with an option for the buffers' symmetry drawn into the extracted netlist (section Mismatch of `doc/quadrupler.md`); `step` fits the loop's time constant, `table` tabulates the runs |
 | `make wiring` | extracts the block and writes `doc/wiring.md`, the wiring on each core gate and buffer output, counted as the plan counts it and judged against its budget and its twin |
 | `make crossings` | runs the `hrr` bench on the extracted block at the specification's corners and ten crossings, outside CI (`signoff/crossings.toml`) |
 | `python3 -m ottprim.analysis.supply_current --report doc/supply_current.md` | reads every leg of the bias mirror over amplitude at the five corners, on the schematic |

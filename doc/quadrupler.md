@@ -707,6 +707,123 @@ gates least of the eight lattice resistors, 2.2° to 3.5° against 4.2° to 14.8
 for the others, in a small-signal co-simulation at the five corners with the
 network of the first sizing. It was the hardest of them to catch.
 
+### Buffer symmetry, options tried
+
+A buffer pair with an offset is no longer odd-symmetric about its operating
+point, so its differential output carries 2f0 beside the f0, and the push-push
+core turns the product into output f0 and 3f0. Three options that keep each
+buffer symmetric were built from the primitives and drawn into copies of the
+extracted netlist of the sign-off at commit 99219a0. They are scratch runs, and
+the design is unchanged. `python3 -m ottprim.analysis.buffer_options run`
+appends each option's devices after the block's own, so that every sample keeps
+its mismatch draw, and reruns the `hrr` folder with sign-off's start-up file.
+With no option the reruns give sign-off's own figures. The new devices carry no
+extracted wiring, and no layout of them was drawn.
+
+| option | added to each buffer | parts |
+|---|---|---|
+| loop | Each output is low-passed to ground. An auxiliary pair, gated by the two low-passed outputs, sinks current from the buffer's own inputs through the network's DC resistance, so the pair is pulled back to the input at which its outputs balance. | a `res_array` of three 0.35 µm by 95 µm units in series (244 kΩ at ss_hot_rclow) and a `cap_array` of two 20 µm MIM units per output, an `nfet_pair` of two units of two 2 µm by 2 µm fingers, and one more 10 µA unit of the core's mirror as its tail |
+| feedback | Each output returns to the opposite input through a low-pass T, with no current of its own. | two `res_array`s of two 0.35 µm by 20 µm units (35.6 kΩ each) and a `cap_array` of two 20 µm units per output |
+| degeneration | Each side of the pair has its own source node, joined to the tail through a resistor. | a `res_array` of four 2.85 µm by 17 µm units in parallel, 456 Ω, per side, and an `nfet_pair` with separate source pins, which the primitive does not have today |
+
+A fourth run is a bound, not a circuit. It silences the buffer pairs' own
+mismatch through the kit's `mult` parameter and so shows what a perfectly
+symmetric buffer would give. The loop also ran with ten sense units instead of
+three, to show how the sense chain sets its settling.
+
+#### Results
+
+Each figure below is at 100 mV, and at ss_hot_rclow, the combined point, unless
+it names tt. It comes from the runs of `buffer_options` at commit 1b87eb2 on the
+sign-off folders of commit 99219a0. The rerun without an option, both loops and
+the bound ran all 40 samples. The feedback and the degeneration ran only the
+five worst samples of the sign-off (tt sample 6 and ss_hot_rclow samples 6, 32,
+25 and 19), so their worst is that of the four ss_hot_rclow samples. The nominal
+4f0 and current are those of the nominal run.
+
+| option | 4f0, nominal | supply current, nominal | worst f0 of the samples | worst 3f0 of the samples | least 4f0 of the samples |
+|---|---|---|---|---|---|
+| target | at least 25 mV | at most 480 µA | at least 27 dBc | at least 32 dBc | |
+| none, sign-off's netlist | 28.16 mV | 442.8 µA | 20.84 dBc (6) | 29.61 dBc (32) | 27.26 mV (19) |
+| loop | 27.23 mV | 442.7 µA, and 20 µA through the input pins | 22.69 dBc (32) | 30.45 dBc (32) | 26.36 mV (19) |
+| loop with ten sense units | 26.83 mV | 442.7 µA, and 20 µA through the input pins | 21.72 dBc (32) | 30.97 dBc (32) | 25.97 mV (19) |
+| feedback | 17.44 mV | 447.0 µA | 19.10 dBc (6) | 28.25 dBc (32) | 16.87 mV (19) |
+| degeneration | 17.97 mV | 442.7 µA | 18.55 dBc (6) | 28.67 dBc (32) | 17.48 mV (19) |
+| bound, buffer pairs' mismatch silenced | 28.16 mV | 442.8 µA | 22.37 dBc (32) | 30.90 dBc (32) | 27.27 mV (19) |
+
+No option meets the combined point, and even the bound misses it at f0 and 3f0.
+Once the buffers are symmetric, the core's own offsets set the worst sample. At
+sample 32 the buffers' leak had partly cancelled the core's f0, so that sample
+gets worse with the loop (table below). The core's f0 is the work of the trim in
+the plan's section on nulling the core's f0. No run here combines the two.
+
+The gates' 2f0 below is the larger of each buffer's two gate pairs, at the five
+worst samples of the sign-off.
+
+| sample | HRR at f0, none, loop, bound | HRR at 3f0, none, loop, bound | gates' 2f0 I and Q, none | loop | bound |
+|---|---|---|---|---|---|
+| tt sample 6 | 23.66, 28.78, 30.09 dBc | 38.35, 36.57, 35.25 dBc | 1.719, 0.243 mV | 0.420, 0.073 mV | 0.175, 0.059 mV |
+| ss_hot_rclow sample 6 | 20.84, 24.38, 26.08 dBc | 37.02, 35.55, 33.82 dBc | 1.383, 0.190 mV | 0.410, 0.055 mV | 0.129, 0.047 mV |
+| ss_hot_rclow sample 32 | 27.80, 22.69, 22.37 dBc | 29.61, 30.45, 30.90 dBc | 1.029, 0.421 mV | 0.100, 0.056 mV | 0.027, 0.140 mV |
+| ss_hot_rclow sample 25 | 23.00, 25.78, 28.27 dBc | 33.76, 36.56, 36.10 dBc | 0.297, 0.883 mV | 0.008, 0.335 mV | 0.023, 0.018 mV |
+| ss_hot_rclow sample 19 | 27.69, 25.74, 25.39 dBc | 30.76, 31.78, 32.80 dBc | 0.553, 0.108 mV | 0.191, 0.072 mV | 0.047, 0.029 mV |
+
+#### Costs
+
+The loop costs 3.3 % of the 4f0 at ss_hot_rclow, and 2.2 % at tt (48.73 to
+47.67 mV). Part of it is the sense chain on each output, since the same loop with ten
+sense units lost 4.7 %. The rest is the auxiliary current, 5 µA drawn from each
+input through about 13 kΩ, which lowers the buffer's input common mode and its
+tail node by about 60 mV. A hand-edited copy of the ten-unit loop's nominal
+ss_hot_rclow run that also wrote those nodes read 1.133 V at the inputs against
+1.200 V, and 0.390 V at the tail against 0.446 V.
+
+The auxiliary tails add 20 µA. They enter through `inp` and `inn`, 10.0 µA in
+each at the nominal point, so the supply current does not see them. Counted in
+full against the 480 µA budget, the loop gives 462.7 µA at the nominal point and
+468.7 µA at the sample that draws most. You would have to let the input pins
+carry a DC current of 10 µA each, which the Ports table does not provide for
+today.
+
+The loop adds two `cap_array`s to each buffer, 1,600 µm² of MIM, so 3,200 µm²
+for both buffers, with four small `res_array`s and two small pairs. The MIM
+alone is 1.7 % of the block's 188,650 µm² bounding box. That figure is an
+estimate from the units' areas, without rings or wiring.
+
+`python3 -m ottprim.analysis.buffer_options step` settles the loop on the
+nominal ss_hot_rclow folder after a 0.1 µA step of ideal current out of the I
+buffer's `ip` input, which stands for a step of its offset. It fits the I
+buffer's output imbalance, one mean a period, from 100 ns after the step.
+
+| run | time constant | settled change of the output imbalance |
+|---|---|---|
+| none, the network's and buffer's own response | 58 ns | 5.25 mV |
+| loop | 76 ns | 1.07 mV |
+| loop with ten sense units | 277 ns | 1.00 mV |
+
+The loop therefore settles with about the coupling's 77 ns, and cuts an offset
+by about 4.9 times. Over the 40 samples the largest change of a judged HRR
+between the two windows was 0.31 dB with the loop, against 0.15 dB without it
+and the check's 0.5 dB. The ten-unit loop settles 3.6 times more slowly, a mode
+that windows 100 ns apart would not see.
+
+The feedback's loop gain is below 1, because the network's DC resistance of
+about 13 kΩ and the 71 kΩ of feedback form a divider. It cut sample 6's output
+imbalance only from 16.77 to 10.42 mV, and its resistors load the outputs, so it
+cost 38 % of the 4f0. At tt it also moved the quadrature at the gates to 1.29°
+and took sample 6 to 18.98 dBc at 2f0. The degeneration halved the gates' 2f0 at
+sample 6, but it took 36 % of the 4f0, so every HRR at f0 among the five worst
+samples fell.
+
+#### Choice
+
+Draw the loop with three sense units. It brings the worst of 40 within 0.5 dB of
+the bound at f0 and 3f0, for 3.3 % of the 4f0 and 20 µA, and it settles with the
+coupling. Draw it together with the trim of the core's f0, since the loop alone
+misses the combined point at f0 and 3f0. Before it is drawn, the input pins' DC
+current needs a decision, and the network must be checked with the auxiliary
+pairs' drains on its outputs.
+
 ## Sizing study
 
 `python3 -m ottprim.blocks.study --report doc/sizing_study.md` runs four
