@@ -7,7 +7,7 @@
 # primitives draw (nfet_pair fingers, mirror units, res_array and cap_array units), appended after
 # the block's own devices so that every device of the block keeps its own mismatch draw.
 #
-#   python3 -m ottprim.analysis.buffer_options run FOLDER --option loop --out DIR [--amplitudes 1]
+#   python3 -m ottprim.analysis.buffer_options run FOLDER ... --option loop --out DIR [--size sense_units=10]
 #   python3 -m ottprim.analysis.buffer_options step FOLDER --option loop --out DIR
 #   python3 -m ottprim.analysis.buffer_options table DIR ...
 
@@ -27,9 +27,10 @@ from .step_study import StudyError
 
 OPTIONS = ("none", "loop", "feedback", "degeneration", "silenced")
 
-# A bound, not a circuit: the kit divides each device's mismatch by the square root of its mult
-# parameter and uses mult nowhere else, so this silences the buffer pairs' own mismatch
+# The bound is not a circuit. The kit divides each device's mismatch by the square root of its
+# mult parameter and uses mult nowhere else, so a large mult silences the buffer pairs' own draw.
 SILENCED_MULT = "1e6"
+
 BUFFERS = ("i", "q")
 MODEL = "sky130_fd_pr__"
 
@@ -87,11 +88,14 @@ class Device:
 
 def parse(text: str) -> tuple:
     """The lines of the extracted netlist and its kit instances within `.subckt quadrupler`."""
+    # Find the block
     lines = text.splitlines()
     starts = [index for index, line in enumerate(lines) if re.match(r"^\.subckt\s+quadrupler\s", line, re.I)]
     ends = [index for index, line in enumerate(lines) if re.match(r"^\.ends\s+quadrupler\s*$", line, re.I)]
     if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
         raise OptionError("the netlist holds no single .subckt quadrupler ... .ends quadrupler")
+
+    # Read its instances
     devices = []
     for index in range(starts[0] + 1, ends[0]):
         line = lines[index].strip()
