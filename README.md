@@ -166,6 +166,7 @@ generator, and sign-off expects LVS of the core to fail.
 | `signoff sim signoff/sinks_rc.toml sinks --corner tt` | runs the `sinks` bench on the core extracted with its wiring resistance, outside CI |
 | `python3 -m ottprim.analysis.step_study scan build/signoff/quadrupler/spec/hrr/*` | counts the time steps that the error control shortened in each `hrr` run of a sign-off; `run` reruns one at another step and options, `compare` holds runs to a reference |
 | `python3 -m ottprim.analysis.leak_paths build/signoff/quadrupler/spec/hrr/tt --out build/paths` | predicts the output f0 per mV of offset in the buffer, top and doubler pairs from the block's own small-signal waveforms, and fails where a run with an explicit offset differs by more than 1.5 times |
+| `python3 -m ottprim.analysis.buffer_options run FOLDER ... --option loop --out DIR` | reruns sign-off's `hrr` folders with an option for the buffers' symmetry drawn into the extracted netlist (section Mismatch of `doc/quadrupler.md`); `step` fits the loop's time constant, `table` tabulates the runs |
 | `make wiring` | extracts the block and writes `doc/wiring.md`, the wiring on each core gate and buffer output, counted as the plan counts it and judged against its budget and its twin |
 | `make leak SIGNOFF_COMMIT=SHA` | reruns the sign-off's worst `hrr` samples at tt and ss_hot_rclow with one device group's mismatch at a time, outside CI, and writes the tables of the section Leak by device group in `doc/quadrupler.md` |
 | `make crossings` | runs the `hrr` bench on the extracted block at the specification's corners and ten crossings, outside CI (`signoff/crossings.toml`) |
