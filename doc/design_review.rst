@@ -600,8 +600,12 @@ quadrupler plan, section Review of the mismatch and PTAT plan.
        sample of each corner the buffers' input pairs give the largest share,
        1.77 mV of f0 at tt and 1.19 mV at ss_hot_rclow at 100 mV. The hand
        path of a buffer's offset (subsection Paths to the output) runs through
-       the 2f0 on its output and, about as much, through its tail node. The
-       symmetric buffers are not built. Today ``quad_phase`` and
+       the 2f0 on its output and, about as much, through its tail node. Three
+       ways to keep the buffers symmetric were tried on the extracted netlist
+       (subsection Buffer symmetry, options tried). None meets the combined
+       point, and with the buffer pairs' mismatch silenced the worst of 40 at
+       ss_hot_rclow still reads 22.4 dBc at f0. The symmetric buffers are not
+       built. Today ``quad_phase`` and
        ``quad_balance`` at four amplitudes (stretch rows) and ``hrr_2f0``
        show the quadrature, and the input capacitance is unchanged.
    * - M4
