@@ -338,14 +338,9 @@ def run(folder, out, option: str, amplitudes: int = 1, sizes: Sizes = Sizes(), l
     """Rerun one sign-off folder with the option drawn in; write and return the record."""
     log = log or (lambda line: None)
     source = step_study.read_folder(folder)
-    out = Path(out)
-    if out.resolve() == Path(source["folder"]):
-        raise OptionError("the study's folder must differ from sign-off's")
 
     # Lay out the run's folder
-    out.mkdir(parents=True, exist_ok=True)
-    for name in ("hrr.txt", "run.log", "post.log", "option.json"):
-        (out / name).unlink(missing_ok=True)
+    out = step_study.clear_folder(source, out, ("hrr.txt", "run.log", "post.log", "option.json"))
     (out / "run.sp").write_text(deck_for(source["deck"], amplitudes))
     (out / "cells.spice").write_text(edit(source["netlist"].read_text(), option, sizes))
     (out / ".spiceinit").write_text(source["init"])
@@ -440,12 +435,7 @@ def step(folder, out, option: str, sizes: Sizes = Sizes(), current: float = STEP
     """The I buffer's output imbalance after a step of input current, with the option drawn in."""
     log = log or (lambda line: None)
     source = step_study.read_folder(folder)
-    out = Path(out)
-    if out.resolve() == Path(source["folder"]):
-        raise OptionError("the study's folder must differ from sign-off's")
-    out.mkdir(parents=True, exist_ok=True)
-    for name in ("hrr.txt", "run.log", "step.json"):
-        (out / name).unlink(missing_ok=True)
+    out = step_study.clear_folder(source, out, ("hrr.txt", "run.log", "step.json"))
     (out / "run.sp").write_text(step_deck(source["deck"], STEP_SEGMENT))
     (out / "cells.spice").write_text(step_netlist(edit(source["netlist"].read_text(), option, sizes), current, STEP_AT))
     (out / ".spiceinit").write_text(source["init"])

@@ -333,19 +333,25 @@ def commit() -> str:
     return head.stdout.strip() + ("+changes" if dirty.stdout.strip() else "")
 
 
+def clear_folder(source: dict, out, stale: tuple) -> Path:
+    """Make a rerun's folder apart from sign-off's and remove what an earlier rerun left in it."""
+    out = Path(out)
+    if out.resolve() == Path(source["folder"]):
+        raise StudyError("the study's folder must differ from sign-off's")
+    out.mkdir(parents=True, exist_ok=True)
+    for name in stale:
+        (out / name).unlink(missing_ok=True)
+    return out
+
+
 def run(folder, out, step: float, options: list, init=None, log=None) -> dict:
     """Rerun a sign-off folder at `step` with `options`; write and return the study's record."""
     log = log or (lambda line: None)
     source = read_folder(folder, init)
     options = check_options(options)
-    out = Path(out)
-    if out.resolve() == Path(source["folder"]):
-        raise StudyError("the study's folder must differ from sign-off's")
+    out = clear_folder(source, out, ("hrr.txt", "run.log", "post.log", "study.json"))
 
     # Lay out the rerun's folder
-    out.mkdir(parents=True, exist_ok=True)
-    for name in ("hrr.txt", "run.log", "post.log", "study.json"):
-        (out / name).unlink(missing_ok=True)
     (out / "run.sp").write_text(rewrite(source["deck"], step, options))
     shutil.copyfile(source["netlist"], out / "cells.spice")
     (out / ".spiceinit").write_text(source["init"])
