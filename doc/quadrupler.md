@@ -71,8 +71,8 @@ amplifier's input pair is an `nfet_pair` of two units of two 4 µm by 1 µm
 fingers, its load a `pfet_pair` of low-threshold p-channel devices of the same
 size, and its tail a `res_array` like the replica, about 13 µA. The gates' DC
 current therefore returns through the amplifier and not through the mirror's
-input (section Settling). The external source at `ibias` must work with 0.37 V
-across it at ss_hot_rchigh, where the supply is lowest and the gate bias high.
+input (section Settling). The external source at `ibias` must work with VDD - 1.38 V
+across it, 0.33 V at 1.71 V, because the pin sits highest at -40 °C with high passives.
 
 ### Quadrature network
 
@@ -106,8 +106,8 @@ the layout's wiring, now reaches 1.57° and 0.129 dB over the same spread.
 
 | pin | direction | description |
 |---|---|---|
-| `inp`, `inn` | input | differential clock, each leg 100 to 400 mV peak about 1.2 V |
-| `outp` | output | 4f0 output, at 1.00 to 1.39 V DC |
+| `inp`, `inn` | input | differential clock, each leg 100 to 400 mV peak about 1.2 V. The legs must be balanced. 0.5 dB of amplitude imbalance or 5° of phase skew between them fails hrr_f0 at tt. |
+| `outp` | output | 4f0 output, at 1.00 to 1.39 V DC. The rows are held with `outp` and `outn` unloaded. 600 fF on each output fails out_4f0 at ss_hot_rclow and 100 mV. |
 | `outn` | output | DC reference for `outp` |
 | `ibias` | input | 10 µA reference current into the block; the pin sits at the gate bias, 1.16 to 1.38 V |
 | `vdd`, `vss` | supply | 1.71 to 1.89 V, a regulated analog rail |
